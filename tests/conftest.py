@@ -1,0 +1,24 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def cases():
+    return CASES
+
+
+@pytest.fixture
+def uneven_time():
+    """Time points with steps drawn between 0.5 and 1.5 times `step`, like ngspice's."""
+
+    def make(stop, step, seed=1):
+        rng = np.random.default_rng(seed)
+        steps = step * (0.5 + rng.random(int(1.2 * stop / step) + 10))
+        t = np.concatenate(([0.0], np.cumsum(steps)))
+        return t[t <= stop]
+
+    return make
