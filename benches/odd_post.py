@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Prints the least real part of the collectors' impedance in the two anti-phase modes of the cells."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sacpa import MeasurementError
+from sacpa.waves import read_wrdata
+
+PATTERNS = {"pair": (1, -1, 1, -1), "branch": (1, 1, -1, -1)}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures = {}
+    try:
+        for name, signs in PATTERNS.items():
+            record = read_wrdata(folder / f"odd_{name}.dat")
+            f = np.real(record["frequency"])
+            impedance = np.array([record[f"v(xdut.c{k})"] * sign for k, sign in enumerate(signs, 1)])
+            if not np.iscomplexobj(impedance) or not np.all(np.isfinite(impedance)):
+                raise MeasurementError(f"odd_{name}.dat holds no complex AC data")
+            cell, point = np.unravel_index(np.argmin(impedance.real), impedance.shape)
+            figures[f"odd_{name}_rmin_ohm"] = impedance.real[cell, point]
+            figures[f"odd_{name}_rmin_ghz"] = f[point] / 1e9
+            peak = np.argmax(abs(impedance[0]))
+            figures[f"odd_{name}_zpeak_ohm"] = abs(impedance[0, peak])
+            figures[f"odd_{name}_zpeak_ghz"] = f[peak] / 1e9
+    except (MeasurementError, KeyError) as error:
+        sys.exit(f"odd: {error}")
+    print(f"odd_rmin_ohm = {min(figures['odd_pair_rmin_ohm'], figures['odd_branch_rmin_ohm']):.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

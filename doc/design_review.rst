@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and with numpy, and reported only faults that they could
+show with a failing case. A second reading of the plan and the specification added the cases
+R1 to R3. Nothing in either reading was simulated. The table keeps each case, what was done
+about it, the test or run that covers it, and where it stands after the first-cut runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - The series ITR leaves the primary inductive, so the cell sees abs(Z)^2/Re(Z). At the
+       lowest-loss combiner point that is 58 ohm, too much swing for a 0.855 V supply.
+     - serious
+     - Combiner point with r_cell near 28 ohm (1.17 dB loss). The ``passives`` bench prints
+       r_cell, c_tune and the 2f0 and 3f0 impedances.
+     - rows itr, combiner_loss; ``passives``
+     - fixed
+   * - DR2
+     - S21 was budgeted at tt, but ss_hot costs each stage about 3 dB.
+     - serious
+     - Gain set for ss_hot first: S21 is about 18 dB at tt and 11 dB at ss_hot.
+     - row s21 at every corner
+     - fixed
+   * - DR3
+     - A 13 mA class-A driver saturates about 3 dB early.
+     - serious
+     - Driver of 30 emitter units near 30 mA, fed by two mirror leaves.
+     - rows pout, pae, vce_peak
+     - open, see vce_peak
+   * - DR4
+     - Anti-phase patterns of the cells are not loaded by RFOUT and resonate near 100 GHz.
+     - serious
+     - Rppd damping between the bases of paired cells and between the branches.
+     - project row odd_damping, ``odd`` bench
+     - fixed for the AC case; the anti-phase kick transient is not built yet
+   * - DR5
+     - Adjacent 20-period windows pass with 0.34 dB of self-heating still to come.
+     - serious
+     - Runs last 2000 periods past the ramp and compare the last 20 periods with those
+       5.5 ns earlier. An unsettled run is doubled once, then fails.
+     - every large-signal post; ``tests/test_settle.py``
+     - fixed
+   * - DR6
+     - A deck with VDD12 fixed passes wake-up and power-down at the wrong supply.
+     - serious
+     - Every deck feeds VDD12 from ``{vdd12}``. The locked rows run wake at both VDD12 limits
+       and power-down at 1.32 V.
+     - rows wake, pd_current, vce_peak
+     - fixed
+   * - DR7
+     - One npn13G2 with Nx = 20 is outside the model's range.
+     - minor
+     - Every cell is two Nx = 10 instances and the driver three, each with its own ballast,
+       never ``m``.
+     - ``tests/test_netlist.py``, ``tests/test_netlists.py``
+     - fixed
+   * - DR8
+     - The DC budget line did not add up.
+     - minor
+     - Budget taken from simulation (pout4 at tt).
+     - row pdc
+     - fixed
+   * - DR9
+     - The sign-off CPU time was never measured.
+     - minor
+     - The tt ``pout4`` run and the whole CI run are timed, and the README gives both.
+     - README
+     - fixed
+   * - R1
+     - Peak Vce is not measured during wake-up, where a fast-charge pulse straight into the
+       bias nodes would over-bias the stages at 7 dBm and 1.32 V.
+     - serious
+     - The fast-charge pulse goes into the reference line, where the mirror references
+       clamp it at one Vbe, so it never bypasses the ballast. ``pout7`` now starts powered
+       down, enables, settles, disables and enables again, and takes the peak over the
+       whole run.
+     - row vce_peak
+     - fixed in the bench; the row itself is unmet (see the failure notes)
+   * - R2
+     - A short power-down gap leaves the pulse timer unreset, so the next wake-up is slow.
+     - serious
+     - An NMOS resets the timer capacitor with the clamps. The ``wake`` bench rises three
+       times (cold, after a 0.4 ns gap, after a 2 ns gap) and reports the worst.
+     - row wake
+     - fixed
+   * - R3
+     - Nothing checks 10 dBm at 3 dB compression.
+     - serious
+     - ``make sweep`` finds the 1 dB and 3 dB compression points of the tt sweep and fails
+       below 10 dBm at 3 dB compression. The datasheet states the figure.
+     - ``make sweep``, ``doc/compression.csv``
+     - fixed (make target, not in CI)
