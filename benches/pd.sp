@@ -3,11 +3,12 @@
 
 .param vdd=0.9 vdd12=1.2 iref=3.6m
 
-* supplies; the reference has its own source so that its current is left out
+* supplies; the reference, proportional to absolute temperature, has its own source
+* so that its current is left out
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
 VREF vref 0 {vdd12}
-IREF vref iref {iref}
+BIREF vref iref i = {iref}*(temper+273.15)/300.15
 VEN en 0 0
 
 RSRC rfin 0 50

@@ -6,10 +6,10 @@
 .param vs={sqrt(8*50*1e-3*10**(pav/10))}
 .param tramp={20/f0}
 
-* supplies and bench reference
+* supplies, and the bench reference, proportional to absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-IREF vdd12 iref {iref}
+BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
 VEN en 0 {vdd12}
 
 * 50 ohm source whose envelope ramps over 20 periods

@@ -10,10 +10,10 @@
 .param ton=1n tedge=100p tfall=34.3333n gap=2n
 .param ton2={tfall+gap}
 
-* supplies and bench reference
+* supplies, and the bench reference, proportional to absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-IREF vdd12 iref {iref}
+BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
 VEN enx 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd12} {tfall} {vdd12} {tfall+tedge} 0 {ton2} 0 {ton2+tedge} {vdd12})
 REN enx en 100
 

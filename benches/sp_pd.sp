@@ -3,10 +3,10 @@
 
 .param vdd=0.9 vdd12=1.2 iref=3.6m
 
-* supplies and bench reference
+* supplies, and the bench reference, proportional to absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-IREF vdd12 iref {iref}
+BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
 VEN en 0 0
 
 * ports

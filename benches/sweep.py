@@ -12,7 +12,7 @@ import numpy as np
 from sacpa import MeasurementError
 from sacpa.compression import compression_point
 
-LEVELS = range(-12, 9)
+LEVELS = range(-20, 9)
 RUNS = Path("build/signoff/sacpa.sim.pout4/spec/pout4")
 LIMIT_DBM = 10.0
 
@@ -28,12 +28,14 @@ def main():
     out = Path(parser.parse_args().out)
 
     levels = ",".join(str(level) for level in LEVELS)
-    subprocess.run(["signoff", "sim", "signoff/sacpa.toml", "pout4", "--corner", "tt", "--samples", "0", "--at", f"pav={levels}"], check=True)
+    # signoff sim exits 1 here because the power rows miss at low drive, so each level's own
+    # post log decides whether its run gave a figure.
+    subprocess.run(["signoff", "sim", "signoff/sacpa.toml", "pout4", "--corner", "tt", "--samples", "0", "--at", f"pav={levels}"])
 
     # one run folder for each level
     rows = []
     for level in LEVELS:
-        log = RUNS / f"tt_pav_{level}" / "post.log"
+        log = RUNS / f"tt_pav_{level:.1f}" / "post.log"
         text = log.read_text() if log.is_file() else ""
         rows.append((level, figure(text, "pin_avail_dbm"), figure(text, "pout_dbm"), figure(text, "pae_pct"), figure(text, "pdc_mw")))
     table = np.array(rows)

@@ -11,10 +11,10 @@
 .param tedge=100p
 .param ton1=1n toff1=31n ton2=31.4n toff2=46.4n ton3=48.4n
 
-* supplies and bench reference
+* supplies, and the bench reference, proportional to absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-IREF vdd12 iref {iref}
+BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
 VEN enx 0 PWL(0 0 {ton1} 0 {ton1+tedge} {vdd12} {toff1} {vdd12} {toff1+tedge} 0 {ton2} 0 {ton2+tedge} {vdd12}
 + {toff2} {vdd12} {toff2+tedge} 0 {ton3} 0 {ton3+tedge} {vdd12})
 REN enx en 100

@@ -34,15 +34,16 @@ about it, the test or run that covers it, and where it stands after the first-cu
    * - DR3
      - A 13 mA class-A driver saturates about 3 dB early.
      - serious
-     - Driver of 30 emitter units near 30 mA, fed by two mirror leaves.
+     - Driver of 30 emitter units, fed by two mirror leaves, from a supply node about 0.2 V
+       below VCC, so it clips before its collector reaches 1.6 V.
      - rows pout, pae, vce_peak
-     - open, see vce_peak
+     - the driver peaks at 1.41 V at 7 dBm (pout7, ff_hot); pout at ss_hot stays open
    * - DR4
      - Anti-phase patterns of the cells are not loaded by RFOUT and resonate near 100 GHz.
      - serious
      - Rppd damping between the bases of paired cells and between the branches.
-     - project row odd_damping, ``odd`` bench
-     - fixed for the AC case; the anti-phase kick transient is not built yet
+     - project rows odd_damping and odd_kick, ``odd`` bench
+     - fixed
    * - DR5
      - Adjacent 20-period windows pass with 0.34 dB of self-heating still to come.
      - serious

@@ -49,9 +49,11 @@ Splitter
 --------
 
 The splitter has the same structure driven the other way. The driver collector (IN) feeds
-the two middle windings in parallel, with their cold ends at VCC and one 1.95 pF cmim each.
+the two middle windings in parallel. Their cold end is the driver supply node ``vd``, which
+the top level feeds from VCC through about 10 ohm of rsil and two 1.95 pF cmims decouple.
 Each side winding feeds one cell base, with its cold end at that cell's bias node, which
-the bias block decouples. No tuning capacitor is needed.
+the bias block decouples. The windings were retuned with the transistors in place, on a
+grid of whole-amplifier ``.sp`` runs, for S21 at 60 GHz with K above 1 from 1 to 120 GHz.
 
 .. list-table:: Chosen splitter point
    :header-rows: 1
@@ -62,34 +64,28 @@ the bias block decouples. No tuning capacitor is needed.
      - R
    * - middle (two)
      - ``lmid``
-     - 85 pH
-     - 2.14 ohm
+     - 35 pH
+     - 0.88 ohm
    * - side (four)
      - ``lside``
-     - 18 pH
-     - 0.45 ohm
+     - 12 pH
+     - 0.30 ohm
 
-The side windings are small because a cell base is a low impedance. In the bench each
-base is a stand-in of 6 ohm in series with 350 fF (``rbase``, ``cbase``), and the driver
-collector carries 60 fF (``cdrv``). With these the collector sees 21 ohm once 66 fF of
-shunt capacitance tunes it out, which is 6 fF more than ``cdrv``.
-
-Note that neither inductance ratio (10.6 in the combiner, 4.7 in the splitter) has been
-checked against a drawn winding with k = 0.75. The figures hold for the model as the
-specification gives it.
+The side windings are small because a cell base is a low impedance (about 6 ohm in series
+with 370 fF at tt). The bench keeps a stand-in of 6 ohm and 350 fF for each base (``rbase``,
+``cbase``) and 60 fF at the driver collector (``cdrv``). Note that neither inductance ratio
+(10.6 in the combiner, 2.9 in the splitter) has been compared with a drawn winding at
+k = 0.75. The figures hold for the model as the specification gives it.
 
 Input match
 -----------
 
-The match is a series cmim from RFIN to the driver base and a shunt winding from the base
-to the driver's bias node. Its defaults (``lm`` = 25 pH, ``cw`` = 36 um) were chosen for a
-driver base stand-in of 4.1 ohm in series with 435 fF (``rdin``, ``cdin``), which a
-small-signal run of two npn13G2 (Nx = 10) at 28 mA gave at 60 GHz with typical models.
-That base has a parallel resistance of only 13 ohm, and a shunt element at the base can
-lower that resistance but never raise it. The best S11 this topology reaches with that
-base is about -4.3 dB, and the defaults give -4.2 dB. The stretch S11 row can be met only
-if the driver presents a parallel input resistance of 50 ohm or more, for example through
-emitter degeneration. Both parameters are there for the driver to retune.
+The driver base is about 4 ohm in series with 435 fF at tt. Its parallel resistance is
+under 50 ohm, and a shunt element at the base can only lower it, so a series cmim and one
+shunt winding at the base cannot reach 50 ohm (S11 of about -4 dB at best). The match
+therefore has three elements: a 60 pH shunt winding at RFIN, a 14 um cmim in series, and
+a 40 pH shunt winding from the base to the driver bias node ``VBD``, which also carries the
+base bias. The whole-amplifier S11 at 60 GHz is -18 dB at tt and -8.9 dB at ss_hot.
 
 Subcircuits
 -----------
@@ -102,10 +98,10 @@ Subcircuits
      - Parameters and defaults
    * - ``sacpa_match``
      - IN OUT VB VSS
-     - ``lm=25p cw=36u``
+     - ``lin=60p cw=14u lm=40p``
    * - ``sacpa_splitter``
-     - IN VCC B1 B2 B3 B4 VB1 VB2 VB3 VB4 VSS
-     - ``kpp=0.56 lmid=85p lside=18p``
+     - IN VD B1 B2 B3 B4 VB1 VB2 VB3 VB4 VSS
+     - ``kpp=0.56 lmid=35p lside=12p``
    * - ``sacpa_combiner``
      - C1 C2 C3 C4 VCC OUT VSS
      - ``kpp=0.56 lpri=54p lsec=575p``
@@ -115,10 +111,15 @@ Figures
 
 The ``passives`` bench drives the four primaries with equal AC currents in phase, loads
 RFOUT with 50 ohm, drives the splitter from a current source beside ``cdrv``, and feeds the
-match from a 50 ohm source. The ITR follows the definition of Section 4.1 of *Area-Efficient
-60 GHz +18.9 dBm Power Amplifier with On-Chip Four-Way Parallel Power Combiner in 65-nm
-CMOS*. Where the four cells differ, the figures of the cell with the highest r_cell are
-printed, because that cell runs out of swing first.
+match from a 50 ohm source into a stand-in of the driver base. The ITR follows the
+definition of Section 4.1 of *Area-Efficient 60 GHz Power Amplifier with On-Chip Four-Way
+Parallel Power Combiner* (Farahabadi and others, 2017). Where the four cells differ, the
+figures of the cell with the highest r_cell are printed, because that cell runs out of
+swing first.
+
+The k_pp = 0.56 column is from ``signoff run signoff/sacpa.toml`` (bench ``passives``, lumped
+model). The combiner rows at k_pp = 0.4 and 0.7 are from hand runs of the same deck with
+``kpp`` changed. The splitter was not rerun at those two values after its retuning.
 
 .. list-table:: Figures at 60 GHz, typical cmim corner
    :header-rows: 1
@@ -160,64 +161,22 @@ printed, because that cell runs out of swing first.
      - 1.17
    * - ``splitter_loss_db``
      - at most 1.2
-     - 0.60
-     - 0.57
-     - 0.64
+     - 0.56
+     - not run
+     - not run
    * - ``z_drv_re``, ``z_drv_im`` (ohm)
      - reported
-     - 16.6, 8.8
-     - 18.5, 10.8
-     - 14.8, 7.6
-   * - ``r_drv`` (ohm)
-     - 15 to 25
-     - 21.3
-     - 24.8
-     - 18.7
-   * - ``c_drv_tune`` (fF)
+     - 5.7, 7.0
+     - not run
+     - not run
+   * - ``match_s11_db`` (base stand-in)
      - reported
-     - 65.7
-     - 62.6
-     - 72.4
-   * - ``c_drv_add`` (fF)
-     - reported
-     - 5.7
-     - 2.6
-     - 12.4
-   * - ``match_s11_db``
-     - reported
-     - -4.2
-     - -4.2
-     - -4.2
+     - -11.0
+     - not run
+     - not run
 
-``r_drv`` and ``c_drv_tune`` are the load and the total shunt capacitance at the driver
-collector, ``cdrv`` included. ``c_drv_add`` is what the collector needs beyond ``cdrv``.
-The k_pp = 0.4 and 0.7 columns come from hand runs with the deck's ``kpp`` changed. In both
-r_cell leaves its 25 to 30 ohm target, and this is why the datasheet states k_pp.
+Rerunning
+---------
 
-With the planted fault applied to a copy, the same bench prints ``itr`` = 9.39 and
-``combiner_loss_db`` = 2.98, both outside the specification's limits.
-
-The cold-end cmims do nothing in this bench, because VCC comes from an ideal source. Odd
-modes of the cells are left to the ``odd`` bench.
-
-Running the bench
------------------
-
-Under sign-off the bench runs as::
-
-    signoff sim signoff/sacpa.toml passives --corner tt
-
-By hand, a run folder needs a copy of the PDK's ``.spiceinit`` and a ``run.sp`` that loads
-the cmim corner and then includes the deck. The deck's title line is a comment, so it can
-be included as it is::
-
-    mkdir -p build/passives && cd build/passives
-    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-    printf '* passives by hand\n.lib cornerCAP.lib cap_typ\n.include ../../benches/passives.sp\n' > run.sp
-    PDK=ihp-sg13g2 ngspice -b run.sp
-    ../venv/bin/python ../../benches/passives_post.py
-
-The post script reads ``passives_combiner.dat``, ``passives_splitter.dat`` and
-``passives_match.dat`` from ``$SIGNOFF_DIR`` (default: the current folder) and exits
-non-zero when one is missing or garbled. ``tests/test_passives.py`` checks the
-figures on synthetic data with known answers.
+``signoff sim signoff/sacpa.toml passives --corner tt`` runs the deck and its post, and
+prints the figures. For other k_pp values, change ``kpp`` in ``benches/passives.sp``.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from sacpa import MeasurementError
+from sacpa import MeasurementError, waves
 
 F0 = 60e9
 Z0 = 50.0
@@ -17,39 +17,14 @@ MATCH_FILE = "passives_match.dat"
 
 
 def read_wrdata(path):
-    """Read an ngspice wrdata file of complex vectors (wr_singlescale, wr_vecnames).
-
-    Returns the frequency and a dict of complex arrays keyed by vector name.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: no data rows")
-
-    header, rows = lines[0], lines[1:]
-    names = header[1:]
-    if header[0] != "frequency" or not names or len(names) % 2:
-        raise MeasurementError(f"{path}: header is not a frequency and complex pairs")
-    pairs = names[0::2]
-    if pairs != names[1::2]:
+    """The frequency and the complex vectors of an AC run that wrdata wrote."""
+    record = waves.read_wrdata(path)
+    frequency = record.pop("frequency", None)
+    if frequency is None or not record:
+        raise MeasurementError(f"{path}: not an AC run with vectors")
+    if not all(np.iscomplexobj(values) for values in record.values()):
         raise MeasurementError(f"{path}: columns are not real and imaginary pairs")
-    if len(set(pairs)) != len(pairs):
-        raise MeasurementError(f"{path}: a vector appears twice")
-
-    try:
-        table = np.array([[float(x) for x in row] for row in rows])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise MeasurementError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: non-finite values")
-
-    frequency = table[:, 0]
-    vectors = {name: table[:, 1 + 2 * n] + 1j * table[:, 2 + 2 * n] for n, name in enumerate(pairs)}
-    return frequency, vectors
+    return np.real(frequency), record
 
 
 def at_frequency(frequency, values, f):

@@ -6,15 +6,20 @@
 .subckt sacpa RFIN RFOUT VCC VDD12 VSS EN IREF
 
 * input match and driver
-XMATCH RFIN bd VBD VSS sacpa_match lm=30p cw=20e-6
+XMATCH RFIN bd VBD VSS sacpa_match
 XDRV bd cd VSS sacpa_drv
 
 * driver mirror, two bias leaves for twice the cell ratio
 XBIASD1 IREF VBD VSS sacpa_bias
 XBIASD2 IREF VBD VSS sacpa_bias
 
+* driver supply feed
+* The driver's cold end sits about 0.2 V below VCC, so the driver clips before its collector
+* reaches 1.6 V and, at 7 dBm, before it can drive the cells into saturation.
+XRFEED VCC vd VSS rsil w=20e-6 l=28e-6 b=0
+
 * splitter, core and combiner
-XSPLIT cd VCC b1 b2 b3 b4 vb1 vb2 vb3 vb4 VSS sacpa_splitter
+XSPLIT cd vd b1 b2 b3 b4 vb1 vb2 vb3 vb4 VSS sacpa_splitter
 XCORE b1 b2 b3 b4 c1 c2 c3 c4 vb1 vb2 vb3 vb4 IREF VSS sacpa_core
 XCOMB c1 c2 c3 c4 VCC RFOUT VSS sacpa_combiner
 

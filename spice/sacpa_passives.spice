@@ -19,13 +19,13 @@ Rsh nsh VB {6.2831853*60e9*lm/15}
 .ends sacpa_match
 
 * splitter
-.subckt sacpa_splitter IN VCC B1 B2 B3 B4 VB1 VB2 VB3 VB4 VSS kpp=0.56 lmid=35p lside=12p
+.subckt sacpa_splitter IN VD B1 B2 B3 B4 VB1 VB2 VB3 VB4 VSS kpp=0.56 lmid=35p lside=12p
 .param rmid={6.2831853*60e9*lmid/15}
 .param rside={6.2831853*60e9*lside/15}
 
 * branch A (cells 1 and 2)
 Lma IN nma {lmid}
-Rma nma VCC {rmid}
+Rma nma VD {rmid}
 Lb1 B1 nb1 {lside}
 Rb1 nb1 VB1 {rside}
 Lb2 B2 nb2 {lside}
@@ -36,7 +36,7 @@ Kpa Lb1 Lb2 {kpp}
 
 * branch B (cells 3 and 4)
 Lmb IN nmb {lmid}
-Rmb nmb VCC {rmid}
+Rmb nmb VD {rmid}
 Lb3 B3 nb3 {lside}
 Rb3 nb3 VB3 {rside}
 Lb4 B4 nb4 {lside}
@@ -46,8 +46,8 @@ K4b Lmb Lb4 0.75
 Kpb Lb3 Lb4 {kpp}
 
 * cold-end decoupling
-XCa VCC VSS cap_cmim w=36u l=36u
-XCb VCC VSS cap_cmim w=36u l=36u
+XCa VD VSS cap_cmim w=36u l=36u
+XCb VD VSS cap_cmim w=36u l=36u
 .ends sacpa_splitter
 
 * combiner
