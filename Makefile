@@ -26,10 +26,8 @@ test: all
 
 # every bench once at the typical corner, and the table of results
 typical: all
-	rm -f build/typical.txt
-	for bench in $(BENCHES); do \
-		signoff sim signoff/sacpa.toml $$bench --corner tt --samples 0 | tee -a build/typical.txt || exit 1; \
-	done
+	signoff sim signoff/sacpa.toml $(BENCHES) --corner tt --samples 0 --out build/signoff/typical; \
+	status=$$?; cat build/signoff/typical/spec/table.md; exit $$status
 
 # output power against available input at tt, in 1 dB steps
 sweep: all

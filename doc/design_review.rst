@@ -43,7 +43,9 @@ about it, the test or run that covers it, and where it stands after the first-cu
      - serious
      - Rppd damping between the bases of paired cells and between the branches.
      - project rows odd_damping and odd_kick, ``odd`` bench
-     - fixed
+     - fixed; at tt the anti-phase impedance at a collector peaks at 29 ohm near 102 GHz,
+       with or without the damping resistors, because the cells' output conductance and
+       base resistors already load the mode
    * - DR5
      - Adjacent 20-period windows pass with 0.34 dB of self-heating still to come.
      - serious

@@ -17,6 +17,9 @@ XBIAS4 REF VB4 VSS sacpa_bias
 * odd-mode damping
 * The bases of all four cells sit at one bias voltage and swing in phase in normal use, so these
 * carry neither DC nor in-phase current. They load only anti-phase patterns of the cells.
+* About 200 ohm each. The odd bench at tt peaks at 29 ohm near 102 GHz with or without them,
+* because the cells' own output conductance and base resistors already load these modes, so
+* they are kept as margin for the drawn core.
 XRODD12 B1 B2 VSS rppd w=1e-6 l=0.5e-6 b=0
 XRODD34 B3 B4 VSS rppd w=1e-6 l=0.5e-6 b=0
 XRODD23 B2 B3 VSS rppd w=1e-6 l=0.5e-6 b=0

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from sacpa.netlist import check_cell
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "xschem" / "netlist.sh"
 
@@ -184,3 +186,11 @@ def test_unknown_cell_fails(tmp_path):
                          capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert not (tmp_path / "sacpa_none.spice").exists()
+
+
+@pytest.mark.parametrize("cell", ["sacpa_cell", "sacpa_drv"])
+def test_npn_instances_in_model_range(netlists, cell, tmp_path):
+    # DR7: two or more instances, each Nx 10 or less and never m
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(netlists[cell])
+    assert check_cell(path) == []

@@ -52,6 +52,7 @@ names fewer. The corners and limits are those of `signoff/sacpa.limits.toml`.
 | S11 at 60 GHz (stretch) | at most -10 dB | -8.86 dB | ss_hot | missed |
 | ACPR from the model (stretch) | at most -30 dBc | not built | | open |
 | Odd-mode damping, least Re(Z) at a collector (project row) | above 0 ohm | 1.34 ohm | ff_hot | met |
+| Anti-phase kick, late over early response (project row) | at most 0.1 | 1.4e-6 | ff_hot | met |
 
 The open rows and parts are listed with their reasons in `signoff/pending`, and
 `doc/failures.rst` records what was tried.
@@ -79,6 +80,27 @@ sunk into IREF, whose source belongs to the bench. Every bench follows it.
 | IREF | bench | reference current sunk by the macro, 3.6 mA at 27 C, proportional to absolute temperature |
 | EN | VDD12 CMOS | high is on, low is power-down |
 
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| driver, three Nx = 10 instances | `xschem/sacpa_drv.sch` | IN OUT VSS |
+| power cell, two Nx = 10 instances | `xschem/sacpa_cell.sch` | B C VSS |
+| bias mirror with ballast | `xschem/sacpa_bias.sch` | REF VB VSS |
+| enable | `xschem/sacpa_en.sch` | EN IREF VBD VB1 VB2 VB3 VB4 VDD12 VSS |
+| core: four cells, their mirrors, odd-mode damping | `spice/sacpa_core.spice` | B1..B4 C1..C4 VB1..VB4 REF VSS |
+| input match, splitter, combiner | `spice/sacpa_passives.spice` | see `doc/passives.rst` |
+| top | `spice/sacpa.spice` | RFIN RFOUT VCC VDD12 VSS EN IREF |
+
+The driver takes its bias through the match's base winding, so it has no bias port, and the
+mirrors need no VDD12 because the reference line is fed by IREF alone. The mirrors share
+one reference line (the IREF pin). Each has an Nx = 1 reference transistor, diode-connected
+through a resistor that matches its stage's base resistance times the area ratio, and a
+ballast of about 650 ohm to its stage's bias node. The driver takes two mirror leaves. In
+power-down the enable network clamps every bias node and the reference line to VSS. On
+wake-up it drives a short PMOS pulse, timed by an RC of about 0.8 ns, into the reference
+line, where the reference transistors hold it near one Vbe.
+
 ## Using it
 
 The tools needed are ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
@@ -86,7 +108,8 @@ with `venv`, and `signoff`, the project's sign-off command. `signoff run` ends i
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-The main job runs every bench once at the typical corner and prints the table of figures:
+The main job runs every bench once at the typical corner and prints the table of figures.
+It exits non-zero while a row misses at tt, as vce_peak does now (1.68 V):
 
     make typical
 
@@ -100,8 +123,10 @@ the output at 3 dB compression is below 10 dBm. `make signoff` runs the whole si
 ## Run times
 
 One tt `pout4` run (2020 carrier periods of the whole amplifier, one thread) took 136 s on
-this machine, with seven other runs beside it. The whole `signoff run` took 8.5 minutes on 8
-cores. The whole CI run, from an empty build folder, is given in the next section.
+this machine, with seven other runs beside it. The whole CI run (`.ci/run` in a fresh clone,
+from an empty build folder) took 9 minutes 23 seconds on 8 cores, of which `signoff run`
+took 8.6 minutes. It used 62 CPU minutes in all, so a 2-core machine should need about 35
+minutes, which was not measured.
 
 ## Layout of the repository
 
