@@ -6,6 +6,8 @@ concrete cases through it by hand and with numpy, and reported only faults that 
 show with a failing case. A second reading of the plan and the specification added the cases
 R1 to R3. Nothing in either reading was simulated. The table keeps each case, what was done
 about it, the test or run that covers it, and where it stands after the first-cut runs.
+Figures in the table come from ``signoff run signoff/sacpa.toml`` on the schematic netlists,
+and for the combiner from its ``passives`` bench on the lumped model.
 
 .. list-table::
    :header-rows: 1
