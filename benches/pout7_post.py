@@ -9,7 +9,7 @@ import numpy as np
 
 from sacpa import MeasurementError
 from sacpa.power import dbm, fundamental_power
-from sacpa.settle import settling
+from sacpa.settle import require_settled
 from sacpa.wake import crossing, worst
 from sacpa.waves import read_wrdata
 
@@ -35,9 +35,7 @@ def main():
         high = float(np.max(enable))
         falling = crossing(t, enable, high / 2, rising=False)
         steady = t <= falling
-        settled, change = settling(t[steady], record["v(rfout)"][steady], F0)
-        if not settled:
-            raise MeasurementError(f"output not settled: last window {change:+.3f} dB from 5.5 ns earlier")
+        change = require_settled(t[steady], record["v(rfout)"][steady], F0)
         p_out = fundamental_power(t[steady], record["v(rfout)"][steady], F0, 50.0, 20)
         peaks = {name: float(np.max(record[node])) for name, node in COLLECTORS.items()}
         where, vce_peak = worst(peaks)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from sacpa import MeasurementError
 from sacpa.power import available_power, dbm, dc_power, fundamental_power, pae, phasor
-from sacpa.settle import settling
+from sacpa.settle import require_settled
 from sacpa.waves import periods_window, read_wrdata
 
 F0 = 60e9
@@ -22,9 +22,7 @@ def main():
     try:
         record = read_wrdata(folder / "pout.dat")
         t = record["time"]
-        settled, change = settling(t, record["v(rfout)"], F0)
-        if not settled:
-            raise MeasurementError(f"output not settled: last window {change:+.3f} dB from 5.5 ns earlier")
+        change = require_settled(t, record["v(rfout)"], F0)
         start, _ = periods_window(t, F0, WINDOW)
         source = abs(phasor(t, record["v(src)"], F0, start, WINDOW))
         p_in = available_power(source, SOURCE_OHMS)

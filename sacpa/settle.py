@@ -29,3 +29,11 @@ def settling(t, v, f0, periods=20, lag=5.5e-9, tolerance_db=0.02):
     end = t[-1]
     change = amplitude_db(t, v, f0, end, periods) - amplitude_db(t, v, f0, end - lag, periods)
     return bool(abs(change) <= tolerance_db), float(change)
+
+
+def require_settled(t, v, f0):
+    """The settling change in dB of a run that passes the settling test; an unsettled run fails."""
+    settled, change = settling(t, v, f0)
+    if not settled:
+        raise MeasurementError(f"output not settled: last window {change:+.3f} dB from 5.5 ns earlier")
+    return change

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sacpa import MeasurementError
-from sacpa.settle import amplitude_db, settling
+from sacpa.settle import amplitude_db, require_settled, settling
 
 F0 = 60e9
 TAU = 5.5e-9
@@ -50,3 +50,12 @@ def test_short_record_fails(uneven_time):
         settling(t, np.sin(2 * np.pi * F0 * t), F0)
     with pytest.raises(MeasurementError):
         amplitude_db(t, np.zeros_like(t), F0, t[-1])
+
+
+def test_require_settled(uneven_time):
+    t = uneven_time(STOP, 1 / (64 * F0))
+    _, tail = thermal_record(t, 0.3)
+    with pytest.raises(MeasurementError, match="not settled"):
+        require_settled(t, tail, F0)
+    flat = np.sin(2 * np.pi * F0 * t)
+    assert abs(require_settled(t, flat, F0)) < 0.02
