@@ -31,8 +31,6 @@ DEVICES = {
         XC2 B m2 cap_cmim w=20e-6 l=20e-6
         XRS1 m1 b1 VSS rsil w=1.5e-6 l=1e-6 b=0
         XRS2 m2 b2 VSS rsil w=1.5e-6 l=1e-6 b=0
-        XW1 C VSS cparasitic C=10f
-        XW2 B VSS cparasitic C=8f
     """,
     "sacpa_drv": """
         XQ1 OUT b1 VSS VSS npn13G2 Nx=10

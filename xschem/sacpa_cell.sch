@@ -25,8 +25,6 @@ T {0.6 pF bypass around the ballast
 4.4 ohm at 60 GHz} 220 500 0 0 0.2 0.2 {}
 T {12 ohm series base loss
 keeps K above 1 at ff_hot} 420 500 0 0 0.2 0.2 {}
-T {estimated wire load} 220 900 0 0 0.2 0.2 {}
-T {estimated wire load} 420 900 0 0 0.2 0.2 {}
 C {ipin.sym} -150 -130 0 0 {name=p1 lab=B}
 C {opin.sym} -150 -100 0 0 {name=p2 lab=C}
 C {iopin.sym} -150 -70 0 0 {name=p3 lab=VSS}
@@ -130,21 +128,3 @@ C {lab_pin.sym} 670 340 2 0 {name=l17 lab=C}
 C {lab_pin.sym} 590 400 0 0 {name=l18 lab=b2}
 C {lab_pin.sym} 670 460 2 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 710 400 2 0 {name=l20 lab=VSS}
-N 250 770 250 740 {}
-N 250 830 250 860 {}
-C {sg13g2_pr/cap_cpara.sym} 250 800 0 0 {name=W1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 250 740 2 0 {name=l23 lab=C}
-C {lab_pin.sym} 250 860 2 0 {name=l24 lab=VSS}
-N 450 770 450 740 {}
-N 450 830 450 860 {}
-C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=W2
-model=cparasitic
-C=8f
-spiceprefix=X
-}
-C {lab_pin.sym} 450 740 2 0 {name=l25 lab=B}
-C {lab_pin.sym} 450 860 2 0 {name=l26 lab=VSS}
