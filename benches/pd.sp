@@ -1,14 +1,14 @@
 * Sacpa power-down current of VCC and VDD12, bench reference apart
 .include ../spice/sacpa.spice
 
-.param vdd=0.9 vdd12=1.2 iref=3.6m
+.param vdd=0.9 vdd12=1.2 iref=4.3m
 
-* supplies; the reference, proportional to absolute temperature, has its own source
+* supplies; the reference, proportional to the square of absolute temperature, has its own source
 * so that its current is left out
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
 VREF vref 0 {vdd12}
-BIREF vref iref i = {iref}*(temper+273.15)/300.15
+BIREF vref iref i = {iref}*((temper+273.15)/300.15)**2
 VEN en 0 0
 
 RSRC rfin 0 50

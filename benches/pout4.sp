@@ -1,15 +1,15 @@
 * Sacpa output power and PAE, 4 dBm available at 60 GHz
 .include ../spice/sacpa.spice
 
-.param vdd=0.9 vdd12=1.2 iref=3.6m
+.param vdd=0.9 vdd12=1.2 iref=4.3m
 .param f0=60e9 pav=4
 .param vs={sqrt(8*50*1e-3*10**(pav/10))}
 .param tramp={20/f0}
 
-* supplies, and the bench reference, proportional to absolute temperature
+* supplies, and the bench reference, proportional to the square of absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
+BIREF vdd12 iref i = {iref}*((temper+273.15)/300.15)**2
 VEN en 0 {vdd12}
 
 * 50 ohm source whose envelope ramps over 20 periods

@@ -1,7 +1,7 @@
 * Sacpa peak Vce of every npn13G2, 7 dBm available, through enable and disable
 .include ../spice/sacpa.spice
 
-.param vdd=0.945 vdd12=1.32 iref=3.6m
+.param vdd=0.945 vdd12=1.32 iref=4.3m
 .param f0=60e9 pav=7
 .param vs={sqrt(8*50*1e-3*10**(pav/10))}
 .param tramp={20/f0}
@@ -10,10 +10,10 @@
 .param ton=1n tedge=100p tfall=34.3333n gap=2n
 .param ton2={tfall+gap}
 
-* supplies, and the bench reference, proportional to absolute temperature
+* supplies, and the bench reference, proportional to the square of absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
+BIREF vdd12 iref i = {iref}*((temper+273.15)/300.15)**2
 VEN enx 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd12} {tfall} {vdd12} {tfall+tedge} 0 {ton2} 0 {ton2+tedge} {vdd12})
 REN enx en 100
 

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Prints output power, PAE and DC power of a large-signal run, after its settling test."""
+"""Prints output power, PAE, DC power and the harmonics at RFOUT of a large-signal run, after its
+settling test."""
 
 import os
 import sys
 from pathlib import Path
 
 from sacpa import MeasurementError
-from sacpa.power import available_power, dbm, dc_power, fundamental_power, pae, phasor
+from sacpa.power import (
+    available_power, dbm, dc_power, fundamental_power, harmonic_levels, pae, phasor,
+)
 from sacpa.settle import require_settled
 from sacpa.waves import periods_window, read_wrdata
 
@@ -29,12 +32,15 @@ def main():
         p_out = fundamental_power(t, record["v(rfout)"], F0, LOAD_OHMS, WINDOW)
         p_dc = dc_power(t, [(vdd, record["i(vcc)"]), (vdd12, record["i(vdd12)"])], F0, WINDOW)
         efficiency = pae(p_out, p_in, p_dc)
+        harmonics = harmonic_levels(t, record["v(rfout)"], F0, WINDOW)
     except (MeasurementError, KeyError) as error:
         sys.exit(f"pout: {error}")
     print(f"pin_avail_dbm = {dbm(p_in):.4g}")
     print(f"pout_dbm = {dbm(p_out):.4g}")
     print(f"pae_pct = {efficiency:.4g}")
     print(f"pdc_mw = {p_dc * 1e3:.4g}")
+    print(f"hd2_dbc = {harmonics[2]:.4g}")
+    print(f"hd3_dbc = {harmonics[3]:.4g}")
     print(f"settling_db = {change:.3g}")
 
 

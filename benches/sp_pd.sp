@@ -1,12 +1,12 @@
 * Sacpa S-parameters, powered down, 1 to 120 GHz
 .include ../spice/sacpa.spice
 
-.param vdd=0.9 vdd12=1.2 iref=3.6m
+.param vdd=0.9 vdd12=1.2 iref=4.3m
 
-* supplies, and the bench reference, proportional to absolute temperature
+* supplies, and the bench reference, proportional to the square of absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
+BIREF vdd12 iref i = {iref}*((temper+273.15)/300.15)**2
 VEN en 0 0
 
 * ports

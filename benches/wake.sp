@@ -1,7 +1,7 @@
 * Sacpa wake-up from power-down with the 4 dBm carrier on, three enable rises
 .include ../spice/sacpa.spice
 
-.param vdd=0.9 vdd12=1.2 iref=3.6m
+.param vdd=0.9 vdd12=1.2 iref=4.3m
 .param f0=60e9 pav=4
 .param vs={sqrt(8*50*1e-3*10**(pav/10))}
 .param tramp={20/f0}
@@ -11,10 +11,10 @@
 .param tedge=100p
 .param ton1=1n toff1=31n ton2=31.4n toff2=46.4n ton3=48.4n
 
-* supplies, and the bench reference, proportional to absolute temperature
+* supplies, and the bench reference, proportional to the square of absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
-BIREF vdd12 iref i = {iref}*(temper+273.15)/300.15
+BIREF vdd12 iref i = {iref}*((temper+273.15)/300.15)**2
 VEN enx 0 PWL(0 0 {ton1} 0 {ton1+tedge} {vdd12} {toff1} {vdd12} {toff1+tedge} 0 {ton2} 0 {ton2+tedge} {vdd12}
 + {toff2} {vdd12} {toff2+tedge} 0 {ton3} 0 {ton3+tedge} {vdd12})
 REN enx en 100

@@ -4,7 +4,10 @@ Design review
 The plan was read before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and with numpy, and reported only faults that they could
 show with a failing case. A second reading of the plan and the specification added the cases
-R1 to R3. Nothing in either reading was simulated. The table keeps each case, what was done
+R1 to R3. Nothing in either reading was simulated. The cases L1 to L6 come from a reading of
+the first landing itself: its netlists, its decks, and the waveforms of its large-signal runs
+at several corners. The fixes proposed there were then checked by hand against the combiner
+model. The table keeps each case, what was done
 about it, the test or run that covers it, and where it stands after the first-cut runs.
 Figures in the table come from ``signoff run signoff/sacpa.toml`` on the schematic netlists,
 and for the combiner from its ``passives`` bench on the lumped model.
@@ -105,3 +108,61 @@ and for the combiner from its ``passives`` bench on the lumped model.
        below 10 dBm at 3 dB compression. The datasheet states the figure.
      - ``make sweep``, ``doc/compression.csv``
      - fixed (make target, not in CI)
+   * - L1
+     - The four corners left out fast and cold. At ff, 0.945 V and -20 C, S21 is 25.3 dB, K
+       falls to 0.075 near 46 GHz, abs(Delta) exceeds 1, S11 is close to 0 dB, and the
+       collectors crest at 2.08 V at 7 dBm.
+     - serious
+     - A fifth corner, ``ff_cold``, in the locked limits.
+     - every row at ``ff_cold``
+     - open
+   * - L2
+     - Small-signal gain spans 15 dB over the corners, from 10.5 dB at ss_hot to 25.3 dB at
+       ff_cold, mostly through temperature and the worst-case HBT. The cell current must stay
+       within about 2.3 dB between 10 dBm at ss_hot and a 1.6 V crest at the fast corners.
+     - serious
+     - Bound the cell swing by the average current that its mirror holds, through a stiff DC
+       base feed, with the reference's temperature slope set for that window, or let the gain
+       fall at cold.
+     - rows pout and pae at ss_hot; driver current of the ``dc`` bench at every corner
+     - open
+   * - L3
+     - At ss_hot the driver draws 28.6 mA, drops 0.29 V in its feed and goes into
+       quasi-saturation, so it clips and under-drives the cells. The six mirrors share one
+       reference node but have different base resistance per emitter unit (about 24.8 kohm in
+       the cells, 21.5 kohm in the driver), so the driver's share moves with beta, and a
+       reference resistor per stage can't correct that on a shared node.
+     - serious
+     - Equal base networks per emitter unit with one reference resistor, or a reference line
+       for the driver alone.
+     - rows pout and pae at ss_hot; driver current of the ``dc`` bench at every corner
+     - open
+   * - L4
+     - At ff_hot and 7 dBm a cell collector crests at 1.79 V, about 0.21 V above a sine with
+       the same trough and DC, because of its second and third harmonics. At tt and 4 dBm RFOUT
+       carries HD2 at -13.9 dBc and HD3 at -21.5 dBc. A 2f0 trap lowers the crest by only 0.05
+       to 0.1 V and pulls the odd mode from 111 to 87 GHz. Feed resistance at the cold ends can drop about
+       0.1 V before ss_hot loses 10 dBm, while ff_cold would need 0.24 V.
+     - serious
+     - Traps and feed resistance only as margin at ff_hot. The large-signal benches print HD2
+       and HD3 at RFOUT.
+     - ``hd2_dbc`` and ``hd3_dbc`` of ``pout4`` and ``pout7``; row vce_peak
+     - open
+   * - L5
+     - The locked core row (S21 on the drawn core) passes a broken core. One dead instance
+       costs 1.16 dB and passes at every corner, a dead cell fails only at ss_hot, and a bridged
+       ballast or a missing odd-mode resistor is never seen.
+     - serious
+     - Own rows on the extracted core: spread of the four cells' DC currents under 10 %,
+       spread of the per-cell gain to RFOUT under 1 dB, and the ``odd`` bench. A planted layout
+       fault must be caught by LVS or by these rows.
+     - the core's own rows on its extracted netlist (``dc``, ``cellgain``, ``odd``); the planted
+       layout fault
+     - open
+   * - L6
+     - A harmonic trap placed inside the combiner moves the ITR that the ``passives`` bench reads
+       from 4.62 to 3.24, so the itr row fails for a reason that is not the combiner.
+     - serious
+     - Any trap goes in its own subcircuit, outside the network that ``passives`` measures.
+     - row itr; a trap only in its own subcircuit
+     - no trap is used

@@ -28,6 +28,32 @@ def fundamental_power(t, v, f0, r_load, periods, end=None):
     return abs(phasor(t, v, f0, start, periods)) ** 2 / (2 * r_load)
 
 
+def harmonic_levels(t, v, f0, periods, orders=(2, 3), end=None):
+    """Amplitude of each harmonic in `orders` relative to the fundamental, in dBc.
+
+    Taken over the last `periods` whole periods ending at `end`, the window that
+    fundamental_power uses. Linear interpolation between ngspice's steps h lowers
+    harmonic n by about (pi n f0 h)^2 / 3, so at a 0.4 ps step cap HD3 reads about
+    0.13 dB low.
+    """
+    start, _ = periods_window(t, f0, periods, end)
+    fundamental = abs(phasor(t, v, f0, start, periods))
+
+    # rounding leaves a flat record a fundamental near 1e-17 of its level
+    if not fundamental > 1e-9 * np.max(np.abs(v)):
+        raise MeasurementError("no fundamental in the window")
+    levels = {}
+    for order in orders:
+        order = whole(order, "harmonic")
+        if order < 2:
+            raise MeasurementError(f"harmonic {order} is not above the fundamental")
+        amplitude = abs(phasor(t, v, f0, start, periods, order))
+        if not amplitude > 0:
+            raise MeasurementError(f"no harmonic {order} in the window")
+        levels[order] = float(20 * np.log10(amplitude / fundamental))
+    return levels
+
+
 def available_power(v_source_peak, r_source):
     """Available power of a Thevenin source of open-circuit peak amplitude Vs, |Vs|^2 / (8 Rs)."""
     r_source = _positive(r_source, "source resistance")

@@ -14,9 +14,10 @@ XBIASD1 IREF VBD VSS sacpa_bias
 XBIASD2 IREF VBD VSS sacpa_bias
 
 * driver supply feed
-* The driver's cold end sits about 0.2 V below VCC, so the driver clips before its collector
-* reaches 1.6 V and, at 7 dBm, before it can drive the cells into saturation.
-XRFEED VCC vd VSS rsil w=20e-6 l=28e-6 b=0
+* About 5 ohm of rppd drops 0.1 to 0.15 V, so the driver clips before its collector reaches
+* 1.6 V at 7 dBm. It is rppd and not rsil because rsil rises by a fifth at 85 C, which put the
+* driver into quasi-saturation at ss_hot.
+XRFEED VCC vd VSS rppd w=40e-6 l=0.5e-6 b=0
 
 * splitter, core and combiner
 XSPLIT cd vd b1 b2 b3 b4 vb1 vb2 vb3 vb4 VSS sacpa_splitter

@@ -29,22 +29,22 @@ DEVICES = {
         XR2 B b2 VSS rppd w=0.5e-6 l=2e-6 b=0
         XC1 B m1 cap_cmim w=20e-6 l=20e-6
         XC2 B m2 cap_cmim w=20e-6 l=20e-6
-        XRS1 m1 b1 VSS rsil w=1.5e-6 l=1e-6 b=0
-        XRS2 m2 b2 VSS rsil w=1.5e-6 l=1e-6 b=0
+        XRS1 m1 b1 VSS rppd w=20e-6 l=0.5e-6 b=0
+        XRS2 m2 b2 VSS rppd w=20e-6 l=0.5e-6 b=0
     """,
     "sacpa_drv": """
         XQ1 OUT b1 VSS VSS npn13G2 Nx=10
         XQ2 OUT b2 VSS VSS npn13G2 Nx=10
         XQ3 OUT b3 VSS VSS npn13G2 Nx=10
-        XR1 IN b1 VSS rppd w=0.5e-6 l=2e-6 b=0
-        XR2 IN b2 VSS rppd w=0.5e-6 l=2e-6 b=0
-        XR3 IN b3 VSS rppd w=0.5e-6 l=2e-6 b=0
+        XR1 IN b1 VSS rppd w=0.5e-6 l=2.6e-6 b=0
+        XR2 IN b2 VSS rppd w=0.5e-6 l=2.6e-6 b=0
+        XR3 IN b3 VSS rppd w=0.5e-6 l=2.6e-6 b=0
         XC1 IN m1 cap_cmim w=20e-6 l=20e-6
         XC2 IN m2 cap_cmim w=20e-6 l=20e-6
         XC3 IN m3 cap_cmim w=20e-6 l=20e-6
-        XRS1 m1 b1 VSS rsil w=1.5e-6 l=1e-6 b=0
-        XRS2 m2 b2 VSS rsil w=1.5e-6 l=1e-6 b=0
-        XRS3 m3 b3 VSS rsil w=1.5e-6 l=1e-6 b=0
+        XRS1 m1 b1 VSS rppd w=11e-6 l=0.5e-6 b=0
+        XRS2 m2 b2 VSS rppd w=11e-6 l=0.5e-6 b=0
+        XRS3 m3 b3 VSS rppd w=11e-6 l=0.5e-6 b=0
         XW1 OUT VSS cparasitic C=10f
         XW2 IN VSS cparasitic C=8f
     """,

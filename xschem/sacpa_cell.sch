@@ -14,8 +14,9 @@ T {rppd ballast, about 1.2 kohm
 per instance for DC current sharing} -30 100 0 0 0.2 0.2 {}
 T {0.6 pF bypass around the ballast
 4.4 ohm at 60 GHz} 220 100 0 0 0.2 0.2 {}
-T {12 ohm series base loss
-keeps K above 1 at ff_hot} 420 100 0 0 0.2 0.2 {}
+T {about 10 ohm series base loss in rppd,
+whose flat TC damps ff_cold without
+costing ss_hot, as rsil did} 420 100 0 0 0.2 0.2 {}
 T {two Nx=10 instances for 20 emitter units
 the model holds for Nx 1 to 10 only
 every instance draws its own mismatch} 620 500 0 0 0.2 0.2 {}
@@ -23,8 +24,9 @@ T {rppd ballast, about 1.2 kohm
 per instance for DC current sharing} -30 500 0 0 0.2 0.2 {}
 T {0.6 pF bypass around the ballast
 4.4 ohm at 60 GHz} 220 500 0 0 0.2 0.2 {}
-T {12 ohm series base loss
-keeps K above 1 at ff_hot} 420 500 0 0 0.2 0.2 {}
+T {about 10 ohm series base loss in rppd,
+whose flat TC damps ff_cold without
+costing ss_hot, as rsil did} 420 500 0 0 0.2 0.2 {}
 C {ipin.sym} -150 -130 0 0 {name=p1 lab=B}
 C {opin.sym} -150 -100 0 0 {name=p2 lab=C}
 C {iopin.sym} -150 -70 0 0 {name=p3 lab=VSS}
@@ -54,10 +56,10 @@ C {lab_pin.sym} 250 -60 2 0 {name=l3 lab=B}
 C {lab_pin.sym} 250 60 2 0 {name=l4 lab=m1}
 N 450 -30 450 -60 {}
 N 450 30 450 60 {}
-C {sg13g2_pr/rsil.sym} 450 0 0 0 {name=RS1
-w=1.5e-6
-l=1e-6
-model=rsil
+C {sg13g2_pr/rppd.sym} 450 0 0 0 {name=RS1
+w=20e-6
+l=0.5e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -104,10 +106,10 @@ C {lab_pin.sym} 250 340 2 0 {name=l13 lab=B}
 C {lab_pin.sym} 250 460 2 0 {name=l14 lab=m2}
 N 450 370 450 340 {}
 N 450 430 450 460 {}
-C {sg13g2_pr/rsil.sym} 450 400 0 0 {name=RS2
-w=1.5e-6
-l=1e-6
-model=rsil
+C {sg13g2_pr/rppd.sym} 450 400 0 0 {name=RS2
+w=20e-6
+l=0.5e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0

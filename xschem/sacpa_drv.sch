@@ -7,28 +7,37 @@ E {}
 T {Sacpa driver} -150 -200 0 0 0.5 0.5 {}
 T {the pins are in port order, which the SPICE above
 instantiates by position} -60 -150 0 0 0.2 0.2 {}
-T {rppd ballast, about 1.2 kohm
-per instance for DC current sharing} -30 90 0 0 0.2 0.2 {}
+T {rppd ballast, about 1.5 kohm, so the
+base network per emitter unit equals
+the cells' and the mirror ratio holds
+when beta falls} -30 90 0 0 0.2 0.2 {}
 T {0.6 pF bypass around the ballast
 4.4 ohm at 60 GHz} 220 90 0 0 0.2 0.2 {}
-T {12 ohm series base loss
-keeps K above 1 at ff_hot} 420 90 0 0 0.2 0.2 {}
+T {about 15 ohm series base loss in rppd,
+sized with the cells' for K above 1
+at ff_cold} 420 90 0 0 0.2 0.2 {}
 T {three Nx=10 instances, 30 emitter units
 for about 28 mA class A (0.9 mA per unit)} 620 90 0 0 0.2 0.2 {}
-T {rppd ballast, about 1.2 kohm
-per instance for DC current sharing} -30 440 0 0 0.2 0.2 {}
+T {rppd ballast, about 1.5 kohm, so the
+base network per emitter unit equals
+the cells' and the mirror ratio holds
+when beta falls} -30 440 0 0 0.2 0.2 {}
 T {0.6 pF bypass around the ballast
 4.4 ohm at 60 GHz} 220 440 0 0 0.2 0.2 {}
-T {12 ohm series base loss
-keeps K above 1 at ff_hot} 420 440 0 0 0.2 0.2 {}
+T {about 15 ohm series base loss in rppd,
+sized with the cells' for K above 1
+at ff_cold} 420 440 0 0 0.2 0.2 {}
 T {three Nx=10 instances, 30 emitter units
 for about 28 mA class A (0.9 mA per unit)} 620 440 0 0 0.2 0.2 {}
-T {rppd ballast, about 1.2 kohm
-per instance for DC current sharing} -30 790 0 0 0.2 0.2 {}
+T {rppd ballast, about 1.5 kohm, so the
+base network per emitter unit equals
+the cells' and the mirror ratio holds
+when beta falls} -30 790 0 0 0.2 0.2 {}
 T {0.6 pF bypass around the ballast
 4.4 ohm at 60 GHz} 220 790 0 0 0.2 0.2 {}
-T {12 ohm series base loss
-keeps K above 1 at ff_hot} 420 790 0 0 0.2 0.2 {}
+T {about 15 ohm series base loss in rppd,
+sized with the cells' for K above 1
+at ff_cold} 420 790 0 0 0.2 0.2 {}
 T {three Nx=10 instances, 30 emitter units
 for about 28 mA class A (0.9 mA per unit)} 620 790 0 0 0.2 0.2 {}
 T {estimated wire load} 220 1140 0 0 0.2 0.2 {}
@@ -40,7 +49,7 @@ N 0 -30 0 -60 {}
 N 0 30 0 60 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=0.5e-6
-l=2e-6
+l=2.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -62,10 +71,10 @@ C {lab_pin.sym} 250 -60 2 0 {name=l13 lab=IN}
 C {lab_pin.sym} 250 60 2 0 {name=l14 lab=m1}
 N 450 -30 450 -60 {}
 N 450 30 450 60 {}
-C {sg13g2_pr/rsil.sym} 450 0 0 0 {name=RS1
-w=1.5e-6
-l=1e-6
-model=rsil
+C {sg13g2_pr/rppd.sym} 450 0 0 0 {name=RS1
+w=11e-6
+l=0.5e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -90,7 +99,7 @@ N 0 320 0 290 {}
 N 0 380 0 410 {}
 C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R2
 w=0.5e-6
-l=2e-6
+l=2.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -112,10 +121,10 @@ C {lab_pin.sym} 250 290 2 0 {name=l23 lab=IN}
 C {lab_pin.sym} 250 410 2 0 {name=l24 lab=m2}
 N 450 320 450 290 {}
 N 450 380 450 410 {}
-C {sg13g2_pr/rsil.sym} 450 350 0 0 {name=RS2
-w=1.5e-6
-l=1e-6
-model=rsil
+C {sg13g2_pr/rppd.sym} 450 350 0 0 {name=RS2
+w=11e-6
+l=0.5e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -140,7 +149,7 @@ N 0 670 0 640 {}
 N 0 730 0 760 {}
 C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R3
 w=0.5e-6
-l=2e-6
+l=2.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -162,10 +171,10 @@ C {lab_pin.sym} 250 640 2 0 {name=l33 lab=IN}
 C {lab_pin.sym} 250 760 2 0 {name=l34 lab=m3}
 N 450 670 450 640 {}
 N 450 730 450 760 {}
-C {sg13g2_pr/rsil.sym} 450 700 0 0 {name=RS3
-w=1.5e-6
-l=1e-6
-model=rsil
+C {sg13g2_pr/rppd.sym} 450 700 0 0 {name=RS3
+w=11e-6
+l=0.5e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
