@@ -5,9 +5,9 @@ CELLS := sacpa_cell sacpa_drv sacpa_bias sacpa_en
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES := passives sp sp_pd odd pout4 pout7 wake pd
 
-.PHONY: all venv netlists test typical sweep signoff clean
+.PHONY: all venv netlists layout layout-png test typical sweep signoff clean
 
-all: netlists venv
+all: netlists venv layout
 
 venv: build/venv/.done
 
@@ -20,6 +20,28 @@ netlists: $(NETLISTS)
 
 build/netlists/%.spice: xschem/%.sch xschem/netlist.sh
 	xschem/netlist.sh $* build/netlists
+
+# drawn core, its schematic netlist and a picture of it
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/mag/sacpa_core.gds build/netlists/sacpa_core.spice
+
+build/mag/sacpa_core.gds: mag/sacpa_core.tcl mag/sacpa_pcell.py
+	mkdir -p build/mag
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) mag/sacpa_core.tcl </dev/null >build/mag/sacpa_core.log 2>&1 \
+		|| { tail -20 build/mag/sacpa_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/mag/sacpa_core.log; echo "magic wrote no $@" >&2; exit 1; }
+	@grep '^sacpa_core:' build/mag/sacpa_core.log
+
+# xschem comments out a top cell's .subckt lines, which the core needs back
+build/netlists/sacpa_core.spice: spice/sacpa_core.spice build/netlists/sacpa_cell.spice build/netlists/sacpa_bias.spice
+	{ cat spice/sacpa_core.spice; \
+	  sed -e '/^\*\* sch_path/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		build/netlists/sacpa_cell.spice build/netlists/sacpa_bias.spice; } >$@
+
+layout-png: build/mag/sacpa_core.gds
+	klayout -zz -rd gds=build/mag/sacpa_core.gds -rd png=doc/sacpa_core_layout.png -r mag/sacpa_core_png.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

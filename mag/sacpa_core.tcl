@@ -1,0 +1,307 @@
+# Sacpa power core, written to build/mag/sacpa_core.gds (make layout, from the project root)
+
+# device sizes (um), w then l, with the kind (rppd or rsil) first for the bypass series resistor
+set cell_nx 10
+set ballast {0.5 2}
+set bypass_res {rppd 20 0.5}
+set bypass_cap {20 20}
+set ref_nx 1
+set mirror_res {0.5 45}
+set bias_res {0.5 1}
+set decouple_cap {36 36}
+set odd_res {1 0.5}
+
+# floorplan (um)
+set bus 6
+set collector_bus 8
+set vss_bus 8
+set ref_line 1.5
+set tile_gap 8
+
+set out build/mag
+file mkdir $out/pcells
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Tile coordinates: x runs from the tile's own left edge, mirrored when flip is -1
+set origin 0
+set flip 1
+
+proc gx {x} {
+    global origin flip
+    return [expr {$origin + $flip * $x}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    set a [gx $x1]
+    set b [gx $x2]
+    box [um [expr {min($a, $b)}]] [um $y1] [um [expr {max($a, $b)}]] [um $y2]
+}
+
+proc rect {layers x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+# Metal from level low to level high over the box, with the vias between. TopVia1 is set
+# in further because TopMetal1 must enclose it by 0.42. A stack stays 1.8 above a cmim,
+# because the PCell's TopMetal1 plate can reach within 0.03 of the MIM edge (24u x 24u).
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.35 : 0.06}]
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc place {cell x y} {
+    global flip
+    setbox $x $y $x $y
+    if {$flip > 0} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell h child 0 0
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# kit PCells, one KLayout run each
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+proc pcell {name device params} {
+    global out
+    exec -ignorestderr klayout -zz -rd device=$device -rd cell=$name -rd params=$params \
+        -rd out=$out/pcells/$name.gds -r mag/sacpa_pcell.py
+    gds read $out/pcells/$name.gds
+}
+
+proc resistor {name device size} {
+    pcell $name $device w=[lindex $size 0]u,l=[lindex $size 1]u,b=0
+}
+
+proc capacitor {name size} {
+    pcell $name cmim w=[lindex $size 0]u,l=[lindex $size 1]u
+}
+
+gds readonly true
+gds rescale false
+pcell core_npn npn13G2 Nx=$cell_nx
+pcell core_npn_ref npn13G2 Nx=$ref_nx
+resistor core_ballast rppd $ballast
+resistor core_bypass_res [lindex $bypass_res 0] [lrange $bypass_res 1 2]
+capacitor core_bypass_cap $bypass_cap
+resistor core_mirror_res rppd $mirror_res
+resistor core_bias_res rppd $bias_res
+capacitor core_decouple_cap $decouple_cap
+resistor core_odd_res rppd $odd_res
+
+# npn13G2 outline and strips, from its PCell: fingers 1.85 apart
+set span [expr {1.85 * ($cell_nx - 1)}]
+set ref_span [expr {1.85 * ($ref_nx - 1)}]
+set ref_collector_top [expr {$ref_nx > 1 ? 1.46 : 1.25}]
+
+lassign $ballast ballast_w ballast_l
+lassign $bypass_res series_kind series_w series_l
+lassign $bypass_cap bypass_w bypass_l
+lassign $mirror_res mirror_w mirror_l
+lassign $bias_res bias_w bias_l
+lassign $decouple_cap decouple_w decouple_l
+lassign $odd_res odd_w odd_l
+
+# contact metal starts 0.13 beyond an rppd body, 0.07 beyond an rsil body
+set series_end [expr {$series_kind eq "rsil" ? 0.07 : 0.13}]
+
+# columns of a tile: instance, mirror, instance
+set column [expr {max($span + 6.7, $bypass_w + 1.2, max($series_w, 4) + $ballast_w + 8.5) + 2}]
+set mirror_column [expr {max(4.5 + $decouple_w + 1.5, 14 + $ref_span)}]
+set mirror_x [expr {$column + 2}]
+set second_x [expr {$mirror_x + $mirror_column + 2}]
+set tile [expr {$second_x + $column}]
+set width [expr {4 * $tile + 5 * $tile_gap}]
+
+# rows, from the base bus at the bottom edge to the collector bus at the top edge
+set cap_top [expr {$bus + 3 + max($bypass_l, $decouple_l)}]
+set res_y [expr {$cap_top + 5.6}]
+set ref_y [expr {max($res_y + max($ballast_l, $series_l, $bias_l) + 1.5, $bus + 2 + $mirror_l + 0.8)}]
+set vss_y [expr {$ref_y + $ref_line + 1.5}]
+set vss_top [expr {$vss_y + $vss_bus}]
+set q_y [expr {$vss_top + 1 + 3.33}]
+set collector_y [expr {$q_y + 4.3}]
+set height [expr {$collector_y + $collector_bus}]
+
+# One power transistor with its ballast, bypass cap and the bypass's series resistor
+proc instance {x0} {
+    global column span bypass_w bypass_l series_w series_l series_end ballast_w ballast_l
+    global cap_top res_y vss_top q_y collector_y bus
+    set qx [expr {$x0 + 1 + 3.35}]
+    set xc [expr {$x0 + ($column - $bypass_w) / 2.0}]
+    set left [expr {$qx - 0.925}]
+    set right [expr {$qx + $span + 0.925}]
+    set sx [expr {$x0 + 1}]
+    set lx [expr {$sx + max($series_w, 4) + 3.5}]
+
+    # transistor, emitter down to VSS, collector up to the bus
+    place core_npn $qx $q_y
+    rect m3 $left [expr {$vss_top - 0.5}] $right [expr {$q_y + 0.77}]
+    rect via2 [expr {$qx - 0.85}] [expr {$q_y - 0.7}] [expr {$qx + $span + 0.85}] [expr {$q_y + 0.7}]
+    rect m1 $left [expr {$q_y + 1.02}] $right $collector_y
+    stack 1 7 $left $collector_y $right [expr {$collector_y + 3}]
+
+    # bypass cap, top plate on the base bus
+    set cap_y [expr {$cap_top - $bypass_l}]
+    set cap_right [expr {$xc + $bypass_w - 0.55}]
+    set strap [expr {$cap_right - min($bypass_w - 1.1, 28)}]
+    place core_bypass_cap $xc $cap_y
+    rect m7 $strap 1 $cap_right [expr {$cap_top - 0.55}]
+    rect via6 $strap [expr {$cap_y + 0.55}] $cap_right [expr {$cap_top - 0.55}]
+
+    # base down to the ballast
+    set bx1 [expr {$lx + $ballast_w / 2.0 - 2.75}]
+    set bx2 [expr {$bx1 + 5.5}]
+    rect m7 [expr {min($bx1, $cap_right - 5)}] [expr {$cap_top - 3}] [expr {max($bx2, $cap_right)}] [expr {$cap_top + 4.8}]
+    stack 1 7 $bx1 [expr {$cap_top + 1.8}] $bx2 [expr {$cap_top + 4.8}]
+
+    # bottom plate up to the series resistor
+    rect m5 [expr {min($sx, $xc)}] $cap_top [expr {max($sx + 4, $xc + 1)}] [expr {$cap_top + 4.8}]
+    stack 1 5 $sx [expr {$cap_top + 1.8}] [expr {$sx + 4}] [expr {$cap_top + 4.8}]
+
+    # ballast and series resistor, their upper ends on the transistor base
+    place core_bypass_res $sx $res_y
+    place core_ballast $lx $res_y
+    set lead [expr {$sx + min($series_w, 4)}]
+    rect m1 $sx [expr {$cap_top + 3}] $lead [expr {$res_y - $series_end}]
+    rect m1 $lx [expr {$cap_top + 3}] [expr {$lx + $ballast_w}] [expr {$res_y - 0.13}]
+    rect m1 $sx [expr {$res_y + $series_l + $series_end}] $lead [expr {$q_y - 1.1}]
+    rect m1 $lx [expr {$res_y + $ballast_l + 0.13}] [expr {$lx + $ballast_w}] [expr {$q_y - 1.1}]
+    rect m1 [expr {min($sx, $qx - 0.975)}] [expr {$q_y - 1.26}] \
+        [expr {max($lx + $ballast_w, $qx + $span + 0.975)}] [expr {$q_y - 1.02}]
+}
+
+# The cell's mirror: its reference transistor sits between the cell's two transistors
+proc mirror {x0 k} {
+    global mirror_w mirror_l bias_w bias_l decouple_w decouple_l ref_span ref_collector_top
+    global cap_top res_y ref_y vss_y vss_top q_y
+    set qx [expr {$x0 + 7}]
+    set left [expr {$qx - 0.925}]
+    set right [expr {$qx + $ref_span + 0.925}]
+
+    # reference transistor, collector on REF
+    place core_npn_ref $qx $q_y
+    rect m3 $left [expr {$vss_top - 0.5}] $right [expr {$q_y + 0.77}]
+    rect via2 [expr {$qx - 0.85}] [expr {$q_y - 0.7}] [expr {$qx + $ref_span + 0.85}] [expr {$q_y + 0.7}]
+    set sx [expr {$right + 3.2}]
+    rect m1 $qx [expr {$q_y + 1.01}] [expr {$sx + 1.5}] [expr {$q_y + $ref_collector_top}]
+    stack 1 2 $sx [expr {$q_y - 0.5}] [expr {$sx + 1.5}] [expr {$q_y + $ref_collector_top}]
+    rect m2 $sx $ref_y [expr {$sx + 1.5}] [expr {$q_y + $ref_collector_top}]
+
+    # REF to base through the long rppd, beside the decoupling cap
+    set mx [expr {$x0 + 1}]
+    set my [expr {$ref_y - 0.8 - $mirror_l}]
+    place core_mirror_res $mx $my
+    rect m1 $mx [expr {$my + $mirror_l + 0.13}] [expr {$mx + $mirror_w}] [expr {$ref_y + 1.2}]
+    rect via1 $mx [expr {$ref_y + 0.2}] [expr {$mx + $mirror_w}] [expr {$ref_y + 1.2}]
+    rect m1 $mx [expr {$my - 0.43}] [expr {$x0 + 3}] [expr {$my - 0.13}]
+    rect m1 [expr {$x0 + 2.2}] [expr {$my - 0.43}] [expr {$x0 + 3}] [expr {$q_y - 1.02}]
+    rect m1 [expr {$x0 + 2.2}] [expr {$q_y - 1.26}] $qx [expr {$q_y - 1.02}]
+
+    # decoupling cap, bottom plate up to the VSS bus
+    set dx [expr {$x0 + 4.5}]
+    set dy [expr {$cap_top - $decouple_l}]
+    place core_decouple_cap $dx $dy
+    rect m5 [expr {$dx + 1}] $cap_top [expr {$dx + 8}] [expr {$vss_y + 1}]
+
+    # VB: top plate, bias rppd and pin
+    set vx1 [expr {$dx + $decouple_w - 7}]
+    set vx2 [expr {$dx + $decouple_w - 0.5}]
+    set strap [expr {$dx + $decouple_w - 0.55 - min($decouple_w - 1.1, 28)}]
+    rect via6 $strap [expr {$dy + 0.55}] [expr {$dx + $decouple_w - 0.55}] [expr {$cap_top - 0.55}]
+    pin VB$k m7 $strap [expr {$dy + 0.55}] [expr {$dx + $decouple_w - 0.55}] [expr {$cap_top - 0.55}]
+    rect m7 $vx1 [expr {$cap_top - 3}] $vx2 [expr {$cap_top + 4.8}]
+    stack 1 7 $vx1 [expr {$cap_top + 1.8}] $vx2 [expr {$cap_top + 4.8}]
+    set bx [expr {$dx + $decouple_w - 4}]
+    place core_bias_res $bx $res_y
+    rect m1 $bx [expr {$cap_top + 3}] [expr {$bx + $bias_w}] [expr {$res_y - 0.13}]
+    rect m1 $bx [expr {$res_y + $bias_l + 0.13}] [expr {$bx + $bias_w}] [expr {$ref_y + 1.2}]
+    rect via1 $bx [expr {$ref_y + 0.2}] [expr {$bx + $bias_w}] [expr {$ref_y + 1.2}]
+}
+
+# Substrate ties under the VSS bus
+proc tie {x} {
+    global vss_y vss_top
+    rect ptap [expr {$x - 0.6}] [expr {$vss_y + 0.4}] [expr {$x + 0.6}] [expr {$vss_top - 0.4}]
+    rect ptapc [expr {$x - 0.5}] [expr {$vss_y + 0.5}] [expr {$x + 0.5}] [expr {$vss_top - 0.5}]
+    stack 1 3 [expr {$x - 0.5}] [expr {$vss_y + 0.5}] [expr {$x + 0.5}] [expr {$vss_top - 0.5}]
+}
+
+# One power cell with its mirror, k from 1 to 4
+proc cell {k left mirrored} {
+    global origin flip tile column mirror_x mirror_column second_x bus q_y collector_y collector_bus
+    if {$mirrored} {
+        set origin [expr {$left + $tile}]
+        set flip -1
+    } else {
+        set origin $left
+        set flip 1
+    }
+    instance 0
+    mirror $mirror_x $k
+    instance $second_x
+    tie [expr {$column + 1}]
+    tie [expr {$mirror_x + $mirror_column + 1}]
+    pin B$k m7 0 0 $tile $bus
+    pin C$k m7 0 $collector_y $tile [expr {$collector_y + $collector_bus}]
+}
+
+load sacpa_core -silent
+
+# cells 3 and 4 mirror cells 2 and 1 about the centre, so both combiner branches match
+for {set k 1} {$k <= 4} {incr k} {
+    set left [expr {$tile_gap + ($k - 1) * ($tile + $tile_gap)}]
+    cell $k $left [expr {$k > 2}]
+}
+set origin 0
+set flip 1
+
+# shared VSS bus and reference line
+rect {m3 m4 m5 m6} 0 $vss_y $width $vss_top
+rect via3 0.1 [expr {$vss_y + 0.1}] [expr {$width - 0.1}] [expr {$vss_top - 0.1}]
+rect via4 0.1 [expr {$vss_y + 0.1}] [expr {$width - 0.1}] [expr {$vss_top - 0.1}]
+rect via5 0.5 [expr {$vss_y + 0.5}] [expr {$width - 0.5}] [expr {$vss_top - 0.5}]
+pin VSS m6 0 $vss_y 6 $vss_top
+rect m2 0 $ref_y $width [expr {$ref_y + $ref_line}]
+pin REF m2 0 $ref_y 3 [expr {$ref_y + $ref_line}]
+for {set k 0} {$k <= 4} {incr k} {
+    tie [expr {$tile_gap / 2.0 + $k * ($tile + $tile_gap)}]
+}
+
+# odd-mode damping between neighbouring bases, in the gaps of the base bus
+proc damping {gap} {
+    global tile_gap odd_w odd_l
+    set centre [expr {$gap + $tile_gap / 2.0}]
+    set rx [expr {$centre - $odd_w / 2.0}]
+    set ry 2.5
+    place core_odd_res $rx $ry
+    stack 1 7 [expr {$gap - 3.5}] 1 [expr {$gap - 0.5}] 5
+    stack 1 7 [expr {$gap + $tile_gap + 0.5}] 1 [expr {$gap + $tile_gap + 3.5}] 5
+    rect m1 [expr {$gap - 3.5}] [expr {$ry - 0.43}] [expr {$rx + $odd_w - 0.02}] [expr {$ry - 0.13}]
+    rect m1 [expr {$rx + 0.02}] [expr {$ry + $odd_l + 0.13}] [expr {$gap + $tile_gap + 3.5}] [expr {$ry + $odd_l + 0.43}]
+}
+for {set k 1} {$k <= 3} {incr k} {
+    damping [expr {$k * ($tile + $tile_gap)}]
+}
+
+puts [format "sacpa_core: %.2f x %.2f um" $width $height]
+gds write $out/sacpa_core.gds
+quit -noprompt
