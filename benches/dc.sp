@@ -15,7 +15,7 @@ RLOAD rfout 0 50
 XDUT rfin rfout vcc vdd12 0 en iref sacpa
 
 .options method=gear reltol=1e-4
-.save v(vcc) i(vcc) i(vdd12) v(xdut.vd) v(xdut.xsplit.nma) v(xdut.xsplit.nmb)
+.save v(xdut.vc) i(vcc) i(vdd12) v(xdut.vd) v(xdut.xsplit.nma) v(xdut.xsplit.nmb)
 + v(xdut.xcomb.np1) v(xdut.xcomb.np2) v(xdut.xcomb.np3) v(xdut.xcomb.np4)
 
 * Currents are read from a transient, because a failed operating point silently becomes one.
@@ -29,10 +29,10 @@ set wr_vecnames
 tran 10p 30n 0 50p
 let i_drv = (v(xdut.vd) - v(xdut.xsplit.nma)) / @r.xdut.xsplit.rma[resistance]
 + + (v(xdut.vd) - v(xdut.xsplit.nmb)) / @r.xdut.xsplit.rmb[resistance]
-let i_cell1 = (v(vcc) - v(xdut.xcomb.np1)) / @r.xdut.xcomb.rp1[resistance]
-let i_cell2 = (v(vcc) - v(xdut.xcomb.np2)) / @r.xdut.xcomb.rp2[resistance]
-let i_cell3 = (v(vcc) - v(xdut.xcomb.np3)) / @r.xdut.xcomb.rp3[resistance]
-let i_cell4 = (v(vcc) - v(xdut.xcomb.np4)) / @r.xdut.xcomb.rp4[resistance]
+let i_cell1 = (v(xdut.vc) - v(xdut.xcomb.np1)) / @r.xdut.xcomb.rp1[resistance]
+let i_cell2 = (v(xdut.vc) - v(xdut.xcomb.np2)) / @r.xdut.xcomb.rp2[resistance]
+let i_cell3 = (v(xdut.vc) - v(xdut.xcomb.np3)) / @r.xdut.xcomb.rp3[resistance]
+let i_cell4 = (v(xdut.vc) - v(xdut.xcomb.np4)) / @r.xdut.xcomb.rp4[resistance]
 wrdata dc.dat i_drv i_cell1 i_cell2 i_cell3 i_cell4 i(vcc) i(vdd12)
 .endc
 

@@ -47,8 +47,8 @@ Peak Vce at 7 dBm (row vce_peak)
 The first full run of ``pout7`` at 0.945 V and 1.32 V gave 1.95 V at ff_hot and 1.88 V at
 tt, on the driver, with the cells at 1.75 V at tt. Both stages swing to their supply at
 7 dBm, so the collector peaks near 2 VCC less the knee, and at ff_hot the harmonics add
-about 0.2 V. At the same time ``pout4`` gave only 8.95 dBm at ss_hot, where the chain runs
-out of gain. Both rows together need the cell's fundamental swing to stay between 0.43 V
+about 0.2 V. At the same time ``pout4`` gave only 8.95 dBm at ss_hot, which we then took for a
+chain out of gain. The note "Output power at ss_hot" below gives the cause found later. Both rows together need the cell's fundamental swing to stay between 0.43 V
 (10 dBm at ss_hot through the 1.17 dB combiner at r_cell of 28.6 ohm) and about 0.5 V
 (1.6 V less 0.945 V less the harmonics at ff_hot). That is a window of 1.6 dB across
 process, temperature, supply and 3 dB of drive, for a chain whose small-signal gain moves
@@ -95,3 +95,106 @@ With attempt 2 and the corrected match, the full sign-off run gives 1.79 V at ff
 8.86 dBm at ss_hot. Both rows stay open in ``signoff/pending``. A fix probably needs a limiter
 whose level does not follow the process, or a cell whose gain does, and neither fits the
 first cut.
+
+Output power at ss_hot
+----------------------
+
+The first landing gave 8.86 dBm at ss_hot with 4 dBm available. The chain was not short of
+gain. Runs of ``pout4`` at ss_hot showed a clipping driver and under-driven cells: a cell
+collector had a DC level of 0.836 V, a fundamental of 0.380 V and a trough of 0.41 V, while
+the driver collector sat at 0.536 V with its trough at 0.24 V. The driver drew 28.6 mA at
+ss_hot against 18.3 mA at tt, while the cells stayed near 11.2 mA. Two things pushed it
+there:
+
+- The six mirror references share the IREF line, and the driver's base network per emitter
+  unit (about 21.5 kohm) was smaller than the cells' (about 24.8 kohm). Where beta falls, the
+  base current's drop then favours the driver, and the driver's quasi-saturation lowers its
+  beta further.
+- The 10 ohm feed of the driver was rsil, whose sheet resistance is 14 % higher at the wcs
+  corner and rises by 0.31 %/K, so it was about 13 ohm at ss_hot and dropped 0.38 V. The
+  driver's base-collector junction was forward-biased by 0.27 V.
+
+We lengthened the driver's ballast from 2 to 2.6 um, so every stage has the same base network
+per unit, and made the feed about 5 ohm of rppd, whose resistance hardly moves with
+temperature. The ``dc`` bench now gives a driver current of 1.49 to 1.50 times the mean cell
+current at every corner (row ``drv_cell_ratio``), and ``pout4`` at ss_hot gave 10.85 dBm with
+the reference change below.
+
+Rollett K at ff_cold
+--------------------
+
+At the new ff_cold corner the ``sp`` bench gave S21 of 25.7 dB and K of 0.06 at 46 GHz, with
+abs(Delta) of 1.05. The series base resistors of the driver and the cells were rsil. Its sheet
+resistance is lowest at the bcs corner (6.02 against 7.98 ohm per square at wcs) and it falls
+at cold, so the damping was weakest exactly where the gain was highest. A longer rsil closes K
+at ff_cold but costs as much gain at ss_hot (with 3 um instead of 1 um in the cells, K 0.63 at
+ff_cold and S21 7.5 dB at ss_hot). We changed them to wide rppd, whose spread is smaller and
+whose temperature coefficient is near zero: 20 um by 0.5 um in the cells and 11 um by 0.5 um
+in the driver, about 10 and 15 ohm. On the schematic K is then 1.16 at ff_cold with S21 of
+10.74 dB at ss_hot.
+
+Reference current
+-----------------
+
+With the fixes above and a reference proportional to absolute temperature, ``pout4`` gave
+10.1 dBm at ss_hot in 8 ns comparison runs. A reference that rises as the square of absolute
+temperature gave 10.24 dBm at ss_hot but 9.99 dBm at ss_cold (settled ``signoff sim`` runs),
+because the cells then idle at 0.71 of their tt current at -20 C. We kept the square law and
+raised the reference from 3.6 to 4.3 mA at 27 C. That gave 10.85 dBm at ss_hot and 10.49 dBm
+at ss_cold, a DC power of 105 mW at tt, and K of 1.16 at ff_cold, because the input match
+moves less at the higher current.
+
+Peak Vce at 7 dBm, second round
+-------------------------------
+
+After the changes above, ``pout7`` at ff_cold gave 2.09 V on the cells and 1.71 V on the
+driver. The cells' swing then had to be bounded by something that does not follow the gain,
+which spans 10 dB from ss_hot to ff_cold. Each attempt below was run as the project's
+``pout4`` (ss_hot, 4 dBm) and ``pout7`` (ff_cold, 7 dBm, with its enable edges) decks on the
+schematic netlists, each run settled by the project's rule, with the change applied to a
+copy of the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pout, ss_hot
+     - Cells, ff_cold
+     - Driver, ff_cold
+     - Result
+   * - none (the design above)
+     - 10.85 dBm
+     - 2.09 V
+     - 1.71 V
+     -
+   * - 1: about 2.5 ohm of rppd feeding the four primaries' cold ends together
+     - 9.49 dBm
+     - 1.65 V
+     - 1.71 V
+     - The cells' mean current rises only 1.5 times more at ff_cold and 7 dBm than at ss_hot
+       and 4 dBm, so the drop that holds ff_cold down costs ss_hot its margin. Not kept alone.
+   * - 2: ballast doubled in every stage (cells 4 um, driver 4.6 um, reference resistor 85 um)
+     - 11.14 dBm
+     - 2.05 V
+     - 1.70 V
+     - The bias falls under drive only as far as the ballast drop allows, and at 1.08 V on
+       VDD12 the reference line has a few tens of millivolts to spare. Not kept.
+   * - 3: a series cmim and winding from each cell collector to VSS, resonant near 120 GHz
+       (30 fF, 59 pH), a 20 fF trap at the driver collector, and about 1 ohm of rppd feeding
+       the primaries
+     - 10.66 dBm
+     - 1.61 V
+     - 1.62 V
+     - The crest at ff_cold had been 0.6 V above a sine with the same trough, from the second
+       harmonic that in-phase cells add. The traps take most of it, and the feed takes the
+       rest where the cells draw the most. The peaks left were transients: the cells 1.60 V
+       about 3 ns after the enable rises, while the transistors are still cold, and the
+       driver 1.62 V just after the enable falls. Kept.
+   * - 3 with a driver clamp five times wider
+     - 10.55 dBm
+     - 1.60 V
+     - 1.60 V
+     - The driver spends less time half biased with its drive on. Kept.
+
+The traps live in their own subcircuit, ``sacpa_trap``, outside the combiner, so the
+``passives`` bench still measures the combiner alone.

@@ -3,6 +3,9 @@
 .include sacpa_passives.spice
 .include sacpa_core.spice
 
+* coupling of the two primaries of a branch, in splitter and combiner alike; a deck may set it
+.param kpp=0.56
+
 .subckt sacpa RFIN RFOUT VCC VDD12 VSS EN IREF
 
 * input match and driver
@@ -19,10 +22,25 @@ XBIASD2 IREF VBD VSS sacpa_bias
 * driver into quasi-saturation at ss_hot.
 XRFEED VCC vd VSS rppd w=40e-6 l=0.5e-6 b=0
 
+* second-harmonic trap at the driver collector, 20 fF with 88 pH
+XTRAPD cd VSS sacpa_trap cw=3.6u ltrap=88p
+
 * splitter, core and combiner
-XSPLIT cd vd b1 b2 b3 b4 vb1 vb2 vb3 vb4 VSS sacpa_splitter
+XSPLIT cd vd b1 b2 b3 b4 vb1 vb2 vb3 vb4 VSS sacpa_splitter kpp={kpp}
 XCORE b1 b2 b3 b4 c1 c2 c3 c4 vb1 vb2 vb3 vb4 IREF VSS sacpa_core
-XCOMB c1 c2 c3 c4 VCC RFOUT VSS sacpa_combiner
+XCOMB c1 c2 c3 c4 vc RFOUT VSS sacpa_combiner kpp={kpp}
+
+* cell supply feed
+* About 1 ohm of rppd shared by the four primaries. The cells' mean current rises from about
+* 60 mA at rest to 120 mA at 7 dBm and the fast corner, so the cold ends drop by up to 0.12 V
+* exactly where the crest would otherwise pass 1.6 V, and by less at ss_hot and 4 dBm.
+XCFEED VCC vc VSS rppd w=300e-6 l=0.8e-6 b=0
+
+* second-harmonic traps at the cell collectors, 30 fF with 59 pH
+XTRAP1 c1 VSS sacpa_trap
+XTRAP2 c2 VSS sacpa_trap
+XTRAP3 c3 VSS sacpa_trap
+XTRAP4 c4 VSS sacpa_trap
 
 * enable
 XEN EN IREF VBD vb1 vb2 vb3 vb4 VDD12 VSS sacpa_en

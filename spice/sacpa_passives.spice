@@ -83,3 +83,14 @@ XC2 VCC VSS cap_cmim w=36u l=36u
 XC3 VCC VSS cap_cmim w=36u l=36u
 XC4 VCC VSS cap_cmim w=36u l=36u
 .ends sacpa_combiner
+
+* second-harmonic trap
+* A series cmim and winding from a collector to VSS, resonant near 120 GHz. In-phase cells add
+* their even harmonics, and without it the collector crest at 7 dBm sits 0.4 to 0.6 V above a
+* sine with the same trough. It stays out of sacpa_combiner so that the passives bench measures
+* the combiner alone. At 60 GHz it adds about 40 fF to the collector.
+.subckt sacpa_trap A VSS ltrap=59p cw=4.4u
+XC A nc cap_cmim w={cw} l={cw}
+L nc nl {ltrap}
+R nl VSS {6.2831853*60e9*ltrap/15}
+.ends sacpa_trap

@@ -65,7 +65,7 @@ DEVICES = {
         XMPA chg ENB VDD12 VDD12 sg13_lv_pmos w=20u l=0.13u ng=8
         XMPB IREF END chg VDD12 sg13_lv_pmos w=20u l=0.13u ng=8
         XMS IREF ENB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
-        XMC0 VBD ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+        XMC0 VBD ENB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8
         XMC1 VB1 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
         XMC2 VB2 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
         XMC3 VB3 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2

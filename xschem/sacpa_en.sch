@@ -26,8 +26,11 @@ line, where the reference transistors
 clamp it at one Vbe} 240 690 0 0 0.2 0.2 {}
 T {shunts the bench reference
 in power-down} 540 690 0 0 0.2 0.2 {}
-T {clamps the bias node
-in power-down} -60 990 0 0 0.2 0.2 {}
+T {clamps the driver bias in power-down,
+five times the cells' clamp: a slow clamp
+leaves the driven driver in class C with
+its feed drop gone, and its collector
+reached 1.72 V at ff_cold} -60 990 0 0 0.2 0.2 {}
 T {clamps the bias node
 in power-down} 240 990 0 0 0.2 0.2 {}
 T {clamps the bias node
@@ -203,8 +206,8 @@ N 20 930 20 960 {}
 N 20 900 80 900 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MC0
 l=0.13u
-w=4u
-ng=2
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
