@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CELLS := sacpa_cell sacpa_drv sacpa_bias sacpa_en
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES := passives sp sp_pd odd pout4 pout7 wake pd
+BENCHES := passives sp sp_pd odd dc cellgain pout4 pout7 wake pd
 
 .PHONY: all venv netlists layout layout-png test typical sweep signoff clean
 

@@ -12,11 +12,30 @@ set decouple_cap {36 36}
 set odd_res {1 0.5}
 
 # floorplan (um)
-set bus 6
-set collector_bus 8
+set base_strap 3
+set base_riser 2.5
+set cap_clear 5
+set collector_strap 4
+set collector_taps 2
+set riser_overlap 6.5
+set damping_span 3
 set vss_bus 8
 set ref_line 1.5
 set tile_gap 8
+
+# Via towers from Metal1 up to the top metals. Their lower metals stay small, because Magic
+# charges every level of a stack with its own fringe. A TopMetal pad of 2.1 holds one TopVia2.
+set tower_core 0.8
+set tower_pad 2.1
+set collector_core 1.8
+set collector_pad 4
+
+# We assumed 10 mA average and 30 mA peak in each power transistor (20 and 60 mA a cell), and
+# allowed about 1 mA/um of Metal1, 0.35 mA for each cut of Via1 to Via4 and 5 mA/um of the 3 um
+# TopMetal2 at average current. These are our own figures, not the kit's. At most two fingers
+# (about 2 mA) reach a tap along the 2.3 um Metal1 riser, and each tap holds 16 cuts of Via1 to
+# Via4, 4 of TopVia1 and 2 of TopVia2. The 4 um strap carries 5 mA/um where the winding lands
+# at one end, and half that where it lands between the transistors.
 
 set out build/mag
 file mkdir $out/pcells
@@ -58,6 +77,29 @@ proc stack {low high x1 y1 x2 y2} {
         set inset [expr {$level == 5 ? 0.35 : 0.06}]
         rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
             [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# A via tower centred on (cx, cy), from Metal1 to level high (6 or 7). The Metal1 to Metal5
+# core is core wide and holds the TopVia1 cuts, which the TopMetal pad encloses by 0.42 or more.
+proc tower {cx cy core high} {
+    global tower_pad
+    set half [expr {$core / 2.0}]
+    set pad [expr {max($core + 0.7, $tower_pad) / 2.0}]
+    for {set level 1} {$level <= 5} {incr level} {
+        rect m$level [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    }
+    for {set level 6} {$level <= $high} {incr level} {
+        rect m$level [expr {$cx - $pad}] [expr {$cy - $pad}] [expr {$cx + $pad}] [expr {$cy + $pad}]
+    }
+    for {set level 1} {$level <= 4} {incr level} {
+        rect via$level [expr {$cx - $half + 0.06}] [expr {$cy - $half + 0.06}] \
+            [expr {$cx + $half - 0.06}] [expr {$cy + $half - 0.06}]
+    }
+    rect via5 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    if {$high == 7} {
+        rect via6 [expr {$cx - $pad + 0.06}] [expr {$cy - $pad + 0.06}] \
+            [expr {$cx + $pad - 0.06}] [expr {$cy + $pad - 0.06}]
     }
 }
 
@@ -123,28 +165,42 @@ lassign $odd_res odd_w odd_l
 # contact metal starts 0.13 beyond an rppd body, 0.07 beyond an rsil body
 set series_end [expr {$series_kind eq "rsil" ? 0.07 : 0.13}]
 
-# columns of a tile: instance, mirror, instance
+# Columns of a tile: mirror, instance, instance. The two instances sit side by side so that
+# the base and collector straps span one pair only.
 set column [expr {max($span + 6.7, $bypass_w + 1.2, max($series_w, 4) + $ballast_w + 8.5) + 2}]
 set mirror_column [expr {max(4.5 + $decouple_w + 1.5, 14 + $ref_span)}]
-set mirror_x [expr {$column + 2}]
-set second_x [expr {$mirror_x + $mirror_column + 2}]
+set first_x [expr {$mirror_column + 2}]
+set second_x [expr {$first_x + $column + 2}]
 set tile [expr {$second_x + $column}]
 set width [expr {4 * $tile + 5 * $tile_gap}]
 
-# rows, from the base bus at the bottom edge to the collector bus at the top edge
-set cap_top [expr {$bus + 3 + max($bypass_l, $decouple_l)}]
+# rows, from the base strap at the bottom edge to the collector strap at the top edge
+set cap_top [expr {$base_strap + $cap_clear + max($bypass_l, $decouple_l)}]
 set res_y [expr {$cap_top + 5.6}]
-set ref_y [expr {max($res_y + max($ballast_l, $series_l, $bias_l) + 1.5, $bus + 2 + $mirror_l + 0.8)}]
+set ref_y [expr {max($res_y + max($ballast_l, $series_l, $bias_l) + 1.5, $base_strap + 2 + $mirror_l + 0.8)}]
 set vss_y [expr {$ref_y + $ref_line + 1.5}]
 set vss_top [expr {$vss_y + $vss_bus}]
 set q_y [expr {$vss_top + 1 + 3.33}]
-set collector_y [expr {$q_y + 4.3}]
-set height [expr {$collector_y + $collector_bus}]
+set tap_y [expr {$q_y + 1.15 + $collector_core / 2.0}]
+set collector_y [expr {$tap_y - max($collector_core + 0.7, $tower_pad) / 2.0}]
+set height [expr {$collector_y + $collector_strap}]
+
+# Collector tap k of the power transistor in the instance at x0, and the half size of its pad
+proc tap_x {x0 k} {
+    global span collector_taps
+    return [expr {$x0 + 1 + 3.35 + $span * ($k + 0.5) / $collector_taps}]
+}
+
+proc tap_half {} {
+    global collector_core collector_pad tower_pad
+    return [expr {max($collector_core + 0.7, $tower_pad, $collector_pad) / 2.0}]
+}
 
 # One power transistor with its ballast, bypass cap and the bypass's series resistor
 proc instance {x0} {
     global column span bypass_w bypass_l series_w series_l series_end ballast_w ballast_l
-    global cap_top res_y vss_top q_y collector_y bus
+    global cap_top res_y vss_top q_y tap_y collector_taps collector_core base_riser riser_overlap
+    global tower_core tower_pad
     set qx [expr {$x0 + 1 + 3.35}]
     set xc [expr {$x0 + ($column - $bypass_w) / 2.0}]
     set left [expr {$qx - 0.925}]
@@ -152,26 +208,33 @@ proc instance {x0} {
     set sx [expr {$x0 + 1}]
     set lx [expr {$sx + max($series_w, 4) + 3.5}]
 
-    # transistor, emitter down to VSS, collector up to the bus
+    # transistor, emitter down to VSS, collector up through its taps
     place core_npn $qx $q_y
     rect m3 $left [expr {$vss_top - 0.5}] $right [expr {$q_y + 0.77}]
     rect via2 [expr {$qx - 0.85}] [expr {$q_y - 0.7}] [expr {$qx + $span + 0.85}] [expr {$q_y + 0.7}]
-    rect m1 $left [expr {$q_y + 1.02}] $right $collector_y
-    stack 1 7 $left $collector_y $right [expr {$collector_y + 3}]
+    rect m1 $left [expr {$q_y + 1.02}] $right [expr {$tap_y + $collector_core / 2.0 + 0.35}]
+    set pad [expr {max($collector_core + 0.7, $tower_pad) / 2.0}]
+    set half [tap_half]
+    for {set k 0} {$k < $collector_taps} {incr k} {
+        set tx [tap_x $x0 $k]
+        tower $tx $tap_y $collector_core 7
+        rect {m6 m7} [expr {$tx - $half}] [expr {$tap_y - $pad}] [expr {$tx + $half}] [expr {$tap_y + $pad}]
+        rect via6 [expr {$tx - $half + 0.06}] [expr {$tap_y - $pad + 0.06}] \
+            [expr {$tx + $half - 0.06}] [expr {$tap_y + $pad - 0.06}]
+    }
 
-    # bypass cap, top plate on the base bus
+    # bypass cap, top plate up to the base strap
     set cap_y [expr {$cap_top - $bypass_l}]
     set cap_right [expr {$xc + $bypass_w - 0.55}]
-    set strap [expr {$cap_right - min($bypass_w - 1.1, 28)}]
     place core_bypass_cap $xc $cap_y
-    rect m7 $strap 1 $cap_right [expr {$cap_top - 0.55}]
-    rect via6 $strap [expr {$cap_y + 0.55}] $cap_right [expr {$cap_top - 0.55}]
+    rect m7 [expr {$cap_right - $base_riser}] 0 $cap_right [expr {$cap_y + $riser_overlap}]
+    rect via6 [expr {$cap_right - $base_riser}] [expr {$cap_y + 0.55}] $cap_right [expr {$cap_y + $riser_overlap}]
 
-    # base down to the ballast
-    set bx1 [expr {$lx + $ballast_w / 2.0 - 2.75}]
-    set bx2 [expr {$bx1 + 5.5}]
-    rect m7 [expr {min($bx1, $cap_right - 5)}] [expr {$cap_top - 3}] [expr {max($bx2, $cap_right)}] [expr {$cap_top + 4.8}]
-    stack 1 7 $bx1 [expr {$cap_top + 1.8}] $bx2 [expr {$cap_top + 4.8}]
+    # top plate down to the ballast on TopMetal1
+    set bx [expr {$lx + $ballast_w / 2.0}]
+    set by [expr {$cap_top + 1.8 + $tower_pad / 2.0}]
+    tower $bx $by $tower_core 6
+    rect m6 [expr {$bx - $tower_pad / 2.0}] [expr {$cap_top - 2}] [expr {$bx + $tower_pad / 2.0}] $by
 
     # bottom plate up to the series resistor
     rect m5 [expr {min($sx, $xc)}] $cap_top [expr {max($sx + 4, $xc + 1)}] [expr {$cap_top + 4.8}]
@@ -189,10 +252,10 @@ proc instance {x0} {
         [expr {max($lx + $ballast_w, $qx + $span + 0.975)}] [expr {$q_y - 1.02}]
 }
 
-# The cell's mirror: its reference transistor sits between the cell's two transistors
+# The cell's mirror, with its reference transistor in the transistor row beside the cell
 proc mirror {x0 k} {
     global mirror_w mirror_l bias_w bias_l decouple_w decouple_l ref_span ref_collector_top
-    global cap_top res_y ref_y vss_y vss_top q_y
+    global cap_top res_y ref_y vss_y vss_top q_y tower_core tower_pad
     set qx [expr {$x0 + 7}]
     set left [expr {$qx - 0.925}]
     set right [expr {$qx + $ref_span + 0.925}]
@@ -222,15 +285,12 @@ proc mirror {x0 k} {
     place core_decouple_cap $dx $dy
     rect m5 [expr {$dx + 1}] $cap_top [expr {$dx + 8}] [expr {$vss_y + 1}]
 
-    # VB: top plate, bias rppd and pin
-    set vx1 [expr {$dx + $decouple_w - 7}]
-    set vx2 [expr {$dx + $decouple_w - 0.5}]
-    set strap [expr {$dx + $decouple_w - 0.55 - min($decouple_w - 1.1, 28)}]
-    rect via6 $strap [expr {$dy + 0.55}] [expr {$dx + $decouple_w - 0.55}] [expr {$cap_top - 0.55}]
-    pin VB$k m7 $strap [expr {$dy + 0.55}] [expr {$dx + $decouple_w - 0.55}] [expr {$cap_top - 0.55}]
-    rect m7 $vx1 [expr {$cap_top - 3}] $vx2 [expr {$cap_top + 4.8}]
-    stack 1 7 $vx1 [expr {$cap_top + 1.8}] $vx2 [expr {$cap_top + 4.8}]
+    # VB: top plate to the bias rppd on TopMetal1, with the pin on the lead
     set bx [expr {$dx + $decouple_w - 4}]
+    set vx [expr {$bx + $bias_w / 2.0}]
+    set vy [expr {$cap_top + 1.8 + $tower_pad / 2.0}]
+    tower $vx $vy $tower_core 6
+    pin VB$k m6 [expr {$vx - $tower_pad / 2.0}] [expr {$cap_top - 2}] [expr {$vx + $tower_pad / 2.0}] $vy
     place core_bias_res $bx $res_y
     rect m1 $bx [expr {$cap_top + 3}] [expr {$bx + $bias_w}] [expr {$res_y - 0.13}]
     rect m1 $bx [expr {$res_y + $bias_l + 0.13}] [expr {$bx + $bias_w}] [expr {$ref_y + 1.2}]
@@ -245,9 +305,31 @@ proc tie {x} {
     stack 1 3 [expr {$x - 0.5}] [expr {$vss_y + 0.5}] [expr {$x + 0.5}] [expr {$vss_top - 0.5}]
 }
 
-# One power cell with its mirror, k from 1 to 4
+# Odd-mode damping between two bases, centred on x. The base straps end on its towers.
+proc damping {x} {
+    global odd_w odd_l base_strap tower_core damping_span
+    set rx [expr {$x - $odd_w / 2.0}]
+    set ry [expr {$base_strap / 2.0 - $odd_l / 2.0}]
+    set half [expr {$tower_core / 2.0}]
+    set x1 [expr {$x - $damping_span}]
+    set x2 [expr {$x + $damping_span}]
+    place core_odd_res $rx $ry
+    foreach tx [list $x1 $x2] {
+        tower $tx [expr {$base_strap / 2.0}] $tower_core 7
+        rect m1 [expr {$tx - $half}] [expr {$ry - 0.43}] [expr {$tx + $half}] [expr {$ry + $odd_l + 0.43}]
+    }
+    rect m1 $x1 [expr {$ry - 0.43}] [expr {$rx + $odd_w - 0.02}] [expr {$ry - 0.13}]
+    rect m1 [expr {$rx + 0.02}] [expr {$ry + $odd_l + 0.13}] $x2 [expr {$ry + $odd_l + 0.43}]
+}
+
+# One power cell with its mirror, k from 1 to 4, in tile coordinates with the mirror side at 0.
+# Cells 2 and 3 meet at the centre with their instance sides. Each outer pair is damped under
+# the inner cell's mirror, halfway along the run between the two first risers, so that the
+# outer and inner base straps come out about equally long.
 proc cell {k left mirrored} {
-    global origin flip tile column mirror_x mirror_column second_x bus q_y collector_y collector_bus
+    global origin flip tile tile_gap column mirror_column first_x second_x
+    global bypass_w base_riser base_strap collector_y collector_strap collector_taps
+    global tower_pad damping_span
     if {$mirrored} {
         set origin [expr {$left + $tile}]
         set flip -1
@@ -255,13 +337,28 @@ proc cell {k left mirrored} {
         set origin $left
         set flip 1
     }
-    instance 0
-    mirror $mirror_x $k
+    mirror 0 $k
+    instance $first_x
     instance $second_x
-    tie [expr {$column + 1}]
-    tie [expr {$mirror_x + $mirror_column + 1}]
-    pin B$k m7 0 0 $tile $bus
-    pin C$k m7 0 $collector_y $tile [expr {$collector_y + $collector_bus}]
+    tie [expr {$mirror_column + 1}]
+    tie [expr {$first_x + $column + 1}]
+
+    set riser [expr {$first_x + ($column + $bypass_w) / 2.0 - 0.55 - $base_riser}]
+    set outer [expr {($riser - $tile_gap) / 2.0}]
+    set reach [expr {$damping_span - $tower_pad / 2.0}]
+    if {$k == 2 || $k == 3} {
+        damping $outer
+        set strap_left [expr {$outer + $reach}]
+        set strap_right [expr {$tile + $tile_gap / 2.0 - $reach}]
+    } else {
+        set strap_left $riser
+        set strap_right [expr {$tile + $tile_gap + $outer - $reach}]
+    }
+    pin B$k m7 $strap_left 0 $strap_right $base_strap
+
+    set c1 [expr {[tap_x $first_x 0] - [tap_half]}]
+    set c2 [expr {[tap_x $second_x [expr {$collector_taps - 1}]] + [tap_half]}]
+    pin C$k m7 $c1 $collector_y $c2 [expr {$collector_y + $collector_strap}]
 }
 
 load sacpa_core -silent
@@ -286,21 +383,8 @@ for {set k 0} {$k <= 4} {incr k} {
     tie [expr {$tile_gap / 2.0 + $k * ($tile + $tile_gap)}]
 }
 
-# odd-mode damping between neighbouring bases, in the gaps of the base bus
-proc damping {gap} {
-    global tile_gap odd_w odd_l
-    set centre [expr {$gap + $tile_gap / 2.0}]
-    set rx [expr {$centre - $odd_w / 2.0}]
-    set ry 2.5
-    place core_odd_res $rx $ry
-    stack 1 7 [expr {$gap - 3.5}] 1 [expr {$gap - 0.5}] 5
-    stack 1 7 [expr {$gap + $tile_gap + 0.5}] 1 [expr {$gap + $tile_gap + 3.5}] 5
-    rect m1 [expr {$gap - 3.5}] [expr {$ry - 0.43}] [expr {$rx + $odd_w - 0.02}] [expr {$ry - 0.13}]
-    rect m1 [expr {$rx + 0.02}] [expr {$ry + $odd_l + 0.13}] [expr {$gap + $tile_gap + 3.5}] [expr {$ry + $odd_l + 0.43}]
-}
-for {set k 1} {$k <= 3} {incr k} {
-    damping [expr {$k * ($tile + $tile_gap)}]
-}
+# odd-mode damping between the two centre cells, in the middle gap
+damping [expr {$width / 2.0}]
 
 puts [format "sacpa_core: %.2f x %.2f um" $width $height]
 gds write $out/sacpa_core.gds
