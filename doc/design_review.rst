@@ -8,9 +8,10 @@ R1 to R3. Nothing in either reading was simulated. The cases L1 to L6 come from 
 the first landing itself: its netlists, its decks, and the waveforms of its large-signal runs
 at several corners. The fixes proposed there were then checked by hand against the combiner
 model. The table keeps each case, what was done
-about it, the test or run that covers it, and where it stands after the first-cut runs.
-Figures in the table come from ``signoff run signoff/sacpa.toml`` on the schematic netlists,
-and for the combiner from its ``passives`` bench on the lumped model.
+about it, the test or run that covers it, and where it stands. Figures in the Status column
+of DR3 and L1 to L6 come from ``signoff run signoff/sacpa.toml`` with the core extracted,
+the others from the first-cut runs on the schematic netlists, and for the combiner from its
+``passives`` bench on the lumped model.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +43,8 @@ and for the combiner from its ``passives`` bench on the lumped model.
      - Driver of 30 emitter units, fed by two mirror leaves, from a supply node about 0.2 V
        below VCC, so it clips before its collector reaches 1.6 V.
      - rows pout, pae, vce_peak
-     - the driver peaks at 1.41 V at 7 dBm (pout7, ff_hot); pout at ss_hot stays open
+     - driver current held at 1.5 times a cell's at every corner (row drv_cell_ratio);
+       pout 10.45 dBm at ss_hot on the extracted core
    * - DR4
      - Anti-phase patterns of the cells are not loaded by RFOUT and resonate near 100 GHz.
      - serious
@@ -115,7 +117,8 @@ and for the combiner from its ``passives`` bench on the lumped model.
      - serious
      - A fifth corner, ``ff_cold``, in the locked limits.
      - every row at ``ff_cold``
-     - open
+     - closed: every row runs at ff_cold; K 1.96 and peak Vce 1.56 V there on the
+       extracted core
    * - L2
      - Small-signal gain spans 15 dB over the corners, from 10.5 dB at ss_hot to 25.3 dB at
        ff_cold, mostly through temperature and the worst-case HBT. The cell current must stay
@@ -125,7 +128,9 @@ and for the combiner from its ``passives`` bench on the lumped model.
        base feed, with the reference's temperature slope set for that window, or let the gain
        fall at cold.
      - rows pout and pae at ss_hot; driver current of the ``dc`` bench at every corner
-     - open
+     - closed: rppd series base damping, a reference rising as the square of
+       absolute temperature at 4.3 mA, and second-harmonic traps; S21 spans 9.4 to 18.2 dB
+       and pout is 10.45 dBm at ss_hot on the extracted core
    * - L3
      - At ss_hot the driver draws 28.6 mA, drops 0.29 V in its feed and goes into
        quasi-saturation, so it clips and under-drives the cells. The six mirrors share one
@@ -136,7 +141,8 @@ and for the combiner from its ``passives`` bench on the lumped model.
      - Equal base networks per emitter unit with one reference resistor, or a reference line
        for the driver alone.
      - rows pout and pae at ss_hot; driver current of the ``dc`` bench at every corner
-     - open
+     - fixed: driver ballast 2.6 um for equal base networks per unit and an rppd
+       feed; the driver draws 1.49 to 1.50 times the mean cell current at every corner
    * - L4
      - At ff_hot and 7 dBm a cell collector crests at 1.79 V, about 0.21 V above a sine with
        the same trough and DC, because of its second and third harmonics. At tt and 4 dBm RFOUT
@@ -147,7 +153,9 @@ and for the combiner from its ``passives`` bench on the lumped model.
      - Traps and feed resistance only as margin at ff_hot. The large-signal benches print HD2
        and HD3 at RFOUT.
      - ``hd2_dbc`` and ``hd3_dbc`` of ``pout4`` and ``pout7``; row vce_peak
-     - open
+     - closed, not as the row expected: in the whole amplifier the traps took about
+       0.4 V off the crest at ff_cold, because the second harmonic dominated it at full drive;
+       with a 1 ohm shared cell feed the worst crest is 1.56 V (driver, just after wake-up, ff_cold)
    * - L5
      - The locked core row (S21 on the drawn core) passes a broken core. One dead instance
        costs 1.16 dB and passes at every corner, a dead cell fails only at ss_hot, and a bridged
@@ -158,11 +166,13 @@ and for the combiner from its ``passives`` bench on the lumped model.
        fault must be caught by LVS or by these rows.
      - the core's own rows on its extracted netlist (``dc``, ``cellgain``, ``odd``); the planted
        layout fault
-     - open
+     - own rows in the core's configuration, met around the extracted core but held
+       open with a tool reason (the undrawn driver counts against them); the bridged-ballast
+       fault is caught by LVS
    * - L6
      - A harmonic trap placed inside the combiner moves the ITR that the ``passives`` bench reads
        from 4.62 to 3.24, so the itr row fails for a reason that is not the combiner.
      - serious
      - Any trap goes in its own subcircuit, outside the network that ``passives`` measures.
      - row itr; a trap only in its own subcircuit
-     - no trap is used
+     - the traps are ``sacpa_trap``, outside ``sacpa_combiner``; itr stays 4.62

@@ -77,6 +77,26 @@ with 370 fF at tt). The bench keeps a stand-in of 6 ohm and 350 fF for each base
 (10.6 in the combiner, 2.9 in the splitter) has been compared with a drawn winding at
 k = 0.75. The figures hold for the model as the specification gives it.
 
+Second-harmonic trap
+--------------------
+
+``sacpa_trap`` is a cmim in series with a winding (the same Q model) from one node to VSS,
+resonant near 120 GHz. The top level puts one at each cell collector (30 fF, 59 pH) and one
+at the driver collector (20 fF, 88 pH). The four cells run in phase, so their second
+harmonics add at RFOUT, and without the traps the collector crest at 7 dBm and ff_cold stood
+0.6 V above a sine with the same trough. At 60 GHz a cell trap adds about 40 fF to its
+collector. The traps stay out of ``sacpa_combiner``, so the ``passives`` bench measures the
+combiner alone, and its ITR and loss are those of the combiner.
+
+Supply feeds
+------------
+
+The four primaries' cold ends (node ``vc``) are fed from VCC through about 1 ohm of rppd, and
+the splitter's middle windings (node ``vd``) through about 5 ohm. Both sit at the top level.
+The cells' mean current rises from about 40 mA at rest to about 100 mA at 7 dBm at ff_cold,
+so the drop is largest where the crest would be highest. The combiner's own cold-end cmims
+decouple ``vc``.
+
 Input match
 -----------
 
@@ -118,8 +138,9 @@ figures of the cell with the highest r_cell are printed, because that cell runs 
 swing first.
 
 The k_pp = 0.56 column is from ``signoff run signoff/sacpa.toml`` (bench ``passives``, lumped
-model). The combiner rows at k_pp = 0.4 and 0.7 are from hand runs of the same deck with
-``kpp`` changed. The splitter was not rerun at those two values after its retuning.
+model). The k_pp = 0.4 and 0.7 columns are from ``signoff sim signoff/sacpa.toml passives
+--corner tt --at kpp=0.4`` (and 0.7), the crossing runs of ``doc/crossings.rst``, with the
+splitter and combiner at the same k_pp.
 
 .. list-table:: Figures at 60 GHz, typical cmim corner
    :header-rows: 1
@@ -162,21 +183,23 @@ model). The combiner rows at k_pp = 0.4 and 0.7 are from hand runs of the same d
    * - ``splitter_loss_db``
      - at most 1.2
      - 0.56
-     - not run
-     - not run
+     - 0.57
+     - 0.56
    * - ``z_drv_re``, ``z_drv_im`` (ohm)
      - reported
      - 5.7, 7.0
-     - not run
-     - not run
+     - 5.6, 7.6
+     - 5.8, 6.5
    * - ``match_s11_db`` (base stand-in)
      - reported
      - -11.0
-     - not run
-     - not run
+     - -11.0
+     - -11.0
 
 Rerunning
 ---------
 
 ``signoff sim signoff/sacpa.toml passives --corner tt`` runs the deck and its post, and
-prints the figures. For other k_pp values, change ``kpp`` in ``benches/passives.sp``.
+prints the figures. ``--at kpp=0.4`` sets k_pp in the splitter and combiner alike, in the
+``passives`` bench and, through the ``kpp`` parameter of ``spice/sacpa.spice``, in every
+whole-amplifier bench.

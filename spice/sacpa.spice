@@ -17,10 +17,10 @@ XBIASD1 IREF VBD VSS sacpa_bias
 XBIASD2 IREF VBD VSS sacpa_bias
 
 * driver supply feed
-* About 5 ohm of rppd drops 0.1 to 0.15 V, so the driver clips before its collector reaches
+* About 6 ohm of rppd drops 0.1 to 0.2 V, so the driver clips before its collector reaches
 * 1.6 V at 7 dBm. It is rppd and not rsil because rsil rises by a fifth at 85 C, which put the
 * driver into quasi-saturation at ss_hot.
-XRFEED VCC vd VSS rppd w=40e-6 l=0.5e-6 b=0
+XRFEED VCC vd VSS rppd w=33e-6 l=0.5e-6 b=0
 
 * second-harmonic trap at the driver collector, 20 fF with 88 pH
 XTRAPD cd VSS sacpa_trap cw=3.6u ltrap=88p
@@ -31,10 +31,10 @@ XCORE b1 b2 b3 b4 c1 c2 c3 c4 vb1 vb2 vb3 vb4 IREF VSS sacpa_core
 XCOMB c1 c2 c3 c4 vc RFOUT VSS sacpa_combiner kpp={kpp}
 
 * cell supply feed
-* About 1 ohm of rppd shared by the four primaries. The cells' mean current rises from about
-* 60 mA at rest to 120 mA at 7 dBm and the fast corner, so the cold ends drop by up to 0.12 V
-* exactly where the crest would otherwise pass 1.6 V, and by less at ss_hot and 4 dBm.
-XCFEED VCC vc VSS rppd w=300e-6 l=0.8e-6 b=0
+* About 1.3 ohm of rppd shared by the four primaries. At ff_cold the cells' mean current rises
+* from about 40 mA at rest to 100 mA at 7 dBm, so the cold ends drop by about 0.13 V where the
+* crest would otherwise pass 1.6 V, and by less at ss_hot and 4 dBm.
+XCFEED VCC vc VSS rppd w=230e-6 l=0.8e-6 b=0
 
 * second-harmonic traps at the cell collectors, 30 fF with 59 pH
 XTRAP1 c1 VSS sacpa_trap
