@@ -2,7 +2,7 @@
 .include ../spice/sacpa.spice
 
 .param vdd=0.945 vdd12=1.32 iref=4.3m
-.param f0=60e9 pav=7
+.param f0=60e9 pav=7 kpp=0.56
 .param vs={sqrt(8*50*1e-3*10**(pav/10))}
 .param tramp={20/f0}
 
@@ -22,7 +22,7 @@ BSRC src 0 v = {vs}*min(time/{tramp}, 1)*sin(6.283185307179586*{f0}*time)
 RSRC src rfin 50
 RLOAD rfout 0 50
 
-XDUT rfin rfout vcc vdd12 0 en iref sacpa
+XDUT rfin rfout vcc vdd12 0 en iref sacpa kpp={kpp}
 
 .options method=gear reltol=1e-4
 .save v(src) v(rfout) v(en) v(xdut.cd) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(iref)

@@ -198,3 +198,15 @@ copy of the netlist.
 
 The traps live in their own subcircuit, ``sacpa_trap``, outside the combiner, so the
 ``passives`` bench still measures the combiner alone.
+
+Crest at the k_pp crossings
+---------------------------
+
+With the core drawn a second time, with half the wiring capacitance on its collectors and
+bases, ``signoff run`` gave 1.609 V at ff_cold (driver, 3 ns after the enable rises), and the
+crossing runs at k_pp = 0.4 and 0.7 gave 1.602 V (driver) and 1.617 V (cells). Less
+capacitance left more gain at ff_cold, and k_pp = 0.7 raises r_cell to 36.6 ohm. We raised
+the cell feed from about 1 to 1.3 ohm and the driver feed from about 5 to 6 ohm. Runs of the
+``pout7`` deck on the extracted core then gave 1.593 V at k_pp = 0.7 and 1.554 V at 0.4, and
+``pout4`` at ss_hot gave 10.30 dBm, so output power at ss_hot paid about 0.15 dB for it. The
+sign-off figures after the change are in the README.

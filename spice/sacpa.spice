@@ -3,10 +3,9 @@
 .include sacpa_passives.spice
 .include sacpa_core.spice
 
-* coupling of the two primaries of a branch, in splitter and combiner alike; a deck may set it
-.param kpp=0.56
 
-.subckt sacpa RFIN RFOUT VCC VDD12 VSS EN IREF
+* kpp is the coupling of the two primaries of a branch, in splitter and combiner alike
+.subckt sacpa RFIN RFOUT VCC VDD12 VSS EN IREF kpp=0.56
 
 * input match and driver
 XMATCH RFIN bd VBD VSS sacpa_match

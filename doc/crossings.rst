@@ -1,0 +1,92 @@
+Crossings
+=========
+
+The five corners put process, supply and temperature together in one way each. The
+specification's ranges also allow the other crossings, so each block's shortest bench was
+run once at those, outside CI, on the extracted core (``mag/sacpa_core.tcl`` at the commit
+that added this file) with the driver, its mirror and the enable as schematic. Every figure
+below comes from the command above its table. The benches are ``sp`` and ``sp_pd`` (driver,
+cells and passives, on and off), ``dc`` (the mirrors), ``pd`` (the enable) and ``odd`` (the
+core's anti-phase modes). The ``wake`` bench was not run at the crossings, because ``pd`` is
+the enable's shortest bench and the locked wake row already runs at both VDD12 limits at
+every corner.
+
+No block stopped working at a crossing. The first pass of the k_pp runs missed the peak Vce
+row (1.602 V at k_pp = 0.4 and 1.617 V at 0.7, both just after wake-up at ff_cold), so the
+supply feeds were raised (see ``doc/failures.rst``, "Crest at the k_pp crossings") and those
+runs were repeated. The table gives the repeated runs. Each k_pp case is kept as a row of our
+own in ``signoff/sacpa.toml`` (``vce_peak_kpp`` and ``pout_kpp``), so CI runs it at ff_cold and
+ss_hot respectively.
+
+Slow and cold at high VDD12
+---------------------------
+
+ss process with res, cap and hbt at wcs, 0.855 V, VDD12 1.32 V, -20 C:
+``signoff sim signoff/sacpa.toml BENCH --corner ss_cold --at vdd12=1.32 --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+   * - ``sp``
+     - S21 11.02 dB, S11 -6.8 dB, K 4.59 (least, at 47 GHz), abs(Delta) 0.707
+   * - ``sp_pd``
+     - K 11.1, abs(Delta) 0.796
+   * - ``dc``
+     - driver 14.62 mA, each cell 9.75 mA, driver over cell 1.499
+   * - ``pd``
+     - 0.00057 uA in all
+   * - ``odd``
+     - least Re(Z) at a collector 1.35 ohm, kick ratio 8.9e-7
+
+Fast and hot at low supply
+--------------------------
+
+ff process with res, cap and hbt at bcs, 0.855 V, VDD12 1.08 V, 85 C:
+``signoff sim signoff/sacpa.toml BENCH --corner ff_hot --at vdd=0.855 --at vdd12=1.08 --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+   * - ``sp``
+     - S21 17.09 dB, S11 -9.0 dB, K 3.29 (least, at 46.5 GHz), abs(Delta) 0.704
+   * - ``sp_pd``
+     - K 5.84, abs(Delta) 0.813
+   * - ``dc``
+     - driver 29.37 mA, each cell 19.67 mA, driver over cell 1.493
+   * - ``pd``
+     - 0.056 uA in all
+   * - ``odd``
+     - least Re(Z) at a collector 1.34 ohm, kick ratio 1.3e-6
+
+Passives against transistors
+----------------------------
+
+The coupling k_pp between the two primaries of a branch is an estimate (0.56), so the
+splitter and combiner were both set to 0.4 and to 0.7, with ``pout4`` at ss_hot, where output
+power is least, and ``pout7`` at ff_cold, where the crest is highest:
+``signoff sim signoff/sacpa.toml BENCH --corner CORNER --at kpp=K --samples 0``. The
+``passives`` bench at the same values is in ``doc/passives.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k_pp
+     - Pout at ss_hot, 4 dBm
+     - PAE at ss_hot
+     - Peak Vce at ff_cold, 7 dBm
+   * - 0.56 (the same runs at the nominal coupling)
+     - 10.30 dBm
+     - 8.90 %
+     - 1.562 V (driver)
+   * - 0.4
+     - 10.15 dBm
+     - 8.43 %
+     - 1.554 V (driver)
+   * - 0.7
+     - 10.14 dBm
+     - 8.54 %
+     - 1.593 V (cells)
