@@ -9,7 +9,8 @@ the first landing itself: its netlists, its decks, and the waveforms of its larg
 at several corners. The fixes proposed there were then checked by hand against the combiner
 model. The table keeps each case, what was done
 about it, the test or run that covers it, and where it stands. Figures in the Status column
-of DR3 and L1 to L6 come from ``signoff run signoff/sacpa.toml`` with the core extracted,
+of DR3 and L1 to L6 come from ``signoff run signoff/sacpa.toml`` with the core extracted (the
+CI run of commit 853915a),
 the others from the first-cut runs on the schematic netlists, and for the combiner from its
 ``passives`` bench on the lumped model.
 
@@ -44,7 +45,7 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        below VCC, so it clips before its collector reaches 1.6 V.
      - rows pout, pae, vce_peak
      - driver current held at 1.5 times a cell's at every corner (row drv_cell_ratio);
-       pout 10.45 dBm at ss_hot on the extracted core
+       pout 10.30 dBm at ss_hot on the extracted core
    * - DR4
      - Anti-phase patterns of the cells are not loaded by RFOUT and resonate near 100 GHz.
      - serious
@@ -117,7 +118,7 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - serious
      - A fifth corner, ``ff_cold``, in the locked limits.
      - every row at ``ff_cold``
-     - closed: every row runs at ff_cold; K 1.96 and peak Vce 1.56 V there on the
+     - closed: every row runs at ff_cold; K 1.77 and peak Vce 1.56 V there on the
        extracted core
    * - L2
      - Small-signal gain spans 15 dB over the corners, from 10.5 dB at ss_hot to 25.3 dB at
@@ -129,8 +130,8 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        fall at cold.
      - rows pout and pae at ss_hot; driver current of the ``dc`` bench at every corner
      - closed: rppd series base damping, a reference rising as the square of
-       absolute temperature at 4.3 mA, and second-harmonic traps; S21 spans 9.4 to 18.2 dB
-       and pout is 10.45 dBm at ss_hot on the extracted core
+       absolute temperature at 4.3 mA, and second-harmonic traps; S21 spans 9.45 to 18.6 dB
+       and pout is 10.30 dBm at ss_hot on the extracted core
    * - L3
      - At ss_hot the driver draws 28.6 mA, drops 0.29 V in its feed and goes into
        quasi-saturation, so it clips and under-drives the cells. The six mirrors share one
@@ -155,7 +156,8 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - ``hd2_dbc`` and ``hd3_dbc`` of ``pout4`` and ``pout7``; row vce_peak
      - closed, not as the row expected: in the whole amplifier the traps took about
        0.4 V off the crest at ff_cold, because the second harmonic dominated it at full drive;
-       with a 1 ohm shared cell feed the worst crest is 1.56 V (driver, just after wake-up, ff_cold)
+       with a 1.3 ohm shared cell feed the worst crest is 1.56 V (driver, just after wake-up,
+       ff_cold)
    * - L5
      - The locked core row (S21 on the drawn core) passes a broken core. One dead instance
        costs 1.16 dB and passes at every corner, a dead cell fails only at ss_hot, and a bridged
