@@ -3,7 +3,6 @@
 .include sacpa_passives.spice
 .include sacpa_core.spice
 
-
 * kpp is the coupling of the two primaries of a branch, in splitter and combiner alike
 .subckt sacpa RFIN RFOUT VCC VDD12 VSS EN IREF kpp=0.56
 
