@@ -178,7 +178,9 @@ The CI run of commit 853915a (`.ci/run` in a fresh clone, from an empty build fo
 measured and is longer than CI allows there. `signoff run signoff/core.toml` took about 4
 minutes of it and `signoff/sacpa.toml` the rest. The long runs are `wake` (63 ns of the whole
 amplifier, up to 15 CPU minutes at the fast corners with the extracted core) and `pout7`
-(about 9 CPU minutes). The vce_peak_mismatch row, added after that run, adds eight `pout7` runs.
+(about 9 CPU minutes). The vce_peak_mismatch row, added after that run, adds eight `pout7` runs. With it, the CI
+run of commit c21168a in a fresh clone took 49 minutes on 8 cores with nothing else running,
+and 331 CPU minutes, so about 2 hours 45 minutes on 2 cores (not measured).
 
 ## Layout of the repository
 
