@@ -3,9 +3,9 @@
 PYTHON := build/venv/bin/python
 CELLS := sacpa_cell sacpa_drv sacpa_bias sacpa_en
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES := passives sp sp_pd odd dc cellgain pout4 pout7 wake pd
+BENCHES := passives sp sp_pd odd dc cellgain pout4 pout7 wake pd model
 
-.PHONY: all venv netlists layout layout-png test typical sweep signoff clean
+.PHONY: all venv netlists layout layout-png test typical sweep signoff clean datasheet-figures schematics block-diagram sweep-model
 
 all: netlists venv layout
 
@@ -55,8 +55,29 @@ typical: all
 sweep: all
 	$(PYTHON) benches/sweep.py --out doc/compression
 
+# the behavioural model at every corner, its compression, AM-PM and ACPR spectrum
+sweep-model: all
+	$(PYTHON) benches/sweep_model.py --out doc/model
+
 signoff: all
 	signoff run signoff/sacpa.toml
 
 clean:
 	rm -rf build
+
+# datasheet plots and their table, from sp, sp_pd, wake, pout4, dc and pd runs and make sweep's table
+datasheet-figures: all
+	$(PYTHON) benches/datasheet.py --out doc
+
+# leaf schematic pictures in doc/, made by make schematics and committed with xschem/export.sh
+# (xschem prints an SVG without X, ImageMagick's magick or convert renders the PNG)
+SCHEMATIC_PNGS := $(CELLS:%=doc/schematic_%.png)
+
+schematics: $(SCHEMATIC_PNGS)
+
+doc/schematic_%.png: xschem/%.sch xschem/export.sh
+	xschem/export.sh $* $@
+
+# datasheet block diagram, drawn by doc/block_diagram.py and committed with it
+block-diagram: venv
+	$(PYTHON) doc/block_diagram.py

@@ -210,3 +210,14 @@ the cell feed from about 1 to 1.3 ohm and the driver feed from about 5 to 6 ohm.
 ``pout7`` deck on the extracted core then gave 1.593 V at k_pp = 0.7 and 1.554 V at 0.4, and
 ``pout4`` at ss_hot gave 10.30 dBm, so output power at ss_hot paid about 0.15 dB for it. The
 sign-off figures after the change are in the README.
+
+Model cell driven through the wrong source impedance
+----------------------------------------------------
+
+The first cut of the model bench drove the single cell through the splitter's impedance at
+one side winding, found by a current into that base alone with the other three bases
+terminated. At tt that gave 2.5 + j1.7 ohm. The four side windings are coupled (k_pp 0.56
+within a branch, 0.75 to the middle winding), and in use all four bases draw in phase, so a
+cell sees the splitter's in-phase impedance instead, 7.6 + j0.8 ohm with equal currents into
+all four bases. The bench now finds it that way. The error was seen in the AC run's printout
+before any fit was made, so no figure came from the single-port source.

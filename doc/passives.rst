@@ -50,7 +50,7 @@ Splitter
 
 The splitter has the same structure driven the other way. The driver collector (IN) feeds
 the two middle windings in parallel. Their cold end is the driver supply node ``vd``, which
-the top level feeds from VCC through about 10 ohm of rsil and two 1.95 pF cmims decouple.
+the top level feeds from VCC through about 6 ohm of rppd and two 1.95 pF cmims decouple.
 Each side winding feeds one cell base, with its cold end at that cell's bias node, which
 the bias block decouples. The windings were retuned with the transistors in place, on a
 grid of whole-amplifier ``.sp`` runs, for S21 at 60 GHz with K above 1 from 1 to 120 GHz.

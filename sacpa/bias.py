@@ -58,3 +58,20 @@ def gain_db(output, node):
     if not (np.isfinite(output) and np.isfinite(node)) or output == 0 or node == 0:
         raise MeasurementError(f"no gain from {output!r} over {node!r}")
     return float(20 * np.log10(abs(output / node)))
+
+
+def phase_spread_deg(phasors):
+    """Largest minus least phase of the phasors, in degrees, each taken from their mean
+    direction so that a set straddling +-180 degrees is not read as 360 degrees apart."""
+    try:
+        phasors = np.asarray(phasors, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"bad phasors {phasors!r}") from error
+    if phasors.ndim != 1 or phasors.size < 2 or not np.all(np.isfinite(phasors)) or np.any(phasors == 0):
+        raise MeasurementError(f"need two or more finite, nonzero phasors, got {phasors!r}")
+    unit = phasors / np.abs(phasors)
+    mean = unit.mean()
+    if abs(mean) < 1e-6:
+        raise MeasurementError("phasors with no mean direction")
+    offsets = np.angle(unit / mean, deg=True)
+    return float(offsets.max() - offsets.min())

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sacpa import MeasurementError
-from sacpa.bias import gain_db, settled_mean, spread_pct, window_mean
+from sacpa.bias import gain_db, settled_mean, spread_pct, window_mean, phase_spread_deg
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,6 +49,18 @@ def test_gain_db():
     assert gain_db(2.0 + 0j, 0.2j) == pytest.approx(20.0)
     with pytest.raises(MeasurementError):
         gain_db(1.0, 0)
+
+
+def test_phase_spread():
+    # three cells in phase and one 10 degrees late, in both orders, and across +-180 degrees
+    late = np.exp(-1j * np.radians(10))
+    assert phase_spread_deg([1, 1, 1, late]) == pytest.approx(10.0)
+    assert phase_spread_deg([late, 1, 1, 1]) == pytest.approx(10.0)
+    assert phase_spread_deg([-1, -1, -1, -late]) == pytest.approx(10.0)
+    assert phase_spread_deg([2, 0.5, 1, 3]) == pytest.approx(0.0, abs=1e-12)
+    for bad in ([1.0], [1.0, 0.0], [1.0, np.nan], [1.0, -1.0]):
+        with pytest.raises(MeasurementError):
+            phase_spread_deg(bad)
 
 
 @pytest.mark.parametrize("bench, text", [

@@ -1,0 +1,61 @@
+"""The model bench's own arithmetic: extracted capacitance, AC values, source impedances."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sacpa import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_extracted_capacitance(bench):
+    total = bench.extracted_capacitance(CASES / "core_extracted_caps.spice")
+    assert total["B1"] == pytest.approx(12e-15)
+    assert total["B2"] == 0
+    assert total["C1"] == pytest.approx(3e-15)
+    assert total["C2"] == pytest.approx(1e-15)
+
+
+def test_extracted_capacitance_fails_without_caps(bench, tmp_path):
+    path = tmp_path / "bare.spice"
+    path.write_text(".subckt sacpa_core B1 C1 VSS\nX0 B1 C1 VSS rppd l=1u w=1u b=0\n.ends\n")
+    with pytest.raises(MeasurementError):
+        bench.extracted_capacitance(path)
+    with pytest.raises(OSError):
+        bench.extracted_capacitance(tmp_path / "missing.spice")
+
+
+def test_element_inductive_and_capacitive(bench):
+    omega = 2 * np.pi * 60e9
+    lines = bench.element(complex(3, omega * 20e-12), "S", "a", "b").split("\n")
+    assert lines[0].split() == ["RS", "a", "mS", "3"]
+    assert lines[1].split()[:3] == ["LS", "mS", "b"]
+    assert float(lines[1].split()[3]) == pytest.approx(20e-12)
+
+    lines = bench.element(complex(2, -5), "T1", "b1", "0").split("\n")
+    assert lines[1].split()[:3] == ["CT1", "mT1", "0"]
+    assert float(lines[1].split()[3]) == pytest.approx(1 / (omega * 5))
+
+
+def test_ac_values(bench, tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\nzb_iacb = 6.88e+00,-3.1e-01\nnoise = 1\n")
+    values = bench.ac_values(tmp_path, "run")
+    assert values == {"zb_iacb": complex(6.88, -0.31)}
+
+
+def test_environment_must_be_set(bench, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_NETLIST"):
+        bench.environment_from_signoff()

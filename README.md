@@ -134,7 +134,7 @@ Each stage's series base resistors are wide rppd, whose value hardly moves with 
 so the damping that holds K above 1 at ff_cold costs little gain at ss_hot. A series cmim and
 winding resonant near 120 GHz sits at each collector. The in-phase cells add their second
 harmonics, and without the traps the collector crest at 7 dBm and ff_cold was 0.6 V above a
-sine with the same trough. About 1 ohm of rppd feeds the four primaries and about 5 ohm the
+sine with the same trough. About 1.3 ohm of rppd feeds the four primaries and about 6 ohm the
 driver, so the collectors sit lower where the stages draw the most current.
 
 ## Layout
