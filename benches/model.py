@@ -127,6 +127,13 @@ def top_level():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
 
 
+def typical(phasors):
+    """Mean magnitude at the mean phase. Dividing by it keeps the spread's own loss: four cells
+    at +-25 degrees combine to cos(25 deg) of what four in phase would give, and the plain
+    complex mean would scale that loss away."""
+    return np.mean(np.abs(phasors)) * np.exp(1j * np.angle(np.mean(phasors)))
+
+
 def environment_from_signoff():
     names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR",
              "corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "vdd12": "SIGNOFF_VDD12"}
@@ -301,8 +308,8 @@ def main():
     values = ac_values(folder, "imbalance")
     base = np.array([values[f"vb{k}_vsrc"] for k in range(1, 5)])
     primary = np.array([values[f"ip{k}_vsrc"] for k in range(1, 5)])
-    input_weights = base / base.mean()
-    output_weights = (primary / primary.mean()) / input_weights
+    input_weights = base / typical(base)
+    output_weights = (primary / typical(primary)) / input_weights
 
     # whole amplifier at 4 dBm available, at tt only
     transistor = None

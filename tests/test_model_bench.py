@@ -59,3 +59,13 @@ def test_environment_must_be_set(bench, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_NETLIST"):
         bench.environment_from_signoff()
+
+
+def test_typical_keeps_the_loss_of_a_spread(bench):
+    # two cells 25 degrees early and two late: weights keep magnitude 1 and their mean falls
+    spread = np.exp(1j * np.radians([25, -25, 25, -25])) * 3 * np.exp(0.4j)
+    weights = spread / bench.typical(spread)
+    assert np.abs(weights) == pytest.approx(np.ones(4))
+    assert abs(np.mean(weights)) == pytest.approx(np.cos(np.radians(25)))
+    equal = np.full(4, 2 - 1j)
+    assert equal / bench.typical(equal) == pytest.approx(np.ones(4))
