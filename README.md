@@ -95,6 +95,23 @@ shown at tt alone. The table and curve are in `doc/compression.csv` and
 
 ![Output power against available input at tt, extracted core, from make sweep](doc/compression.png)
 
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of
+the tree, and the named row must then fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `winding_polarity.patch` | cell 1's combiner primary wound the other way | combiner_loss, `signoff/sacpa.toml` |
+| `trap_on_wrong_collector.patch` | cell 3's second-harmonic trap hung on cell 2's collector | cell_phase_spread (own row), `signoff/sacpa.toml` |
+| `ballast_bridged.patch` | every ballast rppd bridged by its Metal1 lead in the drawn core | LVS, `signoff/core.toml` |
+
+The trap slip also moves the model. One run of the `model` bench at ss_hot on a patched copy,
+outside CI (`signoff sim signoff/sacpa.toml model --corner ss_hot`), gave a spread of
+2.02 dB and 50.1 degrees across the four cells, against 0.009 dB and 0.014 degrees without
+it, and the model's output at 4 dBm available fell from 10.21 to 9.77 dBm. The cellgain bench
+at tt gives 16.2 degrees of phase spread with the slip, against 0.001 degrees without.
+
 ## Pins
 
 | Pin | Domain | Function |
