@@ -82,7 +82,7 @@ def main():
             cells.append(f"{value:.4g}{mark}")
         if not any(cells):
             continue
-        about = row.get("about", row["name"]) + (", stretch" if row.get("stretch") else "")
+        about = row.get("about", row["name"]).replace("|", "\\|") + (", stretch" if row.get("stretch") else "")
         lines += [f"   * - {about}", f"     - {limit(row)}", f"     - {source(row)}"] + [f"     - {cell}" for cell in cells]
     Path(arguments.out).write_text("\n".join(lines) + "\n")
 

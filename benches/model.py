@@ -2,7 +2,6 @@
 """Fits the behavioural model at one corner from a driver run and a single-cell run, and prints
 its figures. At tt it also runs the whole amplifier at 4 dBm available and compares the two."""
 
-import json
 import os
 import re
 import subprocess
@@ -15,7 +14,7 @@ from sacpa import MeasurementError
 from sacpa.model import (
     amplifier_acpr, amplifier_from_fit, combining_loss_db, compression, fit_residuals, imbalance, write_fit,
 )
-from sacpa.power import available_power, dbm, fundamental_power, phasor
+from sacpa.power import available_power, dbm, phasor
 from sacpa.settle import require_settled
 from sacpa.waves import periods_window, read_wrdata
 
@@ -189,12 +188,14 @@ def ac_deck(body, groups, probes):
     return body + "\n".join(lines) + "\n"
 
 
-def settled_phasor(folder, name, signal, reference):
+def settled_phasors(folder, name, signal):
+    """Fundamental phasors of every vector of a large-signal run, once `signal` has passed the
+    settling test."""
     record = read_wrdata(folder / f"{name}.dat")
     t = record["time"]
     require_settled(t, record[signal], F0)
     start, _ = periods_window(t, F0, WINDOW)
-    return {key: phasor(t, record[key], F0, start, WINDOW) for key in record if key != "time"}, reference
+    return {key: phasor(t, record[key], F0, start, WINDOW) for key in record if key != "time"}
 
 
 def extracted_capacitance(netlist):
@@ -267,13 +268,9 @@ def main():
             terminations=terminations)
         name = f"driver_{level:+d}"
         ngspice(folder, name, body + TRANSIENT.format(probe="v(b1)", save=f"wrdata {name}.dat v(src) v(b1)"))
-        record = read_wrdata(folder / f"{name}.dat")
-        t = record["time"]
-        require_settled(t, record["v(b1)"], F0)
-        start, _ = periods_window(t, F0, WINDOW)
-        e_source = phasor(t, record["v(src)"], F0, start, WINDOW)
-        v_base = phasor(t, record["v(b1)"], F0, start, WINDOW)
-        emf = v_base * (z_s + z_in) / z_in
+        phasors = settled_phasors(folder, name, "v(b1)")
+        e_source = phasors["v(src)"]
+        emf = phasors["v(b1)"] * (z_s + z_in) / z_in
         driver_x.append(abs(e_source))
         driver_y.append(emf * np.conj(e_source) / abs(e_source))
 
@@ -287,13 +284,8 @@ def main():
         name = f"cell_{level:+d}"
         save = f"let emfv = v(emf)-v(vb)\nwrdata {name}.dat emfv i(vsense) v(rfout)"
         ngspice(folder, name, body + TRANSIENT.format(probe="v(rfout)", save=save))
-        record = read_wrdata(folder / f"{name}.dat")
-        t = record["time"]
-        require_settled(t, record["v(rfout)"], F0)
-        start, _ = periods_window(t, F0, WINDOW)
-        e_cell = phasor(t, record["emfv"], F0, start, WINDOW)
-        current = phasor(t, record["i(vsense)"], F0, start, WINDOW)
-        out = phasor(t, record["v(rfout)"], F0, start, WINDOW)
+        phasors = settled_phasors(folder, name, "v(rfout)")
+        e_cell, current, out = phasors["emfv"], phasors["i(vsense)"], phasors["v(rfout)"]
         cell_x.append(abs(e_cell))
         cell_y.append(current * np.conj(e_cell) / abs(e_cell))
         transimpedance.append(out / current)
@@ -318,12 +310,9 @@ def main():
         body = header("Sacpa model: whole amplifier at 4 dBm available", environment) + top_level() + WHOLE.format(
             reference=REFERENCE.format(node="iref", share="1"), drive=source.format(vs=vs, f0=F0))
         ngspice(folder, "whole", body + TRANSIENT.format(probe="v(rfout)", save="wrdata whole.dat v(src) v(rfout)"))
-        record = read_wrdata(folder / "whole.dat")
-        t = record["time"]
-        require_settled(t, record["v(rfout)"], F0)
-        start, _ = periods_window(t, F0, WINDOW)
-        p_in = available_power(abs(phasor(t, record["v(src)"], F0, start, WINDOW)), 50.0)
-        p_out = fundamental_power(t, record["v(rfout)"], F0, 50.0, WINDOW)
+        phasors = settled_phasors(folder, "whole", "v(rfout)")
+        p_in = available_power(abs(phasors["v(src)"]), 50.0)
+        p_out = abs(phasors["v(rfout)"]) ** 2 / (2 * 50.0)
         transistor = {"pav_dbm": dbm(p_in), "pout_dbm": dbm(p_out)}
 
     fit = {

@@ -69,3 +69,26 @@ def test_typical_keeps_the_loss_of_a_spread(bench):
     assert abs(np.mean(weights)) == pytest.approx(np.cos(np.radians(25)))
     equal = np.full(4, 2 - 1j)
     assert equal / bench.typical(equal) == pytest.approx(np.ones(4))
+
+
+def test_bench_copies_the_top_level(bench):
+    # The driver and cell runs rebuild the feeds and traps of the top level, so their sizes
+    # must stay those of spice/sacpa.spice.
+    def tails(text):
+        result = {}
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].upper().startswith("X"):
+                model = next(k for k, word in enumerate(words) if word.startswith(("rppd", "sacpa_")))
+                result[words[0].upper()] = words[model:]
+        return result
+
+    top = tails((ROOT / "spice" / "sacpa.spice").read_text())
+    copies = tails((bench.DRIVER + bench.CELL).replace("{{", "{").replace("}}", "}"))
+    assert copies["XRFEED"] == top["XRFEED"]
+    assert copies["XTRAPD"] == top["XTRAPD"]
+    assert copies["XCFEED"] == top["XCFEED"]
+    assert copies["XTRAP"] == top["XTRAP1"]
+    assert copies["XSPLIT"] == top["XSPLIT"]
+    assert copies["XCOMB"] == top["XCOMB"]
+    assert copies["XMATCH"] == top["XMATCH"]

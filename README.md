@@ -171,7 +171,8 @@ signoff/core.toml`, capacitance only). The picture is made by `make layout-png`.
 ## Using it
 
 The tools needed are ngspice 45, xschem, Magic, KLayout, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with `venv`, and `signoff`, the project's sign-off command.
+`$PDK_ROOT`, Python 3 with `venv`, and `signoff`, the project's sign-off command. The
+schematic pictures also need ImageMagick.
 `signoff run` ends in one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -186,6 +187,17 @@ The tests:
 `make sweep` records the tt compression curve (19 minutes on 8 cores, beside other runs) and fails when the output at 3 dB
 compression is below 10 dBm. `make signoff` runs the whole sign-off of `signoff/sacpa.toml`,
 and `signoff run signoff/core.toml` that of the drawn core.
+
+The datasheet, `doc/datasheet.rst`, is built from these records, each made by a target that
+is not part of CI:
+
+| Target | Makes | Runs |
+|---|---|---|
+| `make sweep-model` | `doc/model.csv`, `doc/model_compression.png`, `doc/model_acpr.png` | the `model` bench at the five corners side by side (about 20 minutes on 5 cores) |
+| `make datasheet-figures` | `doc/sparams.png`, `doc/stability.png`, `doc/wake.png`, `doc/pout_pae.png`, `doc/datasheet_figures.csv` | `sp` and `sp_pd` at five corners, `wake` at tt and ss_cold, `pout4` sweeps at ss_hot and ff_cold, `dc` at tt, `pd` at ff_hot (about 2.6 CPU hours) |
+| `make schematics` | `doc/schematic_*.png` | xschem in batch, then ImageMagick's SVG renderer with the DejaVu Sans font |
+| `make block-diagram` | `doc/block_diagram.png` | matplotlib only |
+| `benches/datasheet_rows.py VALUES` | `doc/datasheet_rows.rst` | none: it reads `spec/values.csv` of a `signoff run` |
 
 ## Run times
 
@@ -207,7 +219,7 @@ and 331 CPU minutes, so about 2 hours 45 minutes on 2 cores (not measured).
 | `spice/` | hand-written levels above: core, passives, top |
 | `mag/` | the Magic script of the core, its PCell helper and its picture |
 | `benches/` | ngspice decks and their Python posts |
-| `sacpa/` | Python measurements (output power, PAE, harmonics, K and Delta, settling, wake-up, DC currents) |
+| `sacpa/` | Python measurements (output power, PAE, harmonics, K and Delta, settling, wake-up, DC currents) and the behavioural model with ACPR |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | sign-off configurations, the locked limits copies, the pending list |
-| `doc/` | review table, failure notes, passives, crossings, compression curve, layout picture |
+| `doc/` | the datasheet, review table, failure notes, passives, crossings, and the plots that the datasheet shows |
