@@ -34,13 +34,13 @@ transistors are slowest, without running the cold corners hotter than they need.
 
 ## Results
 
-Every figure below is from `signoff run signoff/sacpa.toml` in the CI run of commit 853915a
+Every figure below is from `signoff run signoff/sacpa.toml` in the CI run of commit 52f4ed3
 (`.ci/run` in a fresh clone), with the drawn core extracted (capacitance only) and the driver,
-its mirror and the enable network as schematic. The corners and limits are those of
+its mirror and the enable network as schematic, except the rows marked model, which come from
+the behavioural model fitted in the same run. The corners and limits are those of
 `signoff/sacpa.limits.toml`. Each cell is the worst of that corner's runs. Rows marked own
-row are the project's, and the others are the specification's. The vce_peak_mismatch row was
-added after that run and was run once with `signoff sim signoff/sacpa.toml pout7 --corner
-ff_cold` (same extracted core).
+row are the project's, and the others are the specification's. The datasheet,
+`doc/datasheet.rst`, gives the same rows with the curves behind them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -74,11 +74,13 @@ ff_cold` (same extracted core).
 | Splitter loss, lumped model | at most 1.2 dB | 0.56 dB | tt |
 | Combiner loss, lumped model | at most 1.5 dB | 1.17 dB | tt |
 | Combiner ITR, lumped model | 4 to 5 | 4.62 | tt |
-| Model against transistors | at most 1 dB | not built | tt |
-| ACPR from the model, stretch | at most -30 dBc | not built | |
+| Model against transistors, output power at 4 dBm available | at most 1 dB | 0.015 dB (12.56 against 12.58 dBm) | tt |
+| ACPR from the model, stretch | at most -30 dBc | -34.0 dBc at tt, -33.5 dBc at worst | ss_cold |
+| Spread of the cells' gains from base to RFOUT, own row | at most 1 dB | 0.00018 dB | every corner |
+| Spread of the cells' phases from base to RFOUT, own row | at most 5 degrees | 0.0014 degrees | every corner |
 
-Every binding row is met except the model's, which is not built and stands in
-`signoff/pending`. The S11 stretch row misses at four corners (-6.0 dB at ss_hot). The peak
+Every binding row is met, and `signoff run signoff/sacpa.toml` ends in SIGNOFF PASS. The S11
+stretch row misses at four corners (-6.0 dB at ss_hot). The peak
 Vce margin is small: the worst crest is the driver's at ff_cold, about 3 ns after the enable
 rises, while the transistors are still cold. `signoff run signoff/core.toml` shows the drawn
 core clean in DRC and LVS, with its own rows met around the extracted core, but it ends in
@@ -94,6 +96,12 @@ shown at tt alone. The table and curve are in `doc/compression.csv` and
 `doc/compression.png`.
 
 ![Output power against available input at tt, extracted core, from make sweep](doc/compression.png)
+
+The behavioural model (`sacpa/model.py`) is fitted at every corner by the `model` bench from
+a driver run and a single-cell run on that corner's netlists, and at tt it is held against
+the bench's own whole-amplifier run at 4 dBm available. Its compression, AM-PM and ACPR at
+every corner are in `doc/model.csv` (`make sweep-model`). At tt it gives 11.78 dBm at 3 dB
+compression and 9.65 dBm at 1 dB, against 12.03 and 9.67 dBm from the transistor sweep.
 
 ## Planted faults
 
@@ -201,15 +209,16 @@ is not part of CI:
 
 ## Run times
 
-The CI run of commit 853915a (`.ci/run` in a fresh clone, from an empty build folder) took
-56 minutes on 8 cores, with three other simulations beside it for most of that time. It used
-284 CPU minutes, so a 2-core machine should need about 2 hours 20 minutes, which was not
-measured and is longer than CI allows there. `signoff run signoff/core.toml` took about 4
-minutes of it and `signoff/sacpa.toml` the rest. The long runs are `wake` (63 ns of the whole
-amplifier, up to 15 CPU minutes at the fast corners with the extracted core) and `pout7`
-(about 9 CPU minutes). The vce_peak_mismatch row, added after that run, adds eight `pout7` runs. With it, the CI
-run of commit c21168a in a fresh clone took 49 minutes on 8 cores with nothing else running,
-and 331 CPU minutes, so about 2 hours 45 minutes on 2 cores (not measured).
+The CI run of commit 52f4ed3 (`.ci/run` in a fresh clone, from an empty build folder) took
+62 minutes on 8 cores, with one `model` bench run of our own beside it for about 18 of them.
+Its CPU time was not recorded. The previous CI run, of commit c21168a, took 49 minutes and
+331 CPU minutes with nothing else running. The `model` bench adds about 60 CPU minutes, an
+estimate from the wall time of single runs beside other work (about 18 minutes at tt, where
+it also runs the whole amplifier, and 10 to 12 at each other corner).
+A 2-core machine should therefore need over 3 hours, which was not measured and is longer
+than CI allows there. `signoff run signoff/core.toml` takes about 4 minutes of it. The long
+runs are `model` at tt, `wake` (63 ns of the whole amplifier, up to 15 CPU minutes at the
+fast corners) and `pout7` (about 9 CPU minutes, eight more for the mismatch row at ff_cold).
 
 ## Layout of the repository
 
