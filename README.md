@@ -209,16 +209,16 @@ is not part of CI:
 
 ## Run times
 
-The CI run of commit 52f4ed3 (`.ci/run` in a fresh clone, from an empty build folder) took
-62 minutes on 8 cores, with one `model` bench run of our own beside it for about 18 of them.
-Its CPU time was not recorded. The previous CI run, of commit c21168a, took 49 minutes and
-331 CPU minutes with nothing else running. The `model` bench adds about 60 CPU minutes, an
-estimate from the wall time of single runs beside other work (about 18 minutes at tt, where
-it also runs the whole amplifier, and 10 to 12 at each other corner).
-A 2-core machine should therefore need over 3 hours, which was not measured and is longer
-than CI allows there. `signoff run signoff/core.toml` takes about 4 minutes of it. The long
-runs are `model` at tt, `wake` (63 ns of the whole amplifier, up to 15 CPU minutes at the
-fast corners) and `pout7` (about 9 CPU minutes, eight more for the mismatch row at ff_cold).
+The CI run of commit 91d6f87 (`.ci/run` in a fresh clone, from an empty build folder, with
+nothing else running) took 61 minutes on 8 cores and 412 CPU minutes, so a 2-core machine
+should need about 3 hours 30 minutes, which was not measured and is longer than CI allows
+there. The `model` bench added about 80 CPU minutes to the 331 of the previous CI run (commit
+c21168a). `signoff run signoff/core.toml` takes about 4 minutes. The long runs are `model` at
+tt (about 18 minutes, where it also runs the whole amplifier, and 10 to 12 at each other
+corner), `wake` (63 ns of the whole amplifier, up to 15 CPU minutes at the fast corners) and
+`pout7` (about 9 CPU minutes, eight more for the mismatch row at ff_cold). The figures in
+this README and the datasheet are from the CI run of commit 52f4ed3, and the run of 91d6f87
+gave the same values for every row.
 
 ## Layout of the repository
 
