@@ -6,7 +6,6 @@ doc/datasheet_figures.csv, from the run folders under build/datasheet and from d
 """
 
 import argparse
-import csv
 import os
 import re
 import subprocess
@@ -16,8 +15,9 @@ from pathlib import Path
 import numpy as np
 
 from sacpa import MeasurementError
+from sacpa.compression import read_sweep
 from sacpa.stability import read_touchstone, rollett
-from sacpa.wake import crossing, envelope
+from sacpa.wake import enable_spans, envelope
 from sacpa.waves import read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -201,20 +201,7 @@ def wake_records(corner):
         values = need(folder, ("wake_ns",))
         record = read_wrdata(folder / "wake.dat")
         t, rfout, enable = record["time"], record["v(rfout)"], record["v(en)"]
-        half = float(np.max(enable)) / 2
-
-        # on spans, found as wake_post.py finds them
-        spans, after = [], t[0]
-        while True:
-            try:
-                rise = crossing(t, enable, half, rising=True, after=after)
-            except MeasurementError:
-                break
-            fall = crossing(t, enable, half, rising=False, after=rise) if np.min(enable[t > rise]) < half else t[-1]
-            spans.append((rise, fall))
-            after = fall
-            if fall >= t[-1]:
-                break
+        spans = enable_spans(t, enable)
         if not spans:
             raise MeasurementError(f"{folder}: no enable rise in wake.dat")
 
@@ -261,17 +248,6 @@ def plot_wake(plt, wakes, out):
 
 
 # output power and PAE
-
-def compression_table(path):
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing, run make sweep")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    table = list(csv.DictReader(lines))
-    columns = {name: np.array([float(row[name]) for row in table]) for name in ("pin_avail_dbm", "pout_dbm", "pae_pct")}
-    if not table or not all(np.all(np.isfinite(column)) for column in columns.values()):
-        raise MeasurementError(f"{path}: no output power in some rows")
-    return columns
-
 
 def power_sweep(corner):
     rows = {}
@@ -361,7 +337,7 @@ def main():
 
     # output power and PAE
     try:
-        sweeps = {"tt": compression_table(COMPRESSION)}
+        sweeps = {"tt": read_sweep(COMPRESSION)}
         quoted = {}
         for corner in POUT_CORNERS:
             sweeps[corner], quoted[corner] = power_sweep(corner)

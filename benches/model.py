@@ -12,7 +12,8 @@ import numpy as np
 
 from sacpa import MeasurementError
 from sacpa.model import (
-    amplifier_acpr, amplifier_from_fit, combining_loss_db, compression, fit_residuals, imbalance, write_fit,
+    amplifier_acpr, amplifier_from_fit, combining_loss_db, compression, emf_for_available_dbm, fit_residuals,
+    imbalance, write_fit,
 )
 from sacpa.power import available_power, dbm, phasor
 from sacpa.settle import require_settled
@@ -262,7 +263,7 @@ def main():
     source = "BSRC src 0 v = {vs}*min(time/{{tramp}}, 1)*sin(6.283185307179586*{f0}*time)\nRSRC src rfin 50\n"
     driver_x, driver_y = [], []
     for level in LEVELS_DBM:
-        vs = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        vs = emf_for_available_dbm(level)
         body = header(f"Sacpa model: driver at {level} dBm available", environment) + DRIVER.format(
             reference=REFERENCE.format(node="iref", share="2/6"), drive=source.format(vs=vs, f0=F0),
             terminations=terminations)
@@ -306,7 +307,7 @@ def main():
     # whole amplifier at 4 dBm available, at tt only
     transistor = None
     if tt:
-        vs = np.sqrt(8 * 50 * 1e-3 * 10 ** (COMPARE_DBM / 10))
+        vs = emf_for_available_dbm(COMPARE_DBM)
         body = header("Sacpa model: whole amplifier at 4 dBm available", environment) + top_level() + WHOLE.format(
             reference=REFERENCE.format(node="iref", share="1"), drive=source.format(vs=vs, f0=F0))
         ngspice(folder, "whole", body + TRANSIENT.format(probe="v(rfout)", save="wrdata whole.dat v(src) v(rfout)"))

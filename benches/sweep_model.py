@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sacpa import MeasurementError
+from sacpa.compression import read_sweep
 from sacpa.model import (
     CHANNEL_BANDWIDTH, CHANNEL_SPACING, amplifier_acpr, amplifier_from_fit, compression, imbalance, read_fit,
 )
@@ -17,12 +18,6 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RUNS = Path("build/model")
 TRANSISTOR_SWEEP = Path("doc/compression.csv")
 LEVELS = np.arange(-20, 7.01, 0.25)
-
-
-def transistor_sweep(path):
-    rows = [line.split(",") for line in path.read_text().splitlines() if line and not line.startswith(("#", "pav"))]
-    table = np.array([[float(value) for value in row[:3]] for row in rows])
-    return table[:, 1], table[:, 2]
 
 
 def main():
@@ -80,7 +75,8 @@ def main():
         shift = amplifier.phase_deg(LEVELS)
         phase.plot(LEVELS, shift - shift[0], color=line.get_color(), label=corner)
     if TRANSISTOR_SWEEP.is_file():
-        pin, pout = transistor_sweep(TRANSISTOR_SWEEP)
+        sweep = read_sweep(TRANSISTOR_SWEEP)
+        pin, pout = sweep["pin_avail_dbm"], sweep["pout_dbm"]
         keep = pin >= LEVELS[0]
         power.plot(pin[keep], pout[keep], "k.", label="tt transistors")
     power.set_xlabel("available input power (dBm)")

@@ -5,10 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from sacpa import MeasurementError
-from sacpa.wake import crossing, wake_time, worst
+from sacpa.wake import enable_spans, wake_time, worst
 from sacpa.waves import read_wrdata
 
 F0 = 60e9
@@ -19,18 +17,7 @@ def main():
     try:
         record = read_wrdata(folder / "wake.dat")
         t, out, enable = record["time"], record["v(rfout)"], record["v(en)"]
-        half = float(np.max(enable)) / 2
-        rises, after = [], t[0]
-        while True:
-            try:
-                rise = crossing(t, enable, half, rising=True, after=after)
-            except MeasurementError:
-                break
-            fall = crossing(t, enable, half, rising=False, after=rise) if np.min(enable[t > rise]) < half else t[-1]
-            rises.append((rise, fall))
-            after = fall
-            if fall >= t[-1]:
-                break
+        rises = enable_spans(t, enable)
         if len(rises) != 3:
             raise MeasurementError(f"expected three enable rises, found {len(rises)}")
         times = {}

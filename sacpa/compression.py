@@ -1,5 +1,8 @@
 """Compression point of a power sweep."""
 
+import csv
+from pathlib import Path
+
 import numpy as np
 
 from sacpa import MeasurementError
@@ -43,3 +46,19 @@ def compression_point(p_in_dbm, p_out_dbm, compression_db=3.0, linear_points=2):
         "p_in_dbm": float(point_in),
         "p_out_dbm": float(point_in + gain_ss - compression_db),
     }
+
+
+def read_sweep(path):
+    """Available input, output power and PAE columns of a table written by make sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing, run make sweep")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    table = list(csv.DictReader(lines))
+    try:
+        columns = {name: np.array([float(row[name]) for row in table]) for name in ("pin_avail_dbm", "pout_dbm", "pae_pct")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: garbled sweep table ({error})") from error
+    if not table or not all(np.all(np.isfinite(column)) for column in columns.values()):
+        raise MeasurementError(f"{path}: no output power in some rows")
+    return columns

@@ -34,6 +34,25 @@ def crossing(t, y, level, rising=True, after=None):
     return float(t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
 
 
+def enable_spans(t, enable):
+    """(rise, fall) times of each on span of an enable record, crossing half its peak. A span
+    still on at the end of the record falls at its last time."""
+    t, enable = as_record(t, enable)
+    half = float(np.max(enable)) / 2
+    spans, after = [], t[0]
+    while True:
+        try:
+            rise = crossing(t, enable, half, rising=True, after=after)
+        except MeasurementError:
+            break
+        fall = crossing(t, enable, half, rising=False, after=rise) if np.min(enable[t > rise]) < half else t[-1]
+        spans.append((rise, fall))
+        after = fall
+        if fall >= t[-1]:
+            break
+    return spans
+
+
 def envelope(t, v, f0, start, stop):
     """Fundamental amplitude in each whole period from `start`, as (t_mid, amplitude)."""
     f0 = carrier(f0)

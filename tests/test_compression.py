@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sacpa import MeasurementError
-from sacpa.compression import compression_point
+from sacpa.compression import compression_point, read_sweep
 
 GAIN_DB = 12.0
 P_SAT_DBM = 14.0
@@ -39,3 +39,21 @@ def test_bad_sweeps_fail():
         compression_point(p_in, np.where(p_in == 0, np.nan, p_out))
     with pytest.raises(MeasurementError):
         compression_point(p_in, p_out[:-1])
+
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("# made by hand\npav_dbm,pin_avail_dbm,pout_dbm,gain_db,pae_pct,pdc_mw\n"
+                    "-20,-20.02,-5.96,14.06,0.33,73.5\n4,3.99,12.58,8.59,16.71,93.4\n")
+    sweep = read_sweep(path)
+    assert sweep["pin_avail_dbm"] == pytest.approx([-20.02, 3.99])
+    assert sweep["pout_dbm"] == pytest.approx([-5.96, 12.58])
+    assert sweep["pae_pct"] == pytest.approx([0.33, 16.71])
+
+    for text in ("pav_dbm,pin_avail_dbm\n4,3.99\n", "pav_dbm,pin_avail_dbm,pout_dbm,pae_pct\n4,3.99,nan,16.7\n",
+                 "pav_dbm,pin_avail_dbm,pout_dbm,pae_pct\n4,3.99,x,16.7\n"):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            read_sweep(path)
+    with pytest.raises(MeasurementError):
+        read_sweep(tmp_path / "missing.csv")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sacpa import MeasurementError
-from sacpa.wake import crossing, envelope, wake_time, worst
+from sacpa.wake import crossing, enable_spans, envelope, wake_time, worst
 
 F0 = 60e9
 T_ENABLE = 1e-9
@@ -69,3 +69,14 @@ def test_worst_in_both_orders():
         worst({})
     with pytest.raises(MeasurementError):
         worst({"a": 1.2, "b": float("nan")})
+
+
+def test_enable_spans():
+    # on from 1 to 3 ns and from 5 ns to the end of the record
+    t = np.linspace(0, 8e-9, 801)
+    enable = np.where(((t > 1e-9) & (t < 3e-9)) | (t > 5e-9), 1.2, 0.0)
+    spans = enable_spans(t, enable)
+    assert len(spans) == 2
+    assert spans[0] == pytest.approx((1.0e-9, 3.0e-9), abs=2e-11)
+    assert spans[1] == pytest.approx((5.0e-9, 8.0e-9), abs=2e-11)
+    assert enable_spans(t, np.zeros_like(t) + np.where(t > 0, 0, 1)) == []
