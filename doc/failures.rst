@@ -221,3 +221,27 @@ within a branch, 0.75 to the middle winding), and in use all four bases draw in 
 cell sees the splitter's in-phase impedance instead, 7.6 + j0.8 ohm with equal currents into
 all four bases. The bench now finds it that way. The error was seen in the AC run's printout
 before any fit was made, so no figure came from the single-port source.
+
+Model phase law that could not turn back
+----------------------------------------
+
+The model's AM-PM was first the rational law of the modified Rapp model, A x^q1 / (1 +
+(x/B)^q2), which rises and then falls back towards zero but never changes sign. In the first
+``make sweep-model`` run (the ``model`` bench at five corners) the driver at ff_cold moved
++5 degrees and then -7 degrees over its eight drive levels, the fit missed by 3.04 degrees
+against the bench's 3 degree bound, and the bench failed there. The phase is now an even
+polynomial in the drive, c1 u² + c2 u⁴ + c3 u⁶, fitted by linear least squares. The same
+run's data then fitted within 1.23 degrees at ff_cold and 0.27 degrees elsewhere. The
+polynomial holds only over the fitted drive range, so the model's curves stop at 7 dBm.
+
+Cell weights that hid the loss of a phase spread
+------------------------------------------------
+
+The model bench first divided each cell's base voltage and primary current by their complex
+mean over the four cells. With the planted trap slip at ss_hot (``signoff sim`` of the
+``model`` bench on a patched copy) the four cells spread by 50 degrees, yet the model's output
+at 4 dBm stayed at 10.20 dBm, because dividing by the complex mean restores the combined sum
+whatever the spread. The weights are now taken about the mean magnitude at the mean phase, so
+a spread keeps its combining loss. The same run then gave 9.77 dBm, against 10.21 dBm without
+the slip. Without the slip the weights differ from one by under 0.01 dB and 0.02 degrees, so
+no figure of the correct circuit moved.
