@@ -24,15 +24,17 @@ build/netlists/%.spice: xschem/%.sch xschem/netlist.sh
 # drawn core, its schematic netlist and a picture of it
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/mag/sacpa_core.gds build/netlists/sacpa_core.spice
+DRAWN := sacpa_core
 
-build/mag/sacpa_core.gds: mag/sacpa_core.tcl mag/sacpa_pcell.py
+layout: $(DRAWN:%=build/mag/%.gds) build/netlists/sacpa_core.spice
+
+build/mag/%.gds: mag/%.tcl mag/sacpa_lib.tcl mag/sacpa_pcell.py
 	mkdir -p build/mag
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) mag/sacpa_core.tcl </dev/null >build/mag/sacpa_core.log 2>&1 \
-		|| { tail -20 build/mag/sacpa_core.log; exit 1; }
-	@test -s $@ || { tail -20 build/mag/sacpa_core.log; echo "magic wrote no $@" >&2; exit 1; }
-	@grep '^sacpa_core:' build/mag/sacpa_core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) mag/$*.tcl </dev/null >build/mag/$*.log 2>&1 \
+		|| { tail -20 build/mag/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/mag/$*.log; echo "magic wrote no $@" >&2; exit 1; }
+	@grep '^$*:' build/mag/$*.log
 
 # xschem comments out a top cell's .subckt lines, which the core needs back
 build/netlists/sacpa_core.spice: spice/sacpa_core.spice build/netlists/sacpa_cell.spice build/netlists/sacpa_bias.spice

@@ -24,9 +24,8 @@ set ref_line 1.5
 set tile_gap 8
 
 # Via towers from Metal1 up to the top metals. Their lower metals stay small, because Magic
-# charges every level of a stack with its own fringe. A TopMetal pad of 2.1 holds one TopVia2.
+# charges every level of a stack with its own fringe.
 set tower_core 0.8
-set tower_pad 2.1
 set collector_core 1.8
 set collector_pad 4
 
@@ -37,108 +36,8 @@ set collector_pad 4
 # Via4, 4 of TopVia1 and 2 of TopVia2. The 4 um strap carries 5 mA/um where the winding lands
 # at one end, and half that where it lands between the transistors.
 
-set out build/mag
-file mkdir $out/pcells
+source mag/sacpa_lib.tcl
 
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Tile coordinates: x runs from the tile's own left edge, mirrored when flip is -1
-set origin 0
-set flip 1
-
-proc gx {x} {
-    global origin flip
-    return [expr {$origin + $flip * $x}]
-}
-
-proc setbox {x1 y1 x2 y2} {
-    set a [gx $x1]
-    set b [gx $x2]
-    box [um [expr {min($a, $b)}]] [um $y1] [um [expr {max($a, $b)}]] [um $y2]
-}
-
-proc rect {layers x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    foreach layer $layers {
-        paint $layer
-    }
-}
-
-# Metal from level low to level high over the box, with the vias between. TopVia1 is set
-# in further because TopMetal1 must enclose it by 0.42. A stack stays 1.8 above a cmim,
-# because the PCell's TopMetal1 plate can reach within 0.03 of the MIM edge (24u x 24u).
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level <= $high} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.35 : 0.06}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-# A via tower centred on (cx, cy), from Metal1 to level high (6 or 7). The Metal1 to Metal5
-# core is core wide and holds the TopVia1 cuts, which the TopMetal pad encloses by 0.42 or more.
-proc tower {cx cy core high} {
-    global tower_pad
-    set half [expr {$core / 2.0}]
-    set pad [expr {max($core + 0.7, $tower_pad) / 2.0}]
-    for {set level 1} {$level <= 5} {incr level} {
-        rect m$level [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
-    }
-    for {set level 6} {$level <= $high} {incr level} {
-        rect m$level [expr {$cx - $pad}] [expr {$cy - $pad}] [expr {$cx + $pad}] [expr {$cy + $pad}]
-    }
-    for {set level 1} {$level <= 4} {incr level} {
-        rect via$level [expr {$cx - $half + 0.06}] [expr {$cy - $half + 0.06}] \
-            [expr {$cx + $half - 0.06}] [expr {$cy + $half - 0.06}]
-    }
-    rect via5 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
-    if {$high == 7} {
-        rect via6 [expr {$cx - $pad + 0.06}] [expr {$cy - $pad + 0.06}] \
-            [expr {$cx + $pad - 0.06}] [expr {$cy + $pad - 0.06}]
-    }
-}
-
-proc place {cell x y} {
-    global flip
-    setbox $x $y $x $y
-    if {$flip > 0} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell h child 0 0
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# kit PCells, one KLayout run each
-set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-
-proc pcell {name device params} {
-    global out
-    exec -ignorestderr klayout -zz -rd device=$device -rd cell=$name -rd params=$params \
-        -rd out=$out/pcells/$name.gds -r mag/sacpa_pcell.py
-    gds read $out/pcells/$name.gds
-}
-
-proc resistor {name device size} {
-    pcell $name $device w=[lindex $size 0]u,l=[lindex $size 1]u,b=0
-}
-
-proc capacitor {name size} {
-    pcell $name cmim w=[lindex $size 0]u,l=[lindex $size 1]u
-}
-
-gds readonly true
-gds rescale false
 pcell core_npn npn13G2 Nx=$cell_nx
 pcell core_npn_ref npn13G2 Nx=$ref_nx
 resistor core_ballast rppd $ballast
@@ -148,7 +47,6 @@ resistor core_mirror_res rppd $mirror_res
 resistor core_bias_res rppd $bias_res
 capacitor core_decouple_cap $decouple_cap
 resistor core_odd_res rppd $odd_res
-
 # npn13G2 outline and strips, from its PCell: fingers 1.85 apart
 set span [expr {1.85 * ($cell_nx - 1)}]
 set ref_span [expr {1.85 * ($ref_nx - 1)}]
@@ -386,6 +284,4 @@ for {set k 0} {$k <= 4} {incr k} {
 # odd-mode damping between the two centre cells, in the middle gap
 damping [expr {$width / 2.0}]
 
-puts [format "sacpa_core: %.2f x %.2f um" $width $height]
-gds write $out/sacpa_core.gds
-quit -noprompt
+finish sacpa_core $width $height
