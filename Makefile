@@ -24,7 +24,7 @@ build/netlists/%.spice: xschem/%.sch xschem/netlist.sh
 # drawn core, its schematic netlist and a picture of it
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := sacpa_core
+DRAWN := sacpa_core sacpa_drv sacpa_bias sacpa_en
 
 layout: $(DRAWN:%=build/mag/%.gds) build/netlists/sacpa_core.spice
 
@@ -42,8 +42,10 @@ build/netlists/sacpa_core.spice: spice/sacpa_core.spice build/netlists/sacpa_cel
 	  sed -e '/^\*\* sch_path/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 		build/netlists/sacpa_cell.spice build/netlists/sacpa_bias.spice; } >$@
 
-layout-png: build/mag/sacpa_core.gds
-	klayout -zz -rd gds=build/mag/sacpa_core.gds -rd png=doc/sacpa_core_layout.png -r mag/sacpa_core_png.py
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/mag/%.gds mag/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r mag/layout_png.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -83,73 +83,6 @@ set tap_y [expr {$q_y + 1.15 + $collector_core / 2.0}]
 set collector_y [expr {$tap_y - max($collector_core + 0.7, $tower_pad) / 2.0}]
 set height [expr {$collector_y + $collector_strap}]
 
-# Collector tap k of the power transistor in the instance at x0, and the half size of its pad
-proc tap_x {x0 k} {
-    global span collector_taps
-    return [expr {$x0 + 1 + 3.35 + $span * ($k + 0.5) / $collector_taps}]
-}
-
-proc tap_half {} {
-    global collector_core collector_pad tower_pad
-    return [expr {max($collector_core + 0.7, $tower_pad, $collector_pad) / 2.0}]
-}
-
-# One power transistor with its ballast, bypass cap and the bypass's series resistor
-proc instance {x0} {
-    global column span bypass_w bypass_l series_w series_l series_end ballast_w ballast_l
-    global cap_top res_y vss_top q_y tap_y collector_taps collector_core base_riser riser_overlap
-    global tower_core tower_pad
-    set qx [expr {$x0 + 1 + 3.35}]
-    set xc [expr {$x0 + ($column - $bypass_w) / 2.0}]
-    set left [expr {$qx - 0.925}]
-    set right [expr {$qx + $span + 0.925}]
-    set sx [expr {$x0 + 1}]
-    set lx [expr {$sx + max($series_w, 4) + 3.5}]
-
-    # transistor, emitter down to VSS, collector up through its taps
-    place core_npn $qx $q_y
-    rect m3 $left [expr {$vss_top - 0.5}] $right [expr {$q_y + 0.77}]
-    rect via2 [expr {$qx - 0.85}] [expr {$q_y - 0.7}] [expr {$qx + $span + 0.85}] [expr {$q_y + 0.7}]
-    rect m1 $left [expr {$q_y + 1.02}] $right [expr {$tap_y + $collector_core / 2.0 + 0.35}]
-    set pad [expr {max($collector_core + 0.7, $tower_pad) / 2.0}]
-    set half [tap_half]
-    for {set k 0} {$k < $collector_taps} {incr k} {
-        set tx [tap_x $x0 $k]
-        tower $tx $tap_y $collector_core 7
-        rect {m6 m7} [expr {$tx - $half}] [expr {$tap_y - $pad}] [expr {$tx + $half}] [expr {$tap_y + $pad}]
-        rect via6 [expr {$tx - $half + 0.06}] [expr {$tap_y - $pad + 0.06}] \
-            [expr {$tx + $half - 0.06}] [expr {$tap_y + $pad - 0.06}]
-    }
-
-    # bypass cap, top plate up to the base strap
-    set cap_y [expr {$cap_top - $bypass_l}]
-    set cap_right [expr {$xc + $bypass_w - 0.55}]
-    place core_bypass_cap $xc $cap_y
-    rect m7 [expr {$cap_right - $base_riser}] 0 $cap_right [expr {$cap_y + $riser_overlap}]
-    rect via6 [expr {$cap_right - $base_riser}] [expr {$cap_y + 0.55}] $cap_right [expr {$cap_y + $riser_overlap}]
-
-    # top plate down to the ballast on TopMetal1
-    set bx [expr {$lx + $ballast_w / 2.0}]
-    set by [expr {$cap_top + 1.8 + $tower_pad / 2.0}]
-    tower $bx $by $tower_core 6
-    rect m6 [expr {$bx - $tower_pad / 2.0}] [expr {$cap_top - 2}] [expr {$bx + $tower_pad / 2.0}] $by
-
-    # bottom plate up to the series resistor
-    rect m5 [expr {min($sx, $xc)}] $cap_top [expr {max($sx + 4, $xc + 1)}] [expr {$cap_top + 4.8}]
-    stack 1 5 $sx [expr {$cap_top + 1.8}] [expr {$sx + 4}] [expr {$cap_top + 4.8}]
-
-    # ballast and series resistor, their upper ends on the transistor base
-    place core_bypass_res $sx $res_y
-    place core_ballast $lx $res_y
-    set lead [expr {$sx + min($series_w, 4)}]
-    rect m1 $sx [expr {$cap_top + 3}] $lead [expr {$res_y - $series_end}]
-    rect m1 $lx [expr {$cap_top + 3}] [expr {$lx + $ballast_w}] [expr {$res_y - 0.13}]
-    rect m1 $sx [expr {$res_y + $series_l + $series_end}] $lead [expr {$q_y - 1.1}]
-    rect m1 $lx [expr {$res_y + $ballast_l + 0.13}] [expr {$lx + $ballast_w}] [expr {$q_y - 1.1}]
-    rect m1 [expr {min($sx, $qx - 0.975)}] [expr {$q_y - 1.26}] \
-        [expr {max($lx + $ballast_w, $qx + $span + 0.975)}] [expr {$q_y - 1.02}]
-}
-
 # The cell's mirror, with its reference transistor in the transistor row beside the cell
 proc mirror {x0 k} {
     global mirror_w mirror_l bias_w bias_l decouple_w decouple_l ref_span ref_collector_top
@@ -195,14 +128,6 @@ proc mirror {x0 k} {
     rect via1 $bx [expr {$ref_y + 0.2}] [expr {$bx + $bias_w}] [expr {$ref_y + 1.2}]
 }
 
-# Substrate ties under the VSS bus
-proc tie {x} {
-    global vss_y vss_top
-    rect ptap [expr {$x - 0.6}] [expr {$vss_y + 0.4}] [expr {$x + 0.6}] [expr {$vss_top - 0.4}]
-    rect ptapc [expr {$x - 0.5}] [expr {$vss_y + 0.5}] [expr {$x + 0.5}] [expr {$vss_top - 0.5}]
-    stack 1 3 [expr {$x - 0.5}] [expr {$vss_y + 0.5}] [expr {$x + 0.5}] [expr {$vss_top - 0.5}]
-}
-
 # Odd-mode damping between two bases, centred on x. The base straps end on its towers.
 proc damping {x} {
     global odd_w odd_l base_strap tower_core damping_span
@@ -236,8 +161,8 @@ proc cell {k left mirrored} {
         set flip 1
     }
     mirror 0 $k
-    instance $first_x
-    instance $second_x
+    instance core $first_x
+    instance core $second_x
     tie [expr {$mirror_column + 1}]
     tie [expr {$first_x + $column + 1}]
 

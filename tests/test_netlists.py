@@ -45,8 +45,6 @@ DEVICES = {
         XRS1 m1 b1 VSS rppd w=11e-6 l=0.5e-6 b=0
         XRS2 m2 b2 VSS rppd w=11e-6 l=0.5e-6 b=0
         XRS3 m3 b3 VSS rppd w=11e-6 l=0.5e-6 b=0
-        XW1 OUT VSS cparasitic C=10f
-        XW2 IN VSS cparasitic C=8f
     """,
     "sacpa_bias": """
         XQR REF nb VSS VSS npn13G2 Nx=1

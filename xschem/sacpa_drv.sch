@@ -18,8 +18,6 @@ sized with the cells' for K above 1
 at ff_cold} 470 125 0 0 0.2 0.2 {}
 T {three Nx=10 instances, 30 emitter units
 for about 28 mA class A (0.9 mA per unit)} 470 230 0 0 0.2 0.2 {}
-T {estimated wire load} 975 215 0 0 0.2 0.2 {}
-T {estimated wire load} 90 990 0 0 0.2 0.2 {}
 N -100 0 0 0 {}
 N 0 0 0 360 {}
 N 0 0 100 0 {}
@@ -67,11 +65,6 @@ N 880 480 880 840 {}
 N 920 640 920 1060 {}
 N 880 120 960 120 {}
 N 960 120 1000 120 {}
-N 960 120 960 150 {}
-N 960 210 960 280 {}
-N 920 280 960 280 {}
-N 0 720 0 970 {}
-N 0 1030 0 1060 {}
 N -100 1060 0 1060 {}
 N 0 1060 780 1060 {}
 N 780 1060 920 1060 {}
@@ -174,13 +167,3 @@ Nx=10
 }
 C {lab_wire.sym} 320 835 0 0 {name=l5 lab=m3}
 C {lab_wire.sym} 680 930 0 0 {name=l6 lab=b3}
-C {sg13g2_pr/cap_cpara.sym} 960 180 0 0 {name=W1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=W2
-model=cparasitic
-C=8f
-spiceprefix=X
-}

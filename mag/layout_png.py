@@ -1,0 +1,17 @@
+# Writes the picture of a drawn block (make layout-png); the PNG is generated
+#   klayout -zz -rd gds=build/mag/sacpa_core.gds -rd png=doc/sacpa_core_layout.png -r mag/layout_png.py
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.load_layer_props(properties)
+view.set_config("text-visible", "false")
+view.max_hier()
+view.zoom_fit()
+
+# 1600 pixels along the longer side, the other in proportion
+box = view.box()
+scale = 1600 / max(box.width(), box.height())
+view.save_image(png, max(int(box.width() * scale), 200), max(int(box.height() * scale), 200))

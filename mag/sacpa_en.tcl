@@ -1,0 +1,245 @@
+# Sacpa enable network, written to build/mag/sacpa_en.gds (make build/mag/sacpa_en.gds)
+
+source mag/sacpa_lib.tcl
+
+# device sizes (um): w and fingers, all at the minimum length
+set gate_l 0.13
+set inverter_n {1 1}
+set inverter_p {2 2}
+set reset {2 2}
+set pulse {20 8}
+set shunt {10 4}
+set driver_clamp {20 8}
+set bias_clamp {4 2}
+set timer_res {0.5 10}
+set timer_cap {10 10}
+
+proc mos {name kind size} {
+    global gate_l
+    lassign $size w ng
+    pcell $name $kind w=${w}u,l=${gate_l}u,ng=$ng
+}
+
+mos en_nmos_in nmos $inverter_n
+mos en_pmos_in pmos $inverter_p
+mos en_nmos_reset nmos $reset
+mos en_pmos_pulse pmos $pulse
+mos en_nmos_shunt nmos $shunt
+mos en_nmos_driver nmos $driver_clamp
+mos en_nmos_bias nmos $bias_clamp
+resistor en_timer_res rppd $timer_res
+capacitor en_timer_cap $timer_cap
+
+# PCell finger pitch: contact strip 0.16 and 0.11 to the gate on either side
+set pitch [expr {0.38 + $gate_l}]
+
+# rows (um): active tops, the VSS rail between them, the VDD12 rail on top
+set rail 2
+set n_top 3.7
+set vss_y [expr {$n_top + 0.75}]
+set p_top [expr {$n_top + 6}]
+set iref_y [expr {$p_top + 0.75}]
+set vdd_y [expr {$p_top + 1.5}]
+set height [expr {$vdd_y + $rail}]
+set eni_y [expr {$vss_y + $rail + 0.15}]
+
+proc finger_width {size} {
+    return [expr {[lindex $size 0] / double([lindex $size 1])}]
+}
+
+proc strip {x k} {
+    global pitch
+    return [expr {$x + 0.07 + $pitch * $k}]
+}
+
+proc active_right {x ng} {
+    global pitch
+    return [expr {$x + 0.3 + $pitch * $ng}]
+}
+
+proc last_odd {ng} {
+    return [expr {$ng % 2 ? $ng : $ng - 1}]
+}
+
+# Metal1 on every second strip, from first, between y1 and y2
+proc strips {x ng first y1 y2} {
+    for {set k $first} {$k <= $ng} {incr k 2} {
+        set s [strip $x $k]
+        rect m1 $s $y1 [expr {$s + 0.16}] $y2
+    }
+}
+
+# Poly bar over the active top, with its contact left of the device and a via to Metal2.
+# Returns the via centre.
+proc gate {x top ng} {
+    global pitch gate_l
+    set gx [expr {$x - 0.45}]
+    set gy [expr {$top + 0.33}]
+    rect poly [expr {$x - 0.6}] [expr {$top + 0.18}] \
+        [expr {$x + 0.34 + $pitch * ($ng - 1) + $gate_l}] [expr {$top + 0.48}]
+    rect pc [expr {$gx - 0.08}] [expr {$gy - 0.08}] [expr {$gx + 0.08}] [expr {$gy + 0.08}]
+    rect m1 [expr {$gx - 0.17}] [expr {$gy - 0.17}] [expr {$gx + 0.17}] [expr {$gy + 0.17}]
+    rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+    rect m2 [expr {$gx - 0.175}] [expr {$gy - 0.175}] [expr {$gx + 0.175}] [expr {$gy + 0.175}]
+    return [list $gx $gy]
+}
+
+# One device with its top aligned at top: gate on top, even strips up to up_y, odd strips
+# down to a bar 0.5 under the active, which reaches right to bar_right when given
+proc device {cell x top size up_y {bar_right ""}} {
+    lassign $size w ng
+    set bottom [expr {$top - [finger_width $size]}]
+    place $cell $x $bottom
+    strips $x $ng 0 $top $up_y
+    strips $x $ng 1 [expr {$bottom - 0.5}] $bottom
+    set right [expr {[strip $x [last_odd $ng]] + 0.16}]
+    if {$bar_right ne ""} {
+        set right $bar_right
+    }
+    rect m1 [strip $x 1] [expr {$bottom - 0.5}] $right [expr {$bottom - 0.2}]
+    return [gate $x $top $ng]
+}
+
+# Bias pin on the drain strips, from the bottom edge up to 0.2 under the active
+proc clamp_pin {name x top size} {
+    lassign $size w ng
+    set bottom [expr {$top - [finger_width $size]}]
+    set left [expr {[strip $x 1] + 0.08 - 0.3}]
+    set right [expr {[strip $x [last_odd $ng]] + 0.08 + 0.3}]
+    pin $name m1 $left 0 $right [expr {$bottom - 0.2}]
+}
+
+# Metal1 to Metal3 on a 0.4 pad centred on (x, y)
+proc jump {x y} {
+    stack 1 3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc pitch_of {size} {
+    global pitch
+    return [expr {0.3 + $pitch * [lindex $size 1] + 0.9}]
+}
+
+load sacpa_en -silent
+
+# columns: two inverters, then the clamps, the shunt and the reset along the NMOS row
+set x_in1 1.5
+set inverter_right [expr {[active_right 0 [lindex $inverter_p 1]] + 0.5}]
+set enb_x [expr {$x_in1 + $inverter_right}]
+set x_in2 [expr {$enb_x + 1.2}]
+set eni_x [expr {$x_in2 + $inverter_right}]
+set x_clamp1 [expr {$eni_x + 1.2}]
+for {set k 1} {$k <= 4} {incr k} {
+    set x_clamp($k) [expr {$x_clamp1 + ($k - 1) * [pitch_of $bias_clamp]}]
+}
+set x_driver [expr {$x_clamp(4) + [pitch_of $bias_clamp]}]
+set x_shunt [expr {$x_driver + [pitch_of $driver_clamp]}]
+set x_reset [expr {$x_shunt + [pitch_of $shunt]}]
+set end_x [expr {[active_right $x_reset [lindex $reset 1]] + 0.6}]
+
+# The pulse pair sits over the shunt, so that IREF drops straight from the top of MPB
+# onto the shunt's drain.
+set iref_x [expr {[strip $x_shunt 1] + 0.5 * ([strip $x_shunt 3] - [strip $x_shunt 1]) + 0.08}]
+set x_pulse_b [expr {$iref_x - [strip 0 [lindex $pulse 1]] - 0.08}]
+set x_pulse_a [expr {$x_pulse_b - [pitch_of $pulse]}]
+
+# timer: ENI lead, resistor, capacitor at the right end
+set lead_x [expr {$end_x + 1}]
+set res_x [expr {$lead_x + 0.6}]
+set res_y 0.5
+set cap_x [expr {$res_x + [lindex $timer_res 0] + 1.1}]
+set cap_y 1.3
+set width [expr {$cap_x + [lindex $timer_cap 0] + 1}]
+set rail_end [expr {$end_x - 0.6}]
+set well_y [expr {$p_top - [finger_width $pulse] - 0.4}]
+
+# rails with their taps
+rect m1 0 $vss_y $rail_end [expr {$vss_y + $rail}]
+pin VSS m1 0 $vss_y 1 [expr {$vss_y + $rail}]
+rect ptap 0.5 [expr {$vss_y + 0.4}] [expr {$rail_end - 0.5}] [expr {$vss_y + $rail - 0.4}]
+rect ptapc 0.6 [expr {$vss_y + 0.5}] [expr {$rail_end - 0.6}] [expr {$vss_y + $rail - 0.5}]
+rect m1 0 $vdd_y $width $height
+pin VDD12 m1 0 $vdd_y 1 $height
+set well_right [expr {[active_right $x_pulse_b [lindex $pulse 1]] + 0.6}]
+rect nwell 0.5 $well_y $well_right $height
+rect ntap 1 [expr {$vdd_y + 0.5}] [expr {$well_right - 0.5}] [expr {$height - 0.5}]
+rect ntapc 1.1 [expr {$vdd_y + 0.6}] [expr {$well_right - 0.6}] [expr {$height - 0.6}]
+
+# input buffer
+set up_n [expr {$vss_y + 0.1}]
+set up_p [expr {$vdd_y + 0.1}]
+lassign [device en_nmos_in $x_in1 $n_top $inverter_n $up_n [expr {$enb_x + 0.2}]] en_x en_n
+lassign [device en_pmos_in $x_in1 $p_top $inverter_p $up_p [expr {$enb_x + 0.2}]] en_x en_p
+device en_nmos_in $x_in2 $n_top $inverter_n $up_n [expr {$eni_x + 0.2}]
+device en_pmos_in $x_in2 $p_top $inverter_p $up_p [expr {$eni_x + 0.2}]
+rect m2 [expr {$en_x - 0.2}] $en_n [expr {$en_x + 0.2}] $en_p
+pin EN m2 0 [expr {$vss_y + 0.8}] [expr {$en_x + 0.2}] [expr {$vss_y + 1.2}]
+
+# clamps, shunt and reset on ENB
+for {set k 1} {$k <= 4} {incr k} {
+    device en_nmos_bias $x_clamp($k) $n_top $bias_clamp $up_n
+    clamp_pin VB$k $x_clamp($k) $n_top $bias_clamp
+}
+device en_nmos_driver $x_driver $n_top $driver_clamp $up_n
+clamp_pin VBD $x_driver $n_top $driver_clamp
+device en_nmos_shunt $x_shunt $n_top $shunt $up_n
+clamp_pin IREF $x_shunt $n_top $shunt
+set last [device en_nmos_reset $x_reset $n_top $reset $up_n [expr {$end_x + 0.2}]]
+set n_gate [expr {$n_top + 0.33}]
+rect m2 [expr {$enb_x - 0.2}] [expr {$n_gate - 0.175}] [expr {[lindex $last 0] + 0.175}] [expr {$n_gate + 0.175}]
+
+# pulse pair: MPA's drains and MPB's odd strips share the chg bar, MPB's even strips carry IREF
+set a [device en_pmos_pulse $x_pulse_a $p_top $pulse $up_p]
+set b [device en_pmos_pulse $x_pulse_b $p_top $pulse [expr {$iref_y + 0.3}]]
+set chg_y [expr {$p_top - [finger_width $pulse] - 0.5}]
+rect m1 [strip $x_pulse_a 1] $chg_y [expr {[strip $x_pulse_b 1] + 0.16}] [expr {$chg_y + 0.3}]
+rect m1 [strip $x_pulse_b 0] $iref_y [expr {[strip $x_pulse_b 8] + 0.16}] [expr {$iref_y + 0.3}]
+set p_gate [expr {$p_top + 0.33}]
+rect m2 [expr {$enb_x - 0.2}] [expr {$p_gate - 0.175}] [expr {[lindex $a 0] + 0.175}] [expr {$p_gate + 0.175}]
+
+# ENB from the first inverter to both gate lines
+set n_drain [expr {$n_top - [finger_width $inverter_n] - 0.35}]
+set p_drain [expr {$p_top - [finger_width $inverter_p] - 0.35}]
+jump $enb_x $n_drain
+jump $enb_x $p_drain
+rect m3 [expr {$enb_x - 0.2}] [expr {$n_drain - 0.2}] [expr {$enb_x + 0.2}] [expr {$p_gate + 0.2}]
+stack 2 3 [expr {$enb_x - 0.2}] [expr {$n_gate - 0.2}] [expr {$enb_x + 0.2}] [expr {$n_gate + 0.2}]
+stack 2 3 [expr {$enb_x - 0.2}] [expr {$p_gate - 0.2}] [expr {$enb_x + 0.2}] [expr {$p_gate + 0.2}]
+
+# ENI from the second inverter to the foot of the resistor
+jump $eni_x $n_drain
+jump $eni_x $p_drain
+rect m3 [expr {$eni_x - 0.2}] [expr {$n_drain - 0.2}] [expr {$eni_x + 0.2}] [expr {$p_drain + 0.2}]
+stack 2 3 [expr {$eni_x - 0.2}] $eni_y [expr {$eni_x + 0.2}] [expr {$eni_y + 0.4}]
+rect m2 [expr {$eni_x - 0.2}] $eni_y [expr {$lead_x + 0.2}] [expr {$eni_y + 0.4}]
+rect m2 [expr {$lead_x - 0.2}] 0.05 [expr {$lead_x + 0.2}] [expr {$eni_y + 0.4}]
+rect m2 [expr {$lead_x - 0.2}] 0.05 [expr {$res_x + 0.5}] 0.45
+place en_timer_res $res_x $res_y
+rect via1 [expr {$res_x + 0.15}] [expr {$res_y - 0.38}] [expr {$res_x + 0.35}] [expr {$res_y - 0.18}]
+
+# IREF from the top of MPB down to the shunt
+jump $iref_x [expr {$iref_y + 0.2}]
+set shunt_drain [expr {$n_top - [finger_width $shunt] - 0.4}]
+jump $iref_x $shunt_drain
+rect m3 [expr {$iref_x - 0.2}] [expr {$shunt_drain - 0.2}] [expr {$iref_x + 0.2}] [expr {$iref_y + 0.4}]
+
+# END: reset drain, MPB gate, resistor head and capacitor top plate on one column
+set reset_drain [expr {$n_top - [finger_width $reset] - 0.35}]
+jump $end_x $reset_drain
+set top_y [expr {$p_gate + 0.2}]
+rect m3 [expr {$end_x - 0.2}] [expr {$reset_drain - 0.2}] [expr {$end_x + 0.2}] $top_y
+stack 2 3 [expr {$end_x - 0.2}] [expr {$p_gate - 0.2}] [expr {$end_x + 0.2}] $top_y
+set head [expr {$res_y + [lindex $timer_res 1] + 0.13}]
+rect m2 [expr {[lindex $b 0] - 0.175}] [expr {$p_gate - 0.175}] [expr {$res_x + 0.5}] [expr {$p_gate + 0.175}]
+rect m2 $res_x [expr {$p_gate - 0.175}] [expr {$res_x + 0.5}] [expr {$head + 0.3}]
+rect via1 [expr {$res_x + 0.15}] [expr {$head + 0.05}] [expr {$res_x + 0.35}] [expr {$head + 0.25}]
+place en_timer_cap $cap_x $cap_y
+set plate_y [expr {$p_drain - 0.3}]
+tower $end_x $plate_y 0.8 6
+rect m6 [expr {$end_x - $tower_pad / 2.0}] [expr {$plate_y - $tower_pad / 2.0}] [expr {$cap_x + 2}] [expr {$plate_y + $tower_pad / 2.0}]
+
+# capacitor bottom plate to VSS at the end of the rail
+set sink [expr {$rail_end - 1}]
+stack 1 5 $sink [expr {$vss_y + 0.25}] $rail_end [expr {$vss_y + $rail - 0.25}]
+rect m5 $sink [expr {$vss_y + 0.25}] [expr {$cap_x + 1}] [expr {$vss_y + $rail - 0.25}]
+
+finish sacpa_en $width $height
