@@ -55,9 +55,11 @@ typical: all
 	signoff sim signoff/sacpa.toml $(BENCHES) --corner tt --samples 0 --out build/signoff/typical; \
 	status=$$?; cat build/signoff/typical/spec/table.md; exit $$status
 
-# output power against available input at tt, in 1 dB steps
+# output power against available input in 1 dB steps, at tt unless CORNER is given
+CORNER ?= tt
+
 sweep: all
-	$(PYTHON) benches/sweep.py --out doc/compression
+	$(PYTHON) benches/sweep.py --corner $(CORNER)
 
 # the behavioural model at every corner, its compression, AM-PM and ACPR spectrum
 sweep-model: all

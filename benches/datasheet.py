@@ -7,7 +7,6 @@ doc/datasheet_figures.csv, from the run folders under build/datasheet and from d
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ import numpy as np
 
 from sacpa import MeasurementError
 from sacpa.compression import read_sweep
+from sacpa.runs import run_figures, run_log
 from sacpa.stability import read_touchstone, rollett
 from sacpa.wake import enable_spans, envelope
 from sacpa.waves import read_wrdata
@@ -101,18 +101,11 @@ def points(bench, corner):
     return found
 
 
-def figures(folder):
-    """The `name = value` lines of a run's post.log."""
-    log = folder / "post.log"
-    text = log.read_text() if log.is_file() else ""
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-
-
 def need(folder, names):
-    values = figures(folder)
+    values = run_figures(folder)
     missing = [name for name in names if not np.isfinite(values.get(name, np.nan))]
     if missing:
-        raise MeasurementError(f"{folder}: no {', '.join(missing)} in post.log")
+        raise MeasurementError(f"{folder}: no {', '.join(missing)} in {run_log(folder).name}")
     return values
 
 
@@ -255,7 +248,7 @@ def power_sweep(corner):
         # a run made without --at kpp has no kpp in its folder name
         spec = out_folder("pout4", corner) / "spec" / "pout4"
         names = (f"{corner}_kpp_{KPP}_pav_{float(level)}", f"{corner}_pav_{float(level)}")
-        folder = next((spec / name for name in names if (spec / name / "post.log").is_file()), spec / names[0])
+        folder = next((spec / name for name in names if run_log(spec / name).is_file()), spec / names[0])
         rows[level] = need(folder, ("pin_avail_dbm", "pout_dbm", "pae_pct", "pdc_mw", "hd2_dbc", "hd3_dbc"))
     columns = {name: np.array([row[name] for row in rows.values()]) for name in ("pin_avail_dbm", "pout_dbm", "pae_pct")}
     return columns, rows[QUOTED_DBM]

@@ -2,10 +2,9 @@
 """Peak collector-emitter voltage of every npn13G2 at 7 dBm available, through enable edges, and
 the output and its harmonics at RFOUT before the enable falls.
 
-Two runs cover the sequence. The wake-up run starts powered down and cold and enables at 1 ns,
-where the driver crests highest at the fast cold corner. The steady run starts enabled with its
-thermal nodes preset from the end of the wake-up run, settles, disables and enables again
-after 2 ns, while the transistors are hot.
+Two runs cover the sequence. The wake-up run starts powered down and cold and enables at 1 ns.
+The steady run has its thermal nodes preset from the end of the wake-up run, enables at 1 ns in
+the same way, settles, disables and enables again after 2 ns, while the transistors are hot.
 """
 
 import sys
@@ -15,8 +14,8 @@ import numpy as np
 from sacpa import MeasurementError
 from sacpa.power import dbm, fundamental_power, harmonic_levels
 from sacpa.runs import (
-    LAG, PERIOD, RUN_PERIODS, TOLERANCE_DB, WINDOW, deck, environment_from_signoff, ngspice,
-    spiceinit, thermal_rises, thermal_vectors,
+    LAG, PERIOD, TOLERANCE_DB, WINDOW, deck, environment_from_signoff, ngspice, spiceinit,
+    thermal_rises, thermal_vectors,
 )
 from sacpa.settle import require_settled
 from sacpa.wake import crossing, worst
@@ -24,9 +23,14 @@ from sacpa.waves import read_wrdata
 
 F0 = 60e9
 PARAMETERS = ("vdd", "vdd12", "pav", "kpp", "iref")
-WAKE_NS = 10
 AFTER_NS = 4
 GAP_NS = 2
+
+# The wake-up run lasts until the cells' crest has passed its peak at the fast cold corner, about
+# 12 ns after the enable. The bias settles about 10 ns after an enable, so the steady run stays
+# enabled for 960 periods (16 ns) before its settling test.
+WAKE_NS = 14
+STRETCH_PERIODS = 960
 
 # Every npn13G2 has its emitter on VSS, the bench ground, so its Vce is its collector node.
 COLLECTORS = {
@@ -50,7 +54,7 @@ wrdata {name}.dat {vectors}
 """
 
 
-def steady_control(tfall):
+def steady_control(tfall, stretch):
     late = (tfall - WINDOW * PERIOD, tfall)
     early = (late[0] - LAG, late[1] - LAG)
     stop = lambda fall: fall + (GAP_NS + AFTER_NS) * 1e-9
@@ -59,8 +63,8 @@ def steady_control(tfall):
             f"meas tran early rms v(rfout) from={early[0]:.6g} to={early[1]:.6g}\n"
             "let change = abs(20*log10(late/early))\n"
             f"if change > {TOLERANCE_DB}\n"
-            f"  alterparam tfall={2 * tfall:.6g}\n  reset\n"
-            f"  tran 0.5p {stop(2 * tfall):.6g} 0 0.4p\nend")
+            f"  alterparam tfall={tfall + stretch:.6g}\n  reset\n"
+            f"  tran 0.5p {stop(tfall + stretch):.6g} 0 0.4p\nend")
     return CONTROL.format(body=body, name="steady", vectors=VECTORS)
 
 
@@ -71,14 +75,15 @@ def run(environment):
 
     # cold start, enabled at 1 ns
     thermal = thermal_vectors(environment)
-    wake = body + f".param en0=0 ton=1n tfall=1u\n.save {thermal}\n"
+    wake = body + f".save {thermal}\n"
     ngspice(folder, "wake", wake + CONTROL.format(body=f"tran 0.5p {WAKE_NS}n 0 0.4p", name="wake",
                                                   vectors=f"{VECTORS} {thermal}"))
 
-    # hot start, enabled, settled, then the enable falls and rises
-    tfall = RUN_PERIODS * PERIOD
+    # hot start, enabled at 1 ns, settled, then the enable falls and rises
+    stretch = STRETCH_PERIODS * PERIOD
+    tfall = 1e-9 + stretch
     initial = thermal_rises(environment, folder / "wake.dat")
-    ngspice(folder, "steady", body + f".param en0=1 ton=0.5n tfall={tfall:.6g}\n" + initial + steady_control(tfall))
+    ngspice(folder, "steady", body + f".param tfall={tfall:.6g}\n" + initial + steady_control(tfall, stretch))
 
 
 def report(folder):

@@ -6,16 +6,15 @@
 .param vs={sqrt(8*50*1e-3*10**(pav/10))}
 .param tramp={20/f0}
 
-* Enable sequence. The wake-up run starts powered down (en0 = 0) and enables at ton. The
-* steady run starts enabled (en0 = 1), falls at tfall and enables again after the gap.
-.param en0=0 ton=1n tedge=100p tfall=1u gap=2n
+* enable sequence: on at 1 ns, off at tfall, on again after 2 ns (the wake-up run never falls)
+.param ton=1n tedge=100p tfall=1u gap=2n
 .param ton2={tfall+gap}
 
 * supplies, and the bench reference, proportional to the square of absolute temperature
 VCC vcc 0 {vdd}
 VDD12 vdd12 0 {vdd12}
 BIREF vdd12 iref i = {iref}*((temper+273.15)/300.15)**2
-VEN enx 0 PWL(0 {en0*vdd12} {ton} {en0*vdd12} {ton+tedge} {vdd12} {tfall} {vdd12} {tfall+tedge} 0 {ton2} 0 {ton2+tedge} {vdd12})
+VEN enx 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd12} {tfall} {vdd12} {tfall+tedge} 0 {ton2} 0 {ton2+tedge} {vdd12})
 REN enx en 100
 
 * 50 ohm source whose envelope ramps over 20 periods

@@ -13,6 +13,7 @@ set driver_clamp {20 8}
 set bias_clamp {4 2}
 set timer_res {0.5 10}
 set timer_cap {10 10}
+set delay_res {0.5 20}
 
 proc mos {name kind size} {
     global gate_l
@@ -28,6 +29,7 @@ mos en_nmos_shunt nmos $shunt
 mos en_nmos_driver nmos $driver_clamp
 mos en_nmos_bias nmos $bias_clamp
 resistor en_timer_res rppd $timer_res
+resistor en_delay_res rppd $delay_res
 capacitor en_timer_cap $timer_cap
 
 # PCell finger pitch: contact strip 0.16 and 0.11 to the gate on either side
@@ -121,7 +123,7 @@ proc pitch_of {size} {
 
 load sacpa_en -silent
 
-# columns: two inverters, then the clamps, the shunt and the reset along the NMOS row
+# columns: two inverters, then the clamps, the shunt, the reset and the delay stage along the NMOS row
 set x_in1 1.5
 set inverter_right [expr {[active_right 0 [lindex $inverter_p 1]] + 0.5}]
 set enb_x [expr {$x_in1 + $inverter_right}]
@@ -132,9 +134,14 @@ for {set k 1} {$k <= 4} {incr k} {
     set x_clamp($k) [expr {$x_clamp1 + ($k - 1) * [pitch_of $bias_clamp]}]
 }
 set x_driver [expr {$x_clamp(4) + [pitch_of $bias_clamp]}]
-set x_shunt [expr {$x_driver + [pitch_of $driver_clamp]}]
+set x_delayed [expr {$x_driver + [pitch_of $driver_clamp]}]
+set x_shunt [expr {$x_delayed + [pitch_of $driver_clamp]}]
 set x_reset [expr {$x_shunt + [pitch_of $shunt]}]
 set end_x [expr {[active_right $x_reset [lindex $reset 1]] + 0.6}]
+set x_delay [expr {$end_x + 1.2}]
+set edd_x [expr {$x_delay + $inverter_right}]
+set x_in4 [expr {$edd_x + 1.2}]
+set edb_x [expr {$x_in4 + $inverter_right}]
 
 # The pulse pair sits over the shunt, so that IREF drops straight from the top of MPB
 # onto the shunt's drain.
@@ -142,14 +149,15 @@ set iref_x [expr {[strip $x_shunt 1] + 0.5 * ([strip $x_shunt 3] - [strip $x_shu
 set x_pulse_b [expr {$iref_x - [strip 0 [lindex $pulse 1]] - 0.08}]
 set x_pulse_a [expr {$x_pulse_b - [pitch_of $pulse]}]
 
-# timer: ENI lead, resistor, capacitor at the right end
-set lead_x [expr {$end_x + 1}]
+# timer: ENI lead, resistor, capacitor, then the delay capacitor at the right end
+set lead_x [expr {$edb_x + 1}]
 set res_x [expr {$lead_x + 0.6}]
 set res_y 0.5
 set cap_x [expr {$res_x + [lindex $timer_res 0] + 1.1}]
 set cap_y 1.3
-set width [expr {$cap_x + [lindex $timer_cap 0] + 1}]
-set rail_end [expr {$end_x - 0.6}]
+set delay_cap_x [expr {$cap_x + [lindex $timer_cap 0] + 1.8}]
+set width [expr {$delay_cap_x + [lindex $timer_cap 0] + 1}]
+set rail_end [expr {$edb_x - 0.6}]
 set well_y [expr {$p_top - [finger_width $pulse] - 0.4}]
 
 # rails with their taps
@@ -159,7 +167,7 @@ rect ptap 0.5 [expr {$vss_y + 0.4}] [expr {$rail_end - 0.5}] [expr {$vss_y + $ra
 rect ptapc 0.6 [expr {$vss_y + 0.5}] [expr {$rail_end - 0.6}] [expr {$vss_y + $rail - 0.5}]
 rect m1 0 $vdd_y $width $height
 pin VDD12 m1 0 $vdd_y 1 $height
-set well_right [expr {[active_right $x_pulse_b [lindex $pulse 1]] + 0.6}]
+set well_right [expr {[active_right $x_in4 [lindex $inverter_p 1]] + 0.6}]
 rect nwell 0.5 $well_y $well_right $height
 rect ntap 1 [expr {$vdd_y + 0.5}] [expr {$well_right - 0.5}] [expr {$height - 0.5}]
 rect ntapc 1.1 [expr {$vdd_y + 0.6}] [expr {$well_right - 0.6}] [expr {$height - 0.6}]
@@ -174,18 +182,30 @@ device en_pmos_in $x_in2 $p_top $inverter_p $up_p [expr {$eni_x + 0.2}]
 rect m2 [expr {$en_x - 0.2}] $en_n [expr {$en_x + 0.2}] $en_p
 pin EN m2 0 [expr {$vss_y + 0.8}] [expr {$en_x + 0.2}] [expr {$vss_y + 1.2}]
 
-# clamps, shunt and reset on ENB
+# clamps, shunt and both resets, all on ENB but the delayed driver clamp
 for {set k 1} {$k <= 4} {incr k} {
     device en_nmos_bias $x_clamp($k) $n_top $bias_clamp $up_n
     clamp_pin VB$k $x_clamp($k) $n_top $bias_clamp
 }
-device en_nmos_driver $x_driver $n_top $driver_clamp $up_n
+set delayed_bar [expr {[strip $x_delayed [last_odd [lindex $driver_clamp 1]]] + 0.16}]
+device en_nmos_driver $x_driver $n_top $driver_clamp $up_n $delayed_bar
+set delayed [device en_nmos_driver $x_delayed $n_top $driver_clamp $up_n]
 clamp_pin VBD $x_driver $n_top $driver_clamp
 device en_nmos_shunt $x_shunt $n_top $shunt $up_n
 clamp_pin IREF $x_shunt $n_top $shunt
-set last [device en_nmos_reset $x_reset $n_top $reset $up_n [expr {$end_x + 0.2}]]
+device en_nmos_reset $x_reset $n_top $reset $up_n [expr {$end_x + 0.2}]
+set last [device en_nmos_reset $x_delay $n_top $reset $up_n [expr {$edd_x + 0.2}]]
 set n_gate [expr {$n_top + 0.33}]
-rect m2 [expr {$enb_x - 0.2}] [expr {$n_gate - 0.175}] [expr {[lindex $last 0] + 0.175}] [expr {$n_gate + 0.175}]
+
+# ENB steps up to Metal3 over the delayed clamp, whose gate is on EDB
+set bridge_left [expr {$x_delayed - 1.35}]
+set bridge_right [expr {$x_shunt - 1.35}]
+rect m2 [expr {$enb_x - 0.2}] [expr {$n_gate - 0.175}] [expr {$bridge_left + 0.2}] [expr {$n_gate + 0.175}]
+rect m2 [expr {$bridge_right - 0.2}] [expr {$n_gate - 0.175}] [expr {[lindex $last 0] + 0.175}] [expr {$n_gate + 0.175}]
+foreach x [list $bridge_left $bridge_right] {
+    stack 2 3 [expr {$x - 0.2}] [expr {$n_gate - 0.2}] [expr {$x + 0.2}] [expr {$n_gate + 0.2}]
+}
+rect m3 $bridge_left [expr {$n_gate - 0.2}] $bridge_right [expr {$n_gate + 0.2}]
 
 # pulse pair: MPA's drains and MPB's odd strips share the chg bar, MPB's even strips carry IREF
 set a [device en_pmos_pulse $x_pulse_a $p_top $pulse $up_p]
@@ -222,24 +242,70 @@ set shunt_drain [expr {$n_top - [finger_width $shunt] - 0.4}]
 jump $iref_x $shunt_drain
 rect m3 [expr {$iref_x - 0.2}] [expr {$shunt_drain - 0.2}] [expr {$iref_x + 0.2}] [expr {$iref_y + 0.4}]
 
-# END: reset drain, MPB gate, resistor head and capacitor top plate on one column
+# END: reset drain, MPB gate, resistor head, capacitor top plate and RD on one column. The
+# lead to the resistor head runs above the PMOS gate line, clear of the delay inverter's gate.
 set reset_drain [expr {$n_top - [finger_width $reset] - 0.35}]
 jump $end_x $reset_drain
 set top_y [expr {$p_gate + 0.2}]
-rect m3 [expr {$end_x - 0.2}] [expr {$reset_drain - 0.2}] [expr {$end_x + 0.2}] $top_y
+rect m3 [expr {$end_x - 0.2}] 0.05 [expr {$end_x + 0.2}] $top_y
 stack 2 3 [expr {$end_x - 0.2}] [expr {$p_gate - 0.2}] [expr {$end_x + 0.2}] $top_y
 set head [expr {$res_y + [lindex $timer_res 1] + 0.13}]
-rect m2 [expr {[lindex $b 0] - 0.175}] [expr {$p_gate - 0.175}] [expr {$res_x + 0.5}] [expr {$p_gate + 0.175}]
-rect m2 $res_x [expr {$p_gate - 0.175}] [expr {$res_x + 0.5}] [expr {$head + 0.3}]
+rect m2 [expr {[lindex $b 0] - 0.175}] [expr {$p_gate - 0.175}] [expr {$end_x + 0.2}] [expr {$p_gate + 0.175}]
+rect m2 [expr {$end_x - 0.2}] $p_gate [expr {$end_x + 0.2}] [expr {$head + 0.3}]
+rect m2 [expr {$end_x - 0.2}] [expr {$p_gate + 0.45}] [expr {$res_x + 0.5}] [expr {$head + 0.3}]
 rect via1 [expr {$res_x + 0.15}] [expr {$head + 0.05}] [expr {$res_x + 0.35}] [expr {$head + 0.25}]
 place en_timer_cap $cap_x $cap_y
 set plate_y [expr {$p_drain - 0.3}]
 tower $end_x $plate_y 0.8 6
 rect m6 [expr {$end_x - $tower_pad / 2.0}] [expr {$plate_y - $tower_pad / 2.0}] [expr {$cap_x + 2}] [expr {$plate_y + $tower_pad / 2.0}]
 
-# capacitor bottom plate to VSS at the end of the rail
+# delay inverter
+lassign [device en_nmos_in $x_in4 $n_top $inverter_n $up_n [expr {$edb_x + 0.2}]] in4_x
+device en_pmos_in $x_in4 $p_top $inverter_p $up_p [expr {$edb_x + 0.2}]
+
+# EDD: MTD drain, inverter gates, then RD and CD through a tower. The tower sits 0.25 under
+# MTD's drain bar so that its Metal1 clears MTD's source strip.
+set edd_y [expr {$reset_drain - 0.25}]
+tower $edd_x $edd_y 0.8 7
+rect m3 [expr {$edd_x - 0.2}] $edd_y [expr {$edd_x + 0.2}] [expr {$p_gate + 0.2}]
+foreach y [list $n_gate $p_gate] {
+    stack 2 3 [expr {$edd_x - 0.2}] [expr {$y - 0.2}] [expr {$edd_x + 0.2}] [expr {$y + 0.2}]
+    rect m2 $edd_x [expr {$y - 0.175}] [expr {$in4_x + 0.175}] [expr {$y + 0.175}]
+}
+
+# EDB from the delay inverter along the bottom edge to the delayed clamp's gate
+jump $edb_x $n_drain
+jump $edb_x $p_drain
+rect m3 [expr {$edb_x - 0.2}] [expr {$n_drain - 0.2}] [expr {$edb_x + 0.2}] [expr {$p_drain + 0.2}]
+rect m2 [expr {$edb_x - 0.2}] 0.05 [expr {$edb_x + 0.2}] $n_drain
+set delayed_x [lindex $delayed 0]
+rect m2 [expr {$delayed_x - 0.175}] 0.05 [expr {$edb_x + 0.2}] 0.35
+rect m2 [expr {$delayed_x - 0.175}] 0.05 [expr {$delayed_x + 0.175}] $n_gate
+
+# RD is longer than the block is high, so it lies on its side under both capacitors. Turned by
+# 90, its body runs right from rd_x, centred on edd_y, with a contact head 0.28 beyond each end.
+set rd_x [expr {$res_x + 1.7}]
+set rd_y [expr {$edd_y + 0.25}]
+setbox $rd_x $rd_y $rd_x $rd_y
+getcell en_delay_res 90 child 0 0
+set rd_left [expr {$rd_x - 0.28}]
+set rd_right [expr {$rd_x + [lindex $delay_res 1] + 0.28}]
+
+# END along the bottom edge to the left head of RD
+rect m3 [expr {$end_x - 0.2}] 0.05 [expr {$rd_left + 0.2}] 0.45
+rect m3 [expr {$rd_left - 0.2}] 0.05 [expr {$rd_left + 0.2}] $edd_y
+jump $rd_left $edd_y
+
+# EDD to the right head of RD on Metal4, and over CT to CD's top plate on TopMetal2
+rect m4 $edd_x [expr {$edd_y - 0.2}] $rd_right [expr {$edd_y + 0.2}]
+stack 1 4 [expr {$rd_right - 0.2}] [expr {$edd_y - 0.2}] [expr {$rd_right + 0.2}] [expr {$edd_y + 0.2}]
+place en_timer_cap $delay_cap_x $cap_y
+rect m7 $edd_x [expr {$edd_y - $tower_pad / 2.0}] [expr {$delay_cap_x + 2.5}] [expr {$edd_y + $tower_pad / 2.0}]
+rect via6 [expr {$delay_cap_x + 0.5}] [expr {$cap_y + 0.5}] [expr {$delay_cap_x + 2.5}] [expr {$cap_y + 2.5}]
+
+# capacitor bottom plates to VSS at the end of the rail
 set sink [expr {$rail_end - 1}]
 stack 1 5 $sink [expr {$vss_y + 0.25}] $rail_end [expr {$vss_y + $rail - 0.25}]
-rect m5 $sink [expr {$vss_y + 0.25}] [expr {$cap_x + 1}] [expr {$vss_y + $rail - 0.25}]
+rect m5 $sink [expr {$vss_y + 0.25}] [expr {$delay_cap_x + 1}] [expr {$vss_y + $rail - 0.25}]
 
 finish sacpa_en $width $height

@@ -115,11 +115,19 @@ def thermal_rises(environment, path):
 
 
 def thermal_preset(environment, body, name="preset", periods=PRESET_PERIODS):
-    """Runs `body` briefly, at a coarse step, and returns the `.ic` lines of its thermal nodes."""
+    """Runs `body` briefly and returns the `.ic` lines of its thermal nodes.
+
+    The run only estimates where the nodes are heading, so it takes a relative tolerance of 1e-3
+    and a coarse step, which cost a third of the run's time. The kit's MOS models can stop there
+    with a time step too small, and then the run is repeated at the bench's own tolerance.
+    """
     vectors = thermal_vectors(environment)
-    control = (f".save {vectors}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    control = (f".save {vectors}\n{{options}}.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                f"tran 1p {periods * PERIOD:.6g} 0 1p\nwrdata {name}.dat {vectors}\n.endc\n.end\n")
-    ngspice(environment["folder"], name, body + control)
+    try:
+        ngspice(environment["folder"], name, body + control.format(options=".options reltol=1e-3\n"))
+    except MeasurementError:
+        ngspice(environment["folder"], name, body + control.format(options=""))
     return thermal_rises(environment, environment["folder"] / f"{name}.dat")
 
 
@@ -153,3 +161,19 @@ def preset_devices(folder, body, devices, name="preset", periods=PRESET_PERIODS)
     record = read_wrdata(folder / f"{name}.dat")
     rises = [settled_rise(record["time"], record[f"v({node}.t)"], time_constant(nx)) for node, nx in devices]
     return initial_conditions([node for node, _ in devices], rises)
+
+
+def run_log(folder):
+    """The log that holds a run folder's figures: post.log after a deck, command.log after a
+    command bench."""
+    for name in ("post.log", "command.log"):
+        if (Path(folder) / name).is_file():
+            return Path(folder) / name
+    return Path(folder) / "post.log"
+
+
+def run_figures(folder):
+    """The `name = value` lines of a run folder's log, as floats."""
+    log = run_log(folder)
+    text = log.read_text() if log.is_file() else ""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}

@@ -243,3 +243,76 @@ spiceprefix=X
 }
 C {lab_wire.sym} 480 40 0 0 {name=l5 lab=ENB}
 C {lab_wire.sym} 220 660 0 0 {name=l6 lab=ENB}
+C {sg13g2_pr/rppd.sym} 1100 190 0 0 {name=RD
+w=0.5e-6
+l=20e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 1100 220 1100 250 {}
+C {lab_pin.sym} 1100 160 0 0 {name=l8 lab=END}
+C {lab_pin.sym} 1100 235 0 0 {name=l9 lab=EDD}
+C {sg13g2_pr/cap_cmim.sym} 1100 280 0 0 {name=CD
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 310 0 0 {name=l10 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 280 0 0 {name=MTD
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 250 0 0 {name=l11 lab=EDD}
+C {lab_pin.sym} 1220 280 0 0 {name=l12 lab=ENB}
+N 1260 280 1260 310 {}
+C {lab_pin.sym} 1260 310 0 0 {name=l13 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MP4
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 220 0 0 {name=MN4
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1420 70 1420 100 {}
+C {lab_pin.sym} 1420 70 0 0 {name=l14 lab=VDD12}
+N 1420 130 1420 190 {}
+C {lab_pin.sym} 1420 160 0 0 {name=l15 lab=EDB}
+N 1420 220 1420 250 {}
+C {lab_pin.sym} 1420 250 0 0 {name=l16 lab=VSS}
+N 1380 100 1380 220 {}
+C {lab_pin.sym} 1380 160 0 0 {name=l17 lab=EDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MC0D
+l=0.13u
+w=20u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 570 0 0 {name=l7 lab=VBD}
+C {lab_pin.sym} 1220 600 0 0 {name=l18 lab=EDB}
+N 1260 600 1260 630 {}
+C {lab_pin.sym} 1260 630 0 0 {name=l19 lab=VSS}
+T {second, slower RC holds the driver bias
+clamped about 2 ns after the cells are
+released, so the cells are biased before
+the drive arrives; MC0 alone clamps it
+again at power-down, as fast as before} 1080 340 0 0 0.2 0.2 {}
