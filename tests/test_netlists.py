@@ -68,6 +68,12 @@ DEVICES = {
         XMC2 VB2 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
         XMC3 VB3 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
         XMC4 VB4 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+        XRD END EDD VSS rppd w=0.5e-6 l=20e-6 b=0
+        XCD EDD VSS cap_cmim w=10e-6 l=10e-6
+        XMTD EDD ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+        XMP4 EDB EDD VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u ng=2
+        XMN4 EDB EDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+        XMC0D VBD EDB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8
     """,
 }
 
