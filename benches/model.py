@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Fits the behavioural model at one corner from a driver run and a single-cell run, and prints
-its figures. At tt it also runs the whole amplifier at 4 dBm available and compares the two."""
+"""Fits the behavioural model at one corner from runs of the driver driving one cell of the
+extracted core, and prints its figures. At tt it also runs the whole amplifier at 4 dBm
+available and compares the two."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,9 @@ from sacpa.model import (
     imbalance, write_fit,
 )
 from sacpa.power import available_power, dbm, phasor
+from sacpa.runs import environment_from_signoff, ngspice, preset_devices, settled_control, spiceinit, top_level
 from sacpa.settle import require_settled
+from sacpa.thermal import deck_npns
 from sacpa.waves import periods_window, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,29 +25,14 @@ F0 = 60e9
 WINDOW = 20
 IREF = 4.3e-3
 
-# available input power of the driver runs; the cell runs repeat the EMFs that these give
+# available input power of the sweep
 LEVELS_DBM = (-20, -10, -6, -3, 0, 2, 4, 7)
 COMPARE_DBM = 4.0
 
-# Run 2000 periods past the ramp, six npn13G2 thermal time constants, and once more at twice
-# the length when the last 20 periods differ from those 5.5 ns earlier by more than 0.02 dB.
-TRANSIENT = """
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 0.5p 33.6667n 0 0.4p
-meas tran late rms {probe} from=33.3333n to=33.6667n
-meas tran early rms {probe} from=27.8333n to=28.1667n
-let change = abs(20*log10(late/early))
-if change > 0.02
-  tran 0.5p 67.3333n 0 0.4p
-end
-{save}
-.endc
-.end
-"""
+# Every large-signal run starts its npn13G2 thermal nodes at the rise that a short coarse run
+# was heading for, then runs 720 periods and once more at twice that length if it has not
+# settled.
+OPTIONS = ".options method=gear reltol=1e-4\n"
 
 SUPPLIES = """
 .param vdd={vdd} vdd12={vdd12} iref={iref} kpp=0.56
@@ -57,7 +43,7 @@ VDD12 vdd12 0 {{vdd12}}
 
 # The bench reference follows the square of absolute temperature, as in every deck. Each bias
 # leaf takes a sixth of it: two for the driver and one for each cell.
-REFERENCE = "BIREF vdd12 {node} i = {{iref}}*{share}*((temper+273.15)/300.15)**2\n"
+REFERENCE = "BI{node} vdd12 {node} i = {{iref}}*{share}*((temper+273.15)/300.15)**2\n"
 
 
 def header(title, environment):
@@ -79,16 +65,14 @@ def element(z, name, a, b):
     return source_impedance(z).format(name=name, a=a, b=b, m=f"m{name}")
 
 
-# One cell as in the core, with the mean of the four cells' extracted base and collector
-# capacitance. Its collector drives primary 1 of the real combiner through a sense source, and
-# three current-controlled sources copy that current into the other primaries, so the cell sees
-# the impedance of four cells driven in phase (supply feed, second harmonic and trap included).
+# Cell 1 as cut from the extracted core, its internal nets and wiring capacitance included. Its
+# collector drives primary 1 of the real combiner through a sense source, and three
+# current-controlled sources copy that current into the other primaries, so the cell sees the
+# impedance of four cells driven in phase (supply feed, second harmonic and trap included).
 CELL = """
 {reference}XBIAS ref vb 0 sacpa_bias
 {drive}
-XCELL b c 0 sacpa_cell
-CB b 0 {cb:.6g}
-CC c 0 {cc:.6g}
+{cell}XCELL b c ref vb 0 sacpa_core_cell
 XTRAP c 0 sacpa_trap
 VSENSE c p1 0
 F2 0 p2 VSENSE 1
@@ -99,8 +83,8 @@ XCFEED vcc vc 0 rppd w=230e-6 l=0.8e-6 b=0
 RLOAD rfout 0 50
 """
 
-# The driver as in the top level, its splitter ending in four copies of the cell's small-signal
-# input impedance. The side windings' cold ends sit on VSS, which the bias nodes are at 60 GHz.
+# The driver as in the top level. For the splitter's source impedance its windings end in four
+# copies of the impedance that a cell and its bias node present, so their cold ends sit on VSS.
 DRIVER = """
 {reference}XBIASD1 iref vbd 0 sacpa_bias
 XBIASD2 iref vbd 0 sacpa_bias
@@ -109,9 +93,21 @@ XMATCH rfin bd vbd 0 sacpa_match
 XDRV bd cd 0 sacpa_drv
 XRFEED vcc vd 0 rppd w=33e-6 l=0.5e-6 b=0
 XTRAPD cd 0 sacpa_trap cw=3.6u ltrap=88p
-XSPLIT cd vd b1 b2 b3 b4 0 0 0 0 0 sacpa_splitter kpp={{kpp}}
+XSPLIT cd vd b1 b2 b3 b4 {cold} 0 0 0 0 sacpa_splitter kpp={{kpp}}
 {terminations}"""
 
+# In the sweep, cell 1 hangs on winding 1, whose cold end is its bias node as in the top level,
+# and windings 2 to 4 carry copies of its current. A winding driven by a current source takes
+# that current whatever its cold end sits on, so those cold ends stay on VSS.
+COPIES = """VSB b1 b 0
+FB2 b2 0 VSB 1
+FB3 b3 0 VSB 1
+FB4 b4 0 VSB 1
+"""
+
+
+SWEEP_NPNS = ("XDRV", "XBIASD1", "XBIASD2", "XCELL", "XBIAS")
+SOURCE = "BSRC src 0 v = {vs}*min(time/{{tramp}}, 1)*sin(6.283185307179586*{f0}*time)\nRSRC src rfin 50\n"
 
 # the whole amplifier, as in the top level
 WHOLE = """
@@ -121,48 +117,11 @@ XDUT rfin rfout vcc vdd12 0 en iref sacpa kpp={{kpp}}
 """
 
 
-def top_level():
-    """The top level's own subcircuit, whose cells come from the corner's netlist."""
-    text = (ROOT / "spice" / "sacpa.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
-
-
 def typical(phasors):
     """Mean magnitude at the mean phase. Dividing by it keeps the spread's own loss: four cells
     at +-25 degrees combine to cos(25 deg) of what four in phase would give, and the plain
     complex mean would scale that loss away."""
     return np.mean(np.abs(phasors)) * np.exp(1j * np.angle(np.mean(phasors)))
-
-
-def environment_from_signoff():
-    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR",
-             "corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "vdd12": "SIGNOFF_VDD12"}
-    missing = [variable for variable in names.values() if not os.environ.get(variable)]
-    if missing:
-        raise MeasurementError(f"not set: {', '.join(missing)}")
-    environment = {key: os.environ[variable] for key, variable in names.items()}
-    environment["folder"] = Path(environment["folder"])
-    return environment
-
-
-def spiceinit(folder):
-    # The command runs ngspice itself, so it loads the kit's compiled models as signoff's own
-    # runs do.
-    osdi = sorted((Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise MeasurementError("no compiled models under $PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").exists() else ""
-    if run.returncode != 0 or re.search(r"(?im)^\s*error", log) or "simulation interrupted" in log.lower():
-        raise MeasurementError(f"{name}: ngspice failed (exit {run.returncode}), see {name}.log")
 
 
 def ac_values(folder, name):
@@ -199,6 +158,28 @@ def settled_phasors(folder, name, signal):
     return {key: phasor(t, record[key], F0, start, WINDOW) for key in record if key != "time"}
 
 
+def sweep_body(environment, level, cell):
+    """The driver at `level` dBm available driving `cell` on winding 1, as a deck without its
+    analysis."""
+    drive = SOURCE.format(vs=emf_for_available_dbm(level), f0=F0)
+    return (header(f"Sacpa model: driver and one cell at {level} dBm available", environment)
+            + DRIVER.format(reference=REFERENCE.format(node="iref", share="2/6"), drive=drive, cold="vb",
+                            terminations=COPIES)
+            + CELL.format(reference=REFERENCE.format(node="ref", share="1/6"), drive="", cell=cell))
+
+
+def large_signal(environment, name, body, instances, probe, vectors, derived=""):
+    """Preset the thermal nodes of every npn13G2 under `instances`, then run to settling and
+    write `vectors` (with any `derived` vectors made by let lines) to name.dat."""
+    folder = environment["folder"]
+    devices = deck_npns(Path(environment["netlist"]).read_text() + body, instances)
+    body += OPTIONS
+    initial = preset_devices(folder, body, devices, f"{name}_preset")
+    saved = " ".join(vector for vector in vectors.split() if "(" in vector)
+    save = f"{derived}wrdata {name}.dat {vectors}"
+    ngspice(folder, name, body + initial + f".save {saved}\n" + settled_control(probe, save))
+
+
 def extracted_capacitance(netlist):
     """Capacitance from each core port B1..B4 and C1..C4 to everything but the other cells'
     ports, which swing in phase with it, summed from the extracted netlist."""
@@ -225,26 +206,170 @@ def extracted_capacitance(netlist):
     return total
 
 
+def subcircuit_lines(text, name):
+    """Lines of one subcircuit with continuations joined, its .subckt line first."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and inside and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            if inside:
+                lines.append(line)
+        elif words[0].lower() == ".ends":
+            if inside:
+                break
+        elif inside:
+            lines.append(line)
+    if not lines:
+        raise MeasurementError(f"no subcircuit {name} in the netlist")
+    return lines
+
+
+def terminals(words):
+    """Nets of an instance line: an X's words before its subcircuit, two nets of anything else."""
+    if words[0][0] in "Xx":
+        plain = [word for word in words[1:] if "=" not in word]
+        return plain[:-1], " ".join(plain[-1:] + [word for word in words[1:] if "=" in word])
+    return words[1:3], " ".join(words[3:])
+
+
+def cell_nets(devices, start, stops):
+    """Nets reachable from `start` through devices without entering a net of `stops`."""
+    reached, frontier = set(start), list(start)
+    while frontier:
+        net = frontier.pop()
+        for nets, _ in devices.values():
+            if net in nets:
+                for other in nets:
+                    if other not in reached and other not in stops:
+                        reached.add(other)
+                        frontier.append(other)
+    return reached
+
+
+def roles(devices, fixed):
+    """A label for every net that is the same for nets in the same place of different cells:
+    refined a few times from what devices, on which terminal, each net has."""
+    label = {net: fixed.get(net, "inner") for nets, _ in devices.values() for net in nets}
+    for _ in range(4):
+        signature = {net: [label[net]] for net in label}
+        for nets, model in devices.values():
+            for position, net in enumerate(nets):
+                signature[net].append((model, position, tuple(label[other] for other in nets)))
+        label = {net: fixed.get(net) or repr(sorted(map(repr, signature[net]))) for net in label}
+    return label
+
+
+def port_capacitance(subcircuit, node):
+    """Wiring capacitance on one node of a subcircuit, to anything."""
+    return sum(float(words[3]) for words in (line.split() for line in subcircuit.splitlines())
+               if words and words[0][0] in "Cc" and len(words) >= 4 and node in words[1:3])
+
+
+def core_cell(netlist, cell=1, name="sacpa_core_cell"):
+    """One cell of the flat extracted core as a subcircuit with ports B C REF VB VSS: the
+    devices on the nets reachable from its base and collector without crossing VSS, REF,
+    VB1..VB4 or another cell's ports, and the wiring capacitance on those nets. The other cells
+    swing in phase with it, so a capacitor to another cell's net in the same place is dropped
+    and one to anything else outside the cell, floating metal included, goes to VSS."""
+    lines = subcircuit_lines(Path(netlist).read_text(), "sacpa_core")
+    ports = lines[0].split()[2:]
+    count = sum(1 for port in ports if re.fullmatch(r"B\d+", port))
+    if not 1 <= cell <= count:
+        raise MeasurementError(f"the core has no cell {cell}")
+    own = {f"B{cell}": "B", f"C{cell}": "C", "REF": "REF", "VSS": "VSS", "0": "VSS"}
+    own.update({f"VB{k}": "VB" for k in range(1, count + 1)})
+    fixed = {"VSS": "VSS", "0": "VSS", "REF": "REF"}
+    fixed.update({f"VB{k}": "VB" for k in range(1, count + 1)})
+    fixed.update({f"{kind}{k}": kind for kind in "BC" for k in range(1, count + 1)})
+
+    # devices and wiring capacitors
+    devices, wiring = {}, []
+    for line in lines[1:]:
+        words = line.split()
+        if words[0][0] in "Cc" and len(words) >= 4:
+            wiring.append(words)
+        else:
+            devices[words[0]] = terminals(words)
+
+    # each cell's nets
+    nets = {}
+    for k in range(1, count + 1):
+        stops = set(fixed) - {f"B{k}", f"C{k}"}
+        nets[k] = cell_nets(devices, {f"B{k}", f"C{k}"}, stops)
+    overlap = [k for k in nets if k != cell and nets[k] & nets[cell]]
+    if overlap:
+        raise MeasurementError(f"cell {cell} shares nets with cell {overlap[0]}")
+    mine = nets[cell]
+    others = set().union(*(nets[k] for k in nets if k != cell))
+    label = roles(devices, fixed)
+
+    def rename(net):
+        return own.get(net, net)
+
+    def outside(net):
+        return net not in mine and net not in own
+
+    # devices inside the cell, and those from it to another cell's equivalent net
+    kept = []
+    for device, (terminal_nets, tail) in devices.items():
+        if not any(net in mine for net in terminal_nets):
+            continue
+        foreign = [net for net in terminal_nets if outside(net)]
+        if not foreign:
+            kept.append(f"{device} {' '.join(map(rename, terminal_nets))} {tail}")
+            continue
+        inner = [net for net in terminal_nets if net in mine]
+        if not all(net in others and any(label[net] == label[i] for i in inner) for net in foreign):
+            raise MeasurementError(f"{device} joins cell {cell} to {', '.join(foreign)}")
+
+    # wiring capacitance
+    boundary = set(own) - mine
+    for words in wiring:
+        a, b = words[1:3]
+        if a not in mine and b not in mine:
+            continue
+        if (a in mine or a in boundary) and (b in mine or b in boundary):
+            kept.append(f"{words[0]} {rename(a)} {rename(b)} {words[3]}")
+            continue
+        inner, other = (a, b) if a in mine else (b, a)
+        if other in others and label[other] == label[inner]:
+            continue
+        kept.append(f"{words[0]} {rename(inner)} VSS {words[3]}")
+    if not any(line.split()[0][0] in "Xx" for line in kept):
+        raise MeasurementError(f"no devices in cell {cell}")
+    return f".subckt {name} B C REF VB VSS\n" + "\n".join(kept) + f"\n.ends {name}\n"
+
+
 def main():
     environment = environment_from_signoff()
     folder = environment["folder"]
     spiceinit(folder)
     tt = environment["corner"] == "tt"
 
-    # extracted capacitance, mean over the four cells
-    capacitance = extracted_capacitance(environment["netlist"])
-    cb = np.mean([capacitance[f"B{k}"] for k in range(1, 5)])
-    cc = np.mean([capacitance[f"C{k}"] for k in range(1, 5)])
+    # cell 1 of the extracted core, checked against the capacitance at the core's ports
+    cell = core_cell(environment["netlist"])
+    ports = extracted_capacitance(environment["netlist"])
+    for port, node in (("B1", "B"), ("C1", "C")):
+        if not np.isclose(port_capacitance(cell, node), ports[port], rtol=1e-6):
+            raise MeasurementError(f"the cut cell has {port_capacitance(cell, node):.4g} F at {node}, "
+                                   f"the core {ports[port]:.4g} F at {port}")
 
-    # cell input impedance, through a placeholder source of 3 ohm and 20 pH
+    # A cell's winding closes through the cell's bias node, so the splitter's source impedance is
+    # found with each winding ended in the loop that a cell and its bias node make: the
+    # impedance that a source in that loop sees, less its own 3 ohm and 20 pH.
     placeholder = complex(3, 2 * np.pi * F0 * 20e-12)
-    drive = ("VEMF emf vb 0\n" + element(placeholder, "S", "emf", "b")
-             + "IACB 0 b dc 0 ac 0\n")
+    drive = "VEMF emf vb 0 dc 0 ac 1\n" + element(placeholder, "S", "emf", "b")
     body = header("Sacpa model: cell input impedance", environment) + CELL.format(
-        reference=REFERENCE.format(node="ref", share="1/6"), drive=drive, cb=cb, cc=cc)
-    ngspice(folder, "cell_zin", ac_deck(body, {"iacb": ["iacb"]}, {"zb": "v(b)"}))
-    z_node = ac_values(folder, "cell_zin")["zb_iacb"]
-    z_in = 1 / (1 / z_node - 1 / placeholder)
+        reference=REFERENCE.format(node="ref", share="1/6"), drive=drive, cell=cell)
+    ngspice(folder, "cell_zin", ac_deck(body, {"vemf": ["vemf"]}, {"ie": "i(vemf)"}))
+    z_in = -1 / ac_values(folder, "cell_zin")["ie_vemf"] - placeholder
 
     # The four side windings are coupled, so a cell sees the splitter's in-phase impedance: equal
     # currents into all four bases, driver biased and undriven.
@@ -252,43 +377,28 @@ def main():
     body = header("Sacpa model: splitter source impedance", environment) + DRIVER.format(
         reference=REFERENCE.format(node="iref", share="2/6"),
         drive="VSRC src 0 dc 0 ac 0\nRSRC src rfin 50\n" + "".join(f"IAC{k} 0 b{k} dc 0 ac 0\n" for k in range(1, 5)),
-        terminations=terminations)
+        cold="0", terminations=terminations)
     probes = {f"vb{k}": f"v(b{k})" for k in range(1, 5)}
     ngspice(folder, "driver_zs", ac_deck(body, {"vsrc": ["vsrc"], "iacb": [f"iac{k}" for k in range(1, 5)]}, probes))
     values = ac_values(folder, "driver_zs")
     z_s = 1 / (1 / values["vb1_iacb"] - 1 / z_in)
     split = np.array([values[f"vb{k}_vsrc"] for k in range(1, 5)])
 
-    # driver sweep: the EMF that a side winding presents to its cell
-    source = "BSRC src 0 v = {vs}*min(time/{{tramp}}, 1)*sin(6.283185307179586*{f0}*time)\nRSRC src rfin 50\n"
-    driver_x, driver_y = [], []
+    # One sweep gives both stages. The driver's stage ends in the wave that a winding sends to
+    # its cell, the winding's voltage plus z_s times its current, which is the Thevenin EMF of
+    # the splitter wherever the splitter is linear, and the cell's stage starts from it.
+    driver_x, driver_y, cell_x, cell_y, transimpedance = [], [], [], [], []
     for level in LEVELS_DBM:
-        vs = emf_for_available_dbm(level)
-        body = header(f"Sacpa model: driver at {level} dBm available", environment) + DRIVER.format(
-            reference=REFERENCE.format(node="iref", share="2/6"), drive=source.format(vs=vs, f0=F0),
-            terminations=terminations)
-        name = f"driver_{level:+d}"
-        ngspice(folder, name, body + TRANSIENT.format(probe="v(b1)", save=f"wrdata {name}.dat v(src) v(b1)"))
-        phasors = settled_phasors(folder, name, "v(b1)")
-        e_source = phasors["v(src)"]
-        emf = phasors["v(b1)"] * (z_s + z_in) / z_in
-        driver_x.append(abs(e_source))
-        driver_y.append(emf * np.conj(e_source) / abs(e_source))
-
-    # cell sweep at the EMFs that the driver gave
-    cell_x, cell_y, transimpedance = [], [], []
-    drive = "BEMF emf vb v = {amplitude}*min(time/{{tramp}}, 1)*sin(6.283185307179586*{f0}*time)\n" + element(z_s, "S", "emf", "b")
-    for level, emf in zip(LEVELS_DBM, driver_y):
-        body = header(f"Sacpa model: one cell, driven as at {level} dBm available", environment) + CELL.format(
-            reference=REFERENCE.format(node="ref", share="1/6"), drive=drive.format(amplitude=abs(emf), f0=F0),
-            cb=cb, cc=cc)
-        name = f"cell_{level:+d}"
-        save = f"let emfv = v(emf)-v(vb)\nwrdata {name}.dat emfv i(vsense) v(rfout)"
-        ngspice(folder, name, body + TRANSIENT.format(probe="v(rfout)", save=save))
+        name = f"sweep_{level:+d}"
+        large_signal(environment, name, sweep_body(environment, level, cell), SWEEP_NPNS, "v(rfout)",
+                     "v(src) winding i(vsb) i(vsense) v(rfout) v(b1) v(vb)", derived="let winding = v(b1)-v(vb)\n")
         phasors = settled_phasors(folder, name, "v(rfout)")
-        e_cell, current, out = phasors["emfv"], phasors["i(vsense)"], phasors["v(rfout)"]
-        cell_x.append(abs(e_cell))
-        cell_y.append(current * np.conj(e_cell) / abs(e_cell))
+        e_source, current, out = phasors["v(src)"], phasors["i(vsense)"], phasors["v(rfout)"]
+        wave = phasors["winding"] + z_s * phasors["i(vsb)"]
+        driver_x.append(abs(e_source))
+        driver_y.append(wave * np.conj(e_source) / abs(e_source))
+        cell_x.append(abs(wave))
+        cell_y.append(current * np.conj(wave) / abs(wave))
         transimpedance.append(out / current)
 
     # Each cell's share at 60 GHz from a small-signal run of the whole amplifier: base voltage
@@ -309,8 +419,8 @@ def main():
     if tt:
         vs = emf_for_available_dbm(COMPARE_DBM)
         body = header("Sacpa model: whole amplifier at 4 dBm available", environment) + top_level() + WHOLE.format(
-            reference=REFERENCE.format(node="iref", share="1"), drive=source.format(vs=vs, f0=F0))
-        ngspice(folder, "whole", body + TRANSIENT.format(probe="v(rfout)", save="wrdata whole.dat v(src) v(rfout)"))
+            reference=REFERENCE.format(node="iref", share="1"), drive=SOURCE.format(vs=vs, f0=F0))
+        large_signal(environment, "whole", body, ("XDUT",), "v(rfout)", "v(src) v(rfout)")
         phasors = settled_phasors(folder, "whole", "v(rfout)")
         p_in = available_power(abs(phasors["v(src)"]), 50.0)
         p_out = abs(phasors["v(rfout)"]) ** 2 / (2 * 50.0)

@@ -245,3 +245,58 @@ whatever the spread. The weights are now taken about the mean magnitude at the m
 a spread keeps its combining loss. The same run then gave 9.77 dBm, against 10.21 dBm without
 the slip. Without the slip the weights differ from one by under 0.01 dB and 0.02 degrees, so
 no figure of the correct circuit moved.
+
+Driver crest at wake-up
+-----------------------
+
+With the driver drawn (33.7 fF of wiring on its collector and 21.7 fF on its input, against
+the 10 and 8 fF that the schematic had estimated), a wake-up run of the ``pout7`` sequence at
+ff_cold, 0.945 V and VDD12 1.32 V gave a driver crest of 1.584 V, 3 ns after the enable. The
+waveforms showed why. The driver's bias node and the cells' bias nodes all charge from the
+reference line through their ballasts, so they rise together (0.734 V and 0.742 V at the
+crest, against 0.863 V settled). At that moment the cells drew 68 mA against the 113 mA that
+they settle at, so the driver swung into a splitter whose bases were still light, from
+0.11 V to 1.58 V, where its settled swing reaches 1.30 V.
+
+We delayed the driver instead. A second RC in the enable network (0.5 by 20 um rppd and a
+10 by 10 um cmim, reset by an NMOS in power-down) and an inverter make EDB, which falls about
+2 ns after the cells' clamps open. The first cut moved the driver's clamp onto EDB. The wake-up
+crest fell to 1.49 V, but the driver then crested at 1.625 V 0.4 ns after the enable fell,
+because its clamp now closed through the reset and the inverter (the turn-off crest that a
+slow clamp gives, noted under the second round above). The clamp on ENB therefore stays as it
+was, and a second clamp of the same size on EDB holds the driver's bias down for the delay.
+With that, the ``pout7`` deck at ff_cold gave 1.514 V (nominal), 1.522 V (k_pp = 0.4) and
+1.584 V (k_pp = 0.7), against 1.55, 1.538 and 1.591 V with the drawn driver and the old
+enable. Wake-up takes about 2 ns longer.
+
+A carrier that arrives on an enabled amplifier
+----------------------------------------------
+
+One attempt to shorten ``pout7`` (below) started its second run enabled, so that the 20-period
+ramp of the 7 dBm carrier arrived at an amplifier already biased and hot. At ff_cold and
+k_pp = 0.7 the cells then crested at 1.604 V, 0.37 ns after the ramp (1.533 V at k_pp = 0.56),
+because their bias had not yet dropped under the drive. The ``pout7`` sequence of the
+specification turns the amplifier on with the carrier present and does not cover this case,
+so the row is met as the bench defines it. The case stands open in ``signoff/pending`` with
+its figure. A slower carrier ramp, or cells that take their drive-dependent bias drop faster,
+would be the place to start.
+
+Sign-off run time
+-----------------
+
+Every large-signal run lasted 2000 periods past the ramp from the idle thermal state, so
+that self-heating settled. The architecture allows the thermal nodes to be preset, with the
+settling test still deciding. ``pout4`` is now a command bench that runs the same circuit
+for 180 periods at a relative tolerance of 1e-3, extrapolates each npn13G2 thermal node
+(kelvin of rise) to where it was heading with the device's own rth times cth, starts a
+720-period run from there, and doubles it once if the test fails. At tt that run took 2.8
+CPU minutes against 6.7 for the 2000-period deck on the same netlists, and every figure
+agreed to the printed digit (12.54 dBm, 16.51 %, 93.54 mW, HD2 -40.94 dBc, HD3 -20.83 dBc).
+
+The same was tried on ``pout7``, as a cold wake-up run and a hot run preset from its end. It
+saved nothing. The cold run must last until the cells' crest has passed its peak, which at
+ff_cold and k_pp = 0.7 came 12 ns after the enable, and the hot run must wait about 10 ns
+after its own enable for the bias to settle before its settling test, so the two came to
+37 ns against the deck's 40 ns. ``pout7`` stays the one cold deck of before. The ``wake``
+bench was not changed: its first rise starts cold by definition and needs its 30 ns to
+settle.

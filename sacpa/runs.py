@@ -155,9 +155,12 @@ end
 def preset_devices(folder, body, devices, name="preset", periods=PRESET_PERIODS):
     """As thermal_preset, for the npn13G2 `devices` of any deck, as given by deck_npns."""
     vectors = " ".join(f"v({node}.t)" for node, _ in devices)
-    control = (f".save {vectors}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    control = (f".save {vectors}\n{{options}}.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                f"tran 1p {periods * PERIOD:.6g} 0 1p\nwrdata {name}.dat {vectors}\n.endc\n.end\n")
-    ngspice(folder, name, body + control)
+    try:
+        ngspice(folder, name, body + control.format(options=".options reltol=1e-3\n"))
+    except MeasurementError:
+        ngspice(folder, name, body + control.format(options=""))
     record = read_wrdata(folder / f"{name}.dat")
     rises = [settled_rise(record["time"], record[f"v({node}.t)"], time_constant(nx)) for node, nx in devices]
     return initial_conditions([node for node, _ in devices], rises)

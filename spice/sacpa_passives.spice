@@ -10,7 +10,7 @@
 * The driver base is about 4 ohm in series form, too low for a shunt element at the base to
 * raise to 50 ohm, so the match takes a second shunt winding at the pin. The base winding also
 * carries the driver bias from VB.
-.subckt sacpa_match IN OUT VB VSS lin=60p cw=14u lm=40p
+.subckt sacpa_match IN OUT VB VSS lin=60p cw=11u lm=56p
 Lin IN nin {lin}
 Rin nin VSS {6.2831853*60e9*lin/15}
 XC1 IN OUT cap_cmim w={cw} l={cw}

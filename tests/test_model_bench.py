@@ -1,4 +1,5 @@
-"""The model bench's own arithmetic: extracted capacitance, AC values, source impedances."""
+"""The model bench's own arithmetic: the cut of one cell, extracted capacitance, AC values,
+source impedances."""
 
 import importlib.util
 from pathlib import Path
@@ -35,6 +36,95 @@ def test_extracted_capacitance_fails_without_caps(bench, tmp_path):
         bench.extracted_capacitance(path)
     with pytest.raises(OSError):
         bench.extracted_capacitance(tmp_path / "missing.spice")
+
+
+def cut(bench, path, cell=1):
+    """The cut cell as {element: words after the name}."""
+    text = bench.core_cell(path, cell)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt sacpa_core_cell B C REF VB VSS"
+    assert lines[-1] == ".ends sacpa_core_cell"
+    return {line.split()[0]: line.split()[1:] for line in lines[1:-1]}, text
+
+
+def test_core_cell_takes_cell_1_only(bench):
+    elements, _ = cut(bench, CASES / "core_two_cells.spice")
+    assert elements["X0"] == ["B", "base_a", "VSS", "rppd", "l=2u", "w=0.5u", "b=0"]
+    assert elements["X1"][:2] == ["B", "mid_a"]
+    assert elements["X2"][:2] == ["base_a", "mid_a"]
+    assert elements["X3"] == ["C", "base_a", "VSS", "VSS", "npn13g2", "nx=10"]
+
+    # cell 2, the damping rppd between the bases and the mirror stay out
+    for name in ("X4", "X5", "X6", "X7", "X8", "X9", "X10", "X11", "Cw7", "Cw8", "Cw9", "Cw11", "Rfloat0"):
+        assert name not in elements
+
+
+def test_core_cell_sorts_wiring_capacitance(bench):
+    elements, _ = cut(bench, CASES / "core_two_cells.spice")
+    assert elements["Cw0"] == ["B", "VSS", "1e-14"]
+    assert elements["Cw1"] == ["base_a", "VSS", "2e-15"]
+    assert elements["Cw2"] == ["base_a", "REF", "3e-16"]
+    assert elements["Cw3"] == ["mid_a", "VB", "4e-16"]
+    assert elements["Cw10"] == ["C", "VSS", "3e-15"]
+
+    # to cell 2's base node it swings in phase; to cell 2's base from a collector it does not
+    assert "Cw4" not in elements
+    assert elements["Cw5"] == ["C", "VSS", "6e-16"]
+    assert elements["Cw6"] == ["B", "VSS", "7e-16"]
+
+
+def test_core_cell_keeps_the_port_capacitance(bench):
+    _, text = cut(bench, CASES / "core_two_cells.spice")
+    ports = bench.extracted_capacitance(CASES / "core_two_cells.spice")
+    assert bench.port_capacitance(text, "B") == pytest.approx(ports["B1"])
+    assert bench.port_capacitance(text, "C") == pytest.approx(ports["C1"])
+    assert ports["B1"] == pytest.approx(10.7e-15)
+    assert ports["C1"] == pytest.approx(3.6e-15)
+
+
+def test_core_cell_of_cell_2(bench):
+    elements, _ = cut(bench, CASES / "core_two_cells.spice", cell=2)
+    assert {name for name in elements if name.startswith("X")} == {"X4", "X5", "X6", "X7"}
+    assert elements["Cw7"] == ["B", "VSS", "8e-15"]
+    assert "Cw4" not in elements and "Cw0" not in elements
+
+
+def test_core_cell_refuses_a_bad_netlist(bench, tmp_path):
+    text = (CASES / "core_two_cells.spice").read_text()
+
+    # a resistor from cell 1's collector to cell 2's base would carry current
+    path = tmp_path / "joined.spice"
+    path.write_text(text.replace(".ends", "X12 C1 B2 VSS rppd l=1u w=1u b=0\n.ends"))
+    with pytest.raises(MeasurementError, match="X12 joins cell 1 to B2"):
+        bench.core_cell(path)
+    path.write_text(text.replace(".ends", "X12 C1 base_b VSS rppd l=1u w=1u b=0\n.ends"))
+    with pytest.raises(MeasurementError, match="shares nets with cell 2"):
+        bench.core_cell(path)
+
+    with pytest.raises(MeasurementError, match="no cell 3"):
+        bench.core_cell(CASES / "core_two_cells.spice", cell=3)
+    path = tmp_path / "renamed.spice"
+    path.write_text(text.replace("sacpa_core", "other_core"))
+    with pytest.raises(MeasurementError, match="no subcircuit sacpa_core"):
+        bench.core_cell(path)
+
+
+def test_sweep_deck(bench):
+    # cell 1 on winding 1 with its bias node as the cold end, copies of its current in 2 to 4
+    environment = {"header": "header.spice", "netlist": "cells.spice", "vdd": "0.9", "vdd12": "1.2"}
+    cell = bench.core_cell(CASES / "core_two_cells.spice")
+    body = bench.sweep_body(environment, 4, cell)
+    assert cell in body
+    top = [line.split() for line in body.replace(cell, "").splitlines()[1:] if line and line[0] not in ".+*"]
+    names = [words[0].upper() for words in top]
+    assert len(names) == len(set(names))
+
+    elements = {words[0]: words[1:] for words in top}
+    assert elements["XSPLIT"][:7] == ["cd", "vd", "b1", "b2", "b3", "b4", "vb"]
+    assert elements["VSB"] == ["b1", "b", "0"]
+    assert all(elements[f"FB{k}"] == [f"b{k}", "0", "VSB", "1"] for k in (2, 3, 4))
+    assert elements["XCELL"] == ["b", "c", "ref", "vb", "0", "sacpa_core_cell"]
+    assert elements["XBIAS"] == ["ref", "vb", "0", "sacpa_bias"]
 
 
 def test_element_inductive_and_capacitive(bench):
