@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CELLS := sacpa_cell sacpa_drv sacpa_bias sacpa_en
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES := passives sp sp_pd odd dc cellgain pout4 pout7 wake pd model
+BENCHES := model wake pout7 pout4 passives sp sp_pd odd dc cellgain pd
 
 .PHONY: all venv netlists layout layout-png test typical sweep signoff clean datasheet-figures schematics block-diagram sweep-model
 
@@ -52,6 +52,8 @@ test: all
 
 # every bench once at the typical corner, and the table of results
 typical: all
+	@echo "make typical: $(BENCHES) at tt; the model and wake runs are the longest,"
+	@echo "  about 10 minutes on 8 cores with nothing else running, and nothing is printed until they end"
 	signoff sim signoff/sacpa.toml $(BENCHES) --corner tt --samples 0 --out build/signoff/typical; \
 	status=$$?; cat build/signoff/typical/spec/table.md; exit $$status
 

@@ -168,9 +168,9 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        fault must be caught by LVS or by these rows.
      - the core's own rows on its extracted netlist (``dc``, ``cellgain``, ``odd``); the planted
        layout fault
-     - own rows in the core's configuration, met around the extracted core but held
-       open with a tool reason (the undrawn driver counts against them); the bridged-ballast
-       fault is caught by LVS
+     - closed: own rows in the core's configuration, judged on extracted netlists alone now
+       that the driver, its mirror and the enable are drawn too; the bridged-ballast fault is
+       caught by LVS
    * - L6
      - A harmonic trap placed inside the combiner moves the ITR that the ``passives`` bench reads
        from 4.62 to 3.24, so the itr row fails for a reason that is not the combiner.
@@ -178,3 +178,30 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - Any trap goes in its own subcircuit, outside the network that ``passives`` measures.
      - row itr; a trap only in its own subcircuit
      - the traps are ``sacpa_trap``, outside ``sacpa_combiner``; itr stays 4.62
+   * - E2
+     - The four-way macro's output at 3 dB compression at ss_cold is 9.68 dBm from the model,
+       about 9.9 dBm by the model's error at tt, under the 10 dBm that the specification opens
+       with. The cells idle there at 0.71 of their tt current, and ss_cold shares the
+       reference's cold value with ff_cold, where the crest margin is smallest.
+     - serious
+     - Raise the 3 dB point at ss_cold and show any change against the ff_cold crest. The 3 dB
+       point is a locked row at every corner from the model, and one transistor sweep is
+       recorded at ss_cold.
+     - row p3db at every corner (``model`` bench); ``make sweep CORNER=ss_cold``; rows
+       vce_peak, vce_peak_kpp and vce_peak_mismatch at ff_cold
+     - met without more cold current: the single cell of the model now carries its
+       extracted nets and is driven by the real driver and splitter, which took out the
+       model's 0.4 dB of excess gain. A 14 % higher cold reference was tried and not kept
+       (``doc/failures.rst``)
+   * - T1
+     - The sign-off run took 56 to 62 minutes on 8 cores (380 to 412 CPU minutes) on this
+       machine, against the specification's aim of 30 minutes, and the eight-way variant will
+       add to it. Each large-signal run lasted 2000 periods from the idle thermal state.
+     - serious
+     - Preset the npn13G2 thermal nodes from a short run where the bench starts enabled, with
+       the settling test still deciding; start the longest benches first. No row, corner,
+       seed, fault or threshold is dropped or eased.
+     - ``.ci/run`` of commit ed844e0 and of this commit, side by side on one machine (README)
+     - ``pout4`` and the ``model`` bench preset; ``pout7`` and ``wake`` start cold by
+       definition and were not shortened; the measured times are in the README
+

@@ -11,7 +11,9 @@ view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
-# 1600 pixels along the longer side, the other in proportion
-box = view.box()
-scale = 1600 / max(box.width(), box.height())
-view.save_image(png, max(int(box.width() * scale), 200), max(int(box.height() * scale), 200))
+# 1000 pixels along the longer side of the top cell, the other in proportion
+box = view.cellview(0).cell.bbox()
+scale = 1000 / max(box.width(), box.height())
+width, height = max(int(box.width() * scale), 150), max(int(box.height() * scale), 150)
+view.zoom_box(view.cellview(0).cell.dbbox())
+view.save_image(png, width, height)

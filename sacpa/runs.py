@@ -95,40 +95,10 @@ def windows(length):
     return late, early
 
 
-def npns(environment):
-    """Every npn13G2 under the bench's XDUT, with its Nx."""
-    netlist = Path(environment["netlist"]).read_text() + top_level()
-    return npn_instances(netlist, "xdut", "sacpa")
-
-
-def thermal_vectors(environment):
-    return " ".join(f"v({node}.t)" for node, _ in npns(environment))
-
-
-def thermal_rises(environment, path):
-    """`.ic` lines that start every npn13G2 thermal node at the rise that it was heading for at
-    the end of the run recorded in `path`."""
-    devices = npns(environment)
-    record = read_wrdata(path)
-    rises = [settled_rise(record["time"], record[f"v({node}.t)"], time_constant(nx)) for node, nx in devices]
-    return initial_conditions([node for node, _ in devices], rises)
-
-
 def thermal_preset(environment, body, name="preset", periods=PRESET_PERIODS):
-    """Runs `body` briefly and returns the `.ic` lines of its thermal nodes.
-
-    The run only estimates where the nodes are heading, so it takes a relative tolerance of 1e-3
-    and a coarse step, which cost a third of the run's time. The kit's MOS models can stop there
-    with a time step too small, and then the run is repeated at the bench's own tolerance.
-    """
-    vectors = thermal_vectors(environment)
-    control = (f".save {vectors}\n{{options}}.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-               f"tran 1p {periods * PERIOD:.6g} 0 1p\nwrdata {name}.dat {vectors}\n.endc\n.end\n")
-    try:
-        ngspice(environment["folder"], name, body + control.format(options=".options reltol=1e-3\n"))
-    except MeasurementError:
-        ngspice(environment["folder"], name, body + control.format(options=""))
-    return thermal_rises(environment, environment["folder"] / f"{name}.dat")
+    """`.ic` lines for every npn13G2 under the bench's XDUT, from a short run of `body`."""
+    netlist = Path(environment["netlist"]).read_text() + top_level()
+    return preset_devices(environment["folder"], body, npn_instances(netlist, "xdut", "sacpa"), name, periods)
 
 
 def settled_control(probe, save, periods=RUN_PERIODS):
@@ -153,7 +123,13 @@ end
 
 
 def preset_devices(folder, body, devices, name="preset", periods=PRESET_PERIODS):
-    """As thermal_preset, for the npn13G2 `devices` of any deck, as given by deck_npns."""
+    """Runs `body` briefly and returns the `.ic` lines that start each of the npn13G2 `devices`
+    (as `deck_npns` gives them) at the thermal rise that it was heading for.
+
+    The run only estimates where the nodes are heading, so it takes a relative tolerance of 1e-3
+    and a coarse step, which cost a third of the run's time. The kit's MOS models can stop there
+    with a time step too small, and then the run is repeated at the bench's own tolerance.
+    """
     vectors = " ".join(f"v({node}.t)" for node, _ in devices)
     control = (f".save {vectors}\n{{options}}.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                f"tran 1p {periods * PERIOD:.6g} 0 1p\nwrdata {name}.dat {vectors}\n.endc\n.end\n")
