@@ -300,3 +300,35 @@ after its own enable for the bias to settle before its settling test, so the two
 37 ns against the deck's 40 ns. ``pout7`` stays the one cold deck of before. The ``wake``
 bench was not changed: its first rise starts cold by definition and needs its 30 ns to
 settle.
+
+Output at 3 dB compression at ss_cold (row p3db)
+------------------------------------------------
+
+The locked row ``p3db`` asks for 10 dBm at 3 dB compression at every corner from the model.
+The model bench gave 9.68 dBm at ss_cold (``make sweep-model`` of commit 91d6f87), while
+``pout4`` runs of the transistors at -15, -1, 0, 1, 2 and 3 dBm available put the point near
+10.2 dBm. The model's small-signal gain was 0.42 dB above the amplifier's there (11.21 against
+10.79 dB), and a 3 dB point read against too high a gain comes out too low.
+
+Drawing the driver moved the transistor figure first. Its extracted wiring took the
+small-signal gain at ss_cold to 10.42 dB, and ``pout4`` at -15, 1, 2 and 3 dBm then put the 3
+dB point at about 10.5 dBm (7.47 dB of gain at 3 dBm available, 2.95 dB of compression).
+
+The model's cell was the schematic with only its port capacitance from the extraction. The
+extracted core's internal base nodes carry about 12.7 fF each to VSS and the bypass cmim
+midpoints about 10 fF, which the cell lacked. An AC run of the model's chain against the
+whole amplifier showed 0.45 dB (tt) and 0.41 dB (ss_cold) too much gain with the schematic
+cell, and under 0.01 dB with cell 1 cut from the extracted core. The linear source that stood
+for the splitter was exact at small signal but not at its harmonics (2.2 + j3.9 ohm at 120 GHz
+against the 6.6 + j16.4 ohm of its series R and L), which put the ss_cold points 0.09 dB high
+at 4 dBm. The bench now drives the cut cell through the real driver, match and splitter. The
+model then gave 10.35 dBm at ss_cold against about 10.47 dBm from the transistors, and
+12.15 dBm at tt against 12.15 dBm, and with the retuned input match the CI run gives the
+figures in the README. The row is met at every corner.
+
+We also tried more cell current at -20 C, because ss_cold idles its cells at 0.71 of their tt
+current: a reference of 4.9 mA at 27 C in place of 4.3 mA, on the same square law (3.48 mA at
+-20 C). ``pout4`` at ss_cold put the 3 dB point 0.35 dB higher, at about 10.85 dBm, but the
+crest of ``pout7`` at ff_cold and k_pp = 0.7 rose from 1.583 to 1.591 V (enable as a
+schematic), which leaves 9 mV. The reference was left at 4.3 mA because the row is met
+without it.
