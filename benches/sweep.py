@@ -75,7 +75,7 @@ def main():
         axes.plot(point["p_in_dbm"], point["p_out_dbm"], "s", label=f"{db:g} dB compression, {point['p_out_dbm']:.1f} dBm")
     axes.set_xlabel("available input power (dBm)")
     axes.set_ylabel("output power (dBm)")
-    axes.set_title(f"Sacpa at {corner}, every block extracted (make sweep CORNER={corner})", fontsize=9)
+    axes.set_title(f"Sacpa at {corner}, every block extracted (make sweep)", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure_.tight_layout()

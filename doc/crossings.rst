@@ -90,3 +90,37 @@ power is least, and ``pout7`` at ff_cold, where the crest is highest:
      - 10.14 dBm
      - 8.54 %
      - 1.593 V (cells)
+
+3 dB compression at k_pp = 0.4
+------------------------------
+
+The locked row ``p3db`` holds the output at 3 dB compression at every corner, from the model,
+at the nominal coupling. The crossing with the low end of the coupling estimate was run on the
+transistors at ss_cold, where the point is lowest, with every block extracted:
+``signoff sim signoff/sacpa.toml pout4 --corner ss_cold --samples 0 --at kpp=0.4 --at
+pav=-20,0,1,2,3,4,5``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Available input
+     - Output
+     - Compression from -20 dBm
+   * - -20 dBm
+     - -9.14 dBm
+     - 0 (10.88 dB of gain)
+   * - 1 dBm
+     - 9.29 dBm
+     - 2.58 dB
+   * - 2 dBm
+     - 9.84 dBm
+     - 3.03 dB
+   * - 3 dBm
+     - 10.26 dBm
+     - 3.61 dB
+
+The point falls at about 1.95 dBm available and 9.81 dBm out, 0.19 dB short of 10 dBm (about
+9.6 dBm before the driver was drawn and the input match retuned). It is listed in
+``signoff/pending``. More cell current at -20 C would move it (0.35 dB for a 14 % higher cold
+reference at k_pp = 0.56), but costs crest margin at ff_cold and k_pp = 0.7
+(``doc/failures.rst``).
