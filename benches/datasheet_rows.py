@@ -34,7 +34,7 @@ def source(row):
         return "model"
     if bench == "passives":
         return "lumped passives"
-    return "extracted core"
+    return "extracted blocks"
 
 
 def limit(row):

@@ -6,19 +6,21 @@ multi-gigabit indoor WPAN radio. An npn13G2 driver feeds a 1:4 transformer split
 npn13G2 power cells drive a four-way parallel transformer combiner, and the combiner delivers
 their sum into 50 ohm. Every stage is biased by a current mirror with rppd ballast from one
 reference current at the IREF pin, and an sg13_lv enable network powers the macro down
-between bursts and wakes it within 8 ns. There is no logic and no trim.
+between bursts and wakes it within about 10 ns. There is no logic and no trim.
 
-Every figure in this datasheet is from ngspice. The power core (four cells, their mirrors,
-ballast and odd-mode damping) is drawn in Magic and simulated from its extracted netlist
-(capacitance only), the driver, its mirror and the enable network are schematics, and the
-match, splitter, combiner and second-harmonic traps are lumped models. Each table and
-figure below says where its numbers come from: the extracted core, the lumped passives, or
-the behavioural model. The tables come from the CI run of commit 52f4ed3. The plots come from
-the make targets named in their captions, run on the same circuits before that commit
-(``make sweep`` committed with 7954ff6, the others with 10ad74c to b07b263), and their figures at
-the points they share with the CI run are equal to it.
+Every figure in this datasheet is from ngspice. Every active block (the power core with its
+four cells, mirrors, ballast and odd-mode damping, the driver, its mirror and the enable
+network) is drawn in Magic and simulated from its extracted netlist (capacitance only), and
+the match, splitter, combiner and second-harmonic traps are lumped models. Each table and
+figure below says where its numbers come from: the extracted blocks, the lumped passives, or
+the behavioural model. The main table, the rows by corner and the 3 dB compression table come
+from the CI run of commit ada4307. The plots and the other tables come from the CI run of
+commit 52f4ed3 and the make targets before it, with the driver, its mirror and the enable as
+schematics, the first input match and no driver clamp delay. They were not rerun for this
+revision, so they show the earlier circuit (its S21 at ss_hot was 0.56 dB lower and its S11
+up to 8 dB worse).
 
-.. list-table:: Main figures at 60 GHz, 4 dBm available input (CI run of commit 52f4ed3, extracted core; compression from ``make sweep``; ACPR from the model)
+.. list-table:: Main figures at 60 GHz, 4 dBm available input (CI run of commit ada4307, every block extracted; compression from ``make sweep``; ACPR from the model)
    :header-rows: 1
 
    * - Figure
@@ -26,37 +28,63 @@ the points they share with the CI run are equal to it.
      - Worst corner
      - Limit
    * - Output power into 50 ohm
-     - 12.58 dBm
-     - 10.30 dBm (ss_hot)
+     - 12.65 dBm
+     - 10.56 dBm (ss_hot)
      - at least 10 dBm
    * - PAE
-     - 16.7 %
-     - 8.9 % (ss_hot)
+     - 17.2 %
+     - 9.7 % (ss_hot)
      - at least 8 %
    * - Small-signal gain (S21)
-     - 14.27 dB
-     - 9.45 dB (ss_hot)
+     - 14.25 dB
+     - 10.01 dB (ss_hot)
      - at least 9 dB
    * - DC power
-     - 93.4 mW
+     - 92.6 mW
      -
      - at most 120 mW at tt
    * - Output at 1 dB / 3 dB compression
-     - 9.67 / 12.03 dBm
-     -
-     -
+     - 9.74 / 12.13 dBm
+     - 6.79 / 10.39 dBm (ss_cold)
+     - 3 dB point at least 10 dBm
    * - Wake-up to within 1 dB
-     - 4.51 ns
-     - 7.31 ns (ss_cold)
+     - 7.06 ns
+     - 10.11 ns (ss_cold), one rise at ss_hot not measured
      - at most 20 ns
    * - Power-down current, both supplies
-     - 0.004 uA
-     - 0.082 uA (ff_hot)
+     - 0.005 uA
+     - 0.091 uA (ff_hot)
      - at most 10 uA
+   * - S11
+     - -20.8 dB
+     - -14.4 dB (ss_hot)
+     - -10 dB (stretch)
    * - ACPR at 6 dB back-off, from the model
-     - -34.0 dBc
-     - -33.5 dBc (ss_cold)
+     - -34.8 dBc
+     - -33.9 dBc (ss_cold)
      - -30 dBc (stretch)
+
+.. list-table:: Output into 50 ohm at 3 dB compression (model: ``model`` bench in the CI run of commit ada4307, the locked row p3db; transistors: ``make sweep`` and ``make sweep CORNER=ss_cold`` on the circuits of commit 3f03a94, every block extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+   * - tt
+     - 12.11 dBm
+     - 12.13 dBm
+   * - ss_cold
+     - 10.31 dBm
+     - 10.39 dBm
+   * - ss_hot
+     - 10.47 dBm
+     - not run
+   * - ff_cold
+     - 13.72 dBm
+     - not run
+   * - ff_hot
+     - 13.19 dBm
+     - not run
 
 .. figure:: block_diagram.png
 
@@ -158,7 +186,7 @@ Absolute limits
      - Worst simulated
    * - Peak collector-emitter voltage of any npn13G2
      - below 1.6 V
-     - 1.572 V (ff_cold, mismatch seed 1)
+     - 1.585 V (ff_cold, primaries coupled at 0.7)
    * - Available input power
      - 7 dBm
      -
@@ -168,20 +196,24 @@ Absolute limits
 
 The peak Vce is held below 1.6 V at 7 dBm available with both supplies at their high limits,
 at every corner, through the enable's edges (the ``pout7`` bench). The crest is highest at
-ff_cold, in the driver about 3 ns after EN rises, while the transistors are still cold.
+ff_cold, in the cells about 12 ns after EN rises (1.514 V at the nominal coupling, 1.585 V
+with the primaries coupled at 0.7). The driver's bias is released about 2 ns after the
+cells', so the driver no longer crests highest just after EN rises.
 Nothing beyond these limits has been simulated.
 
 Electrical characteristics
 --------------------------
 
 The table gives every row of the specification and the project's own rows at each corner
-from ``signoff run signoff/sacpa.toml`` in the CI run of commit 52f4ed3 (``.ci/run`` in a
+from ``signoff run signoff/sacpa.toml`` in the CI run of commit ada4307 (``.ci/run`` in a
 fresh clone). It is generated by ``benches/datasheet_rows.py`` from that run's
 ``spec/values.csv``. Each cell is the worst of that corner's runs (supply settings of the
 row, and mismatch seeds where the row has them). "From" says what was simulated: the
-amplifier with the extracted core (driver, its mirror and the enable as schematic), the
-lumped passives alone, or the behavioural model. An empty cell is a corner where the row does
-not apply. Every row is met except the S11 stretch row, which misses at four corners.
+amplifier with every block extracted, the lumped passives alone, or the behavioural model. An
+empty cell is a corner where the row does not apply, and "no figure" one where a run gave
+none. Every row with a figure is met. The wake-up row is missing, because its run at ss_hot
+and VDD12 1.08 V could not measure its second enable rise (``doc/failures.rst``), and the
+run then records no value for the row. Its other runs gave 5.0 to 10.1 ns (main table).
 
 .. include:: datasheet_rows.rst
 

@@ -201,7 +201,9 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - Preset the npn13G2 thermal nodes from a short run where the bench starts enabled, with
        the settling test still deciding; start the longest benches first. No row, corner,
        seed, fault or threshold is dropped or eased.
-     - ``.ci/run`` of commit ed844e0 and of this commit, side by side on one machine (README)
-     - ``pout4`` and the ``model`` bench preset; ``pout7`` and ``wake`` start cold by
-       definition and were not shortened; the measured times are in the README
+     - ``.ci/run`` of this revision, against the recorded run of the commit before it (README)
+     - open: ``pout4`` and the ``model`` bench are preset and run 720 periods in place of 2000, and
+       ``pout7`` and ``wake`` start cold by definition and were not shortened, but the drawn
+       enable's 57 extracted MOS fingers cost more in every whole-amplifier run than the
+       presets saved; fewer fingers in its clamps and pulse pair are the next change
 

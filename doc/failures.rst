@@ -332,3 +332,33 @@ current: a reference of 4.9 mA at 27 C in place of 4.3 mA, on the same square la
 crest of ``pout7`` at ff_cold and k_pp = 0.7 rose from 1.583 to 1.591 V (enable as a
 schematic), which leaves 9 mV. The reference was left at 4.3 mA because the row is met
 without it.
+
+The drawn enable in every whole-amplifier run
+---------------------------------------------
+
+Once the enable network was drawn, ``pout7`` at ff_cold no longer finished within signoff's
+30 minutes on a loaded machine, and a run of its first 6 ns took 88 CPU seconds against 51 s
+with the enable as a schematic, for the same number of time steps (17,700 and 18,000). The
+extraction gives each MOS finger its own instance, 57 of them against the schematic's 21
+devices, and each is a PSP model evaluated at every step. The 69 wiring capacitors add
+about a fifth of the difference (73 s with them removed). Every whole-amplifier bench pays
+this, and it outweighs what the thermal presets saved (see the README's run times). The
+clamps and the pulse pair carry eight fingers each on 20 um of width, where two or four
+would do for devices that switch only at the enable edges, so fewer fingers are the next
+change to make.
+
+Wake-up rise that the bench cannot measure
+------------------------------------------
+
+The ``wake`` bench enables three times, the second time after a gap of only 0.4 ns (half the
+pulse timer's RC), so that the timer's reset is tested. In the CI run of commit ada4307, at
+ss_hot and VDD12 1.08 V, the output fell by only 0.5 dB in that gap (1.01 V to 0.956 V peak),
+so at the second rise it was already within 1 dB of settled. The post treats a rise that
+starts within tolerance as no wake-up seen and fails the run, so the row has no figure there.
+The other two rises at that point give 8.19 and 8.22 ns. Earlier runs, with the enable as a
+schematic and the first input match, saw the output fall by more than 1 dB in the gap at
+every corner. Both changed in this revision, and the run was not repeated without each of
+them, so which one took the drop away is open. The bias clamps (4 um, two fingers) discharge
+the 2 pF decoupling at each bias node with a time constant near the gap itself at 1.08 V, and
+the retuned match delivers about 0.8 dB more of the available power at ss_hot, where the output is then
+further into compression and less sensitive to bias. The row stands in ``signoff/pending``.

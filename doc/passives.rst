@@ -103,9 +103,14 @@ Input match
 The driver base is about 4 ohm in series with 435 fF at tt. Its parallel resistance is
 under 50 ohm, and a shunt element at the base can only lower it, so a series cmim and one
 shunt winding at the base cannot reach 50 ohm (S11 of about -4 dB at best). The match
-therefore has three elements: a 60 pH shunt winding at RFIN, a 14 um cmim in series, and
-a 40 pH shunt winding from the base to the driver bias node ``VBD``, which also carries the
-base bias. The whole-amplifier S11 at 60 GHz is -18 dB at tt and -8.9 dB at ss_hot.
+therefore has three elements: a 60 pH shunt winding at RFIN, an 11 um cmim in series, and
+a 56 pH shunt winding from the base to the driver bias node ``VBD``, which also carries the
+base bias. The cmim and the base winding were retuned once the driver was drawn, because its
+extracted input wiring (21.7 fF, against 8 fF estimated) moved the match. A grid of ``sp`` runs
+on the extracted blocks at the five corners (lin 50 to 75 pH, cw 11 to 17 um, lm 32 to 56 pH)
+chose the values with the best S11 at the worst corner that did not raise S21 at ff_cold. The
+whole-amplifier S11 at 60 GHz is -20.8 dB at tt and -14.4 dB at ss_hot, from the CI
+run in the README.
 
 Subcircuits
 -----------
@@ -118,7 +123,7 @@ Subcircuits
      - Parameters and defaults
    * - ``sacpa_match``
      - IN OUT VB VSS
-     - ``lin=60p cw=14u lm=40p``
+     - ``lin=60p cw=11u lm=56p``
    * - ``sacpa_splitter``
      - IN VD B1 B2 B3 B4 VB1 VB2 VB3 VB4 VSS
      - ``kpp=0.56 lmid=35p lside=12p``
@@ -140,7 +145,8 @@ swing first.
 The k_pp = 0.56 column is from ``signoff run signoff/sacpa.toml`` (bench ``passives``, lumped
 model). The k_pp = 0.4 and 0.7 columns are from ``signoff sim signoff/sacpa.toml passives
 --corner tt --at kpp=0.4`` (and 0.7), the crossing runs of ``doc/crossings.rst``, with the
-splitter and combiner at the same k_pp.
+splitter and combiner at the same k_pp. Those were not rerun after the input match was
+retuned, which changes ``match_s11_db`` alone.
 
 .. list-table:: Figures at 60 GHz, typical cmim corner
    :header-rows: 1
@@ -192,9 +198,9 @@ splitter and combiner at the same k_pp.
      - 5.8, 6.5
    * - ``match_s11_db`` (base stand-in)
      - reported
-     - -11.0
-     - -11.0
-     - -11.0
+     - -25.5
+     - -11.0, first match
+     - -11.0, first match
 
 Rerunning
 ---------
