@@ -81,7 +81,6 @@ def deck(bench, environment, parameters):
             + top_level() + bench_circuit(bench) + overrides(parameters))
 
 
-
 def overrides(names):
     """`.param` lines for the bench's own parameters that signoff sets for this run."""
     values = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in names if os.environ.get(f"SIGNOFF_{name.upper()}")}

@@ -29,9 +29,10 @@ def _logical_lines(text):
     return [line.lower() for line in lines]
 
 
-def subcircuits(text):
-    """Map from subcircuit name to its instances, each (instance name, subcircuit, parameters)."""
-    table = {}
+def _instances(text):
+    """Map from subcircuit name (None outside every subcircuit) to its instances, each
+    (instance name, subcircuit or device, parameters)."""
+    table = {None: []}
     current = None
     for line in _logical_lines(text):
         words = line.split()
@@ -40,12 +41,19 @@ def subcircuits(text):
             table[current] = []
         elif words[0] == ".ends":
             current = None
-        elif current is not None and words[0].startswith("x"):
+        elif words[0].startswith("x"):
             plain = [word for word in words[1:] if "=" not in word]
             if not plain:
                 raise MeasurementError(f"instance with no subcircuit: {line}")
             parameters = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line))
             table[current].append((words[0], plain[-1], parameters))
+    return table
+
+
+def subcircuits(text):
+    """Map from subcircuit name to its instances, each (instance name, subcircuit, parameters)."""
+    table = _instances(text)
+    del table[None]
     return table
 
 
@@ -98,20 +106,7 @@ def initial_conditions(nodes, values):
 
 def top_instances(text):
     """Map from each instance outside every subcircuit to its subcircuit (or device)."""
-    table = {}
-    inside = False
-    for line in _logical_lines(text):
-        words = line.split()
-        if words[0] == ".subckt":
-            inside = True
-        elif words[0] == ".ends":
-            inside = False
-        elif not inside and words[0].startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word]
-            if not plain:
-                raise MeasurementError(f"instance with no subcircuit: {line}")
-            table[words[0]] = plain[-1]
-    return table
+    return {instance: child for instance, child, _ in _instances(text)[None]}
 
 
 def deck_npns(text, instances):
