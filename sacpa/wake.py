@@ -1,4 +1,4 @@
-"""Edges, per-period envelopes and wake-up time."""
+"""Edges, per-period envelopes, wake-up and power-down times."""
 
 import math
 
@@ -6,6 +6,11 @@ import numpy as np
 
 from sacpa import MeasurementError
 from sacpa.waves import as_record, carrier, resample, whole
+
+SETTLED_PERIODS = 20
+
+# an output this far below its settled level counts as powered down
+POWER_DOWN_DB = 20.0
 
 
 def crossing(t, y, level, rising=True, after=None):
@@ -71,50 +76,111 @@ def envelope(t, v, f0, start, stop):
     return t_mid, amplitude
 
 
-def wake_time(t, v_out, f0, t_enable, tolerance_db=1.0, settled_periods=20):
-    """Time from t_enable until the output amplitude stays within tolerance_db of settled.
+def settled_level(t, v_out, f0, start, stop=None, periods=SETTLED_PERIODS):
+    """Mean amplitude over the last `periods` of the whole periods from start to stop."""
+    return _settled_envelope(t, v_out, f0, start, stop, periods)[2]
 
-    The amplitude is taken in each whole period after t_enable, and its settled value is
-    the mean over the last settled_periods periods. The entry is interpolated between
-    period midpoints. A record whose last settled_periods periods are not all within
-    tolerance has not settled and fails, and so does one that is within tolerance from
-    its first period, because then it shows no wake-up at all.
+
+def wake_time(t, v_out, f0, t_enable, stop=None, tolerance_db=1.0, settled_periods=SETTLED_PERIODS):
+    """Time from t_enable until the output amplitude last enters tolerance_db of settled.
+
+    The amplitude is taken in each whole period from t_enable to stop (the end of the
+    record by default), and its settled value is the mean over the last settled_periods
+    periods. The entry is interpolated between period midpoints. An output that never
+    leaves the band takes no time, and one whose last settled_periods periods are not all
+    within it has not settled and fails.
     """
-    t, v_out = as_record(t, v_out)
-    f0 = carrier(f0)
-    settled_periods = whole(settled_periods, "settled periods")
-    t_enable = float(t_enable)
-    if not math.isfinite(t_enable) or t_enable < t[0] or t_enable >= t[-1]:
-        raise MeasurementError(f"no record after the enable edge at {t_enable!r} s")
+    t_mid, amplitude, settled = _settled_envelope(t, v_out, f0, t_enable, stop, settled_periods)
     if not math.isfinite(tolerance_db) or tolerance_db <= 0:
         raise MeasurementError(f"bad tolerance {tolerance_db!r} dB")
 
-    t_mid, amplitude = envelope(t, v_out, f0, t_enable, t[-1])
-    if amplitude.size <= settled_periods:
-        raise MeasurementError(
-            f"{amplitude.size} periods after enable, need more than {settled_periods}"
-        )
-    settled = float(np.mean(amplitude[-settled_periods:]))
-    if settled <= 0:
-        raise MeasurementError("no output carrier at the end of the record")
-
-    # entry into the band
+    # last entry into the band
     ratio = amplitude / settled
     upper = 10 ** (tolerance_db / 20)
     lower = 1 / upper
     outside = np.flatnonzero((ratio < lower) | (ratio > upper))
     if outside.size == 0:
-        raise MeasurementError("output within tolerance from the enable edge, no wake-up seen")
+        return 0.0
     last = outside[-1]
     if last >= amplitude.size - settled_periods:
         raise MeasurementError(
-            f"output amplitude has not settled within {tolerance_db} dB by the end of the record"
+            f"output amplitude has not settled within {tolerance_db} dB by {t_mid[-1]:.6g} s"
         )
 
     bound = lower if ratio[last] < lower else upper
     fraction = (bound - ratio[last]) / (ratio[last + 1] - ratio[last])
     entry = t_mid[last] + fraction * (t_mid[last + 1] - t_mid[last])
     return float(entry - t_enable)
+
+
+def fall_depth(t, v_out, f0, level, start, stop):
+    """How far in dB the output falls below `level`, from the lowest amplitude of the whole
+    periods between start and stop."""
+    level = _positive(level, "level")
+    _, amplitude = envelope(t, v_out, f0, start, stop)
+    lowest = float(np.min(amplitude))
+    if lowest <= 0:
+        raise MeasurementError(f"no output carrier at all between {start:.6g} and {stop:.6g} s")
+    return 20 * math.log10(level / lowest)
+
+
+def fall_time(t, v_out, f0, t_enable, t_disable, stop=None, depth_db=POWER_DOWN_DB,
+              settled_periods=SETTLED_PERIODS):
+    """Time from t_disable until the output amplitude first falls depth_db below the level
+    that it settled to after t_enable, in whole periods from t_disable to stop."""
+    settled = settled_level(t, v_out, f0, t_enable, t_disable, settled_periods)
+    depth_db = _positive(depth_db, "depth in dB")
+    t, v_out = as_record(t, v_out)
+    stop = t[-1] if stop is None else float(stop)
+    t_mid, amplitude = envelope(t, v_out, f0, t_disable, stop)
+
+    ratio = amplitude / settled
+    floor = 10 ** (-depth_db / 20)
+    below = np.flatnonzero(ratio <= floor)
+    if below.size == 0:
+        raise MeasurementError(
+            f"output falls only {20 * math.log10(1 / np.min(ratio)):.3g} dB of {depth_db:g} dB "
+            f"between {t_disable:.6g} and {stop:.6g} s"
+        )
+
+    # A fall within the first period is interpolated from the settled level at the edge.
+    first = below[0]
+    if first == 0:
+        t_before, before = float(t_disable), 1.0
+    else:
+        t_before, before = t_mid[first - 1], ratio[first - 1]
+    fraction = (before - floor) / (before - ratio[first])
+    return float(t_before + fraction * (t_mid[first] - t_before) - t_disable)
+
+
+def _settled_envelope(t, v_out, f0, start, stop, periods):
+    t, v_out = as_record(t, v_out)
+    f0 = carrier(f0)
+    periods = whole(periods, "settled periods")
+    start = float(start)
+    if not math.isfinite(start) or start < t[0] or start >= t[-1]:
+        raise MeasurementError(f"no record after the enable edge at {start!r} s")
+    stop = t[-1] if stop is None else float(stop)
+    if not math.isfinite(stop) or stop <= start or stop > t[-1]:
+        raise MeasurementError(f"bad end {stop!r} s for a span from {start:.6g} s")
+
+    t_mid, amplitude = envelope(t, v_out, f0, start, stop)
+    if amplitude.size < periods:
+        raise MeasurementError(f"{amplitude.size} periods after enable, need {periods}")
+    settled = float(np.mean(amplitude[-periods:]))
+    if settled <= 0:
+        raise MeasurementError(f"no output carrier before {stop:.6g} s")
+    return t_mid, amplitude, settled
+
+
+def _positive(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"bad {what} {value!r}") from error
+    if not math.isfinite(number) or number <= 0:
+        raise MeasurementError(f"bad {what} {value!r}")
+    return number
 
 
 def worst(values, larger_is_worse=True):
