@@ -5,7 +5,7 @@ CELLS := sacpa_cell sacpa_drv sacpa_bias sacpa_en
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES := model wake pout7 pout4 passives sp sp_pd odd dc cellgain pd
 
-.PHONY: all venv netlists layout layout-png test typical sweep signoff clean datasheet-figures schematics block-diagram sweep-model
+.PHONY: all venv netlists layout layout-png test typical sweep signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study
 
 all: netlists venv layout
 
@@ -69,6 +69,17 @@ sweep-model: all
 
 signoff: all
 	signoff run signoff/sacpa.toml
+
+# converged figures of the binding rows at their worst corners, on the kit's card and on the
+# study copy with the epi charge at zero (build/converge/converge.csv); CASES picks some
+CASES ?=
+
+converge: all
+	$(PYTHON) benches/converge.py $(CASES)
+
+# one npn13G2 driven hard at 60 GHz over a series of integration settings
+npn-study: venv
+	$(PYTHON) benches/npn_study.py
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ RLOAD rfout 0 50
 
 XDUT rfin rfout vcc vdd12 0 en iref sacpa
 
+* transient setting: dc (the .options and tran lines are written from sacpa/transient.py)
 .options method=gear reltol=1e-4
 .save v(xdut.vc) i(vcc) i(vdd12) v(xdut.vd) v(xdut.xsplit.nma) v(xdut.xsplit.nmb)
 + v(xdut.xcomb.np1) v(xdut.xcomb.np2) v(xdut.xcomb.np3) v(xdut.xcomb.np4)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from sacpa import MeasurementError
 from sacpa.bias import settled_mean, spread_pct
+from sacpa.transient import run_check
 from sacpa.waves import read_wrdata
 
 WINDOW = 2e-9
@@ -27,6 +28,7 @@ def main():
     try:
         record = read_wrdata(folder / "dc.dat")
         t = record["time"]
+        run_check(folder, "dc", t)
         currents = {name: settled_mean(t, record[vector], WINDOW, LAG, TOLERANCE)
                     for name, vector in COLLECTORS.items()}
 

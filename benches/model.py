@@ -15,10 +15,12 @@ from sacpa.model import (
     imbalance, write_fit,
 )
 from sacpa.power import available_power, dbm, phasor
-from sacpa.runs import environment_from_signoff, ngspice, preset_devices, settled_control, spiceinit, top_level
-from sacpa.settle import require_settled
+from sacpa.runs import (
+    PERIOD, RUN_PERIODS, environment_from_signoff, ngspice, preset_devices, settled_transient, spiceinit,
+    top_level,
+)
 from sacpa.thermal import deck_npns
-from sacpa.waves import periods_window, read_wrdata
+from sacpa.waves import periods_window
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 60e9
@@ -30,9 +32,8 @@ LEVELS_DBM = (-20, -10, -6, -3, 0, 2, 4, 7)
 COMPARE_DBM = 4.0
 
 # Every large-signal run starts its npn13G2 thermal nodes at the rise that a short coarse run
-# was heading for, then runs 720 periods and once more at twice that length if it has not
-# settled.
-OPTIONS = ".options method=gear reltol=1e-4\n"
+# was heading for, then runs 600 periods, and once more from where its thermal nodes got to if
+# it has not settled.
 
 SUPPLIES = """
 .param vdd={vdd} vdd12={vdd12} iref={iref} kpp=0.56
@@ -148,12 +149,10 @@ def ac_deck(body, groups, probes):
     return body + "\n".join(lines) + "\n"
 
 
-def settled_phasors(folder, name, signal):
-    """Fundamental phasors of every vector of a large-signal run, once `signal` has passed the
-    settling test."""
-    record = read_wrdata(folder / f"{name}.dat")
+def settled_phasors(record):
+    """Fundamental phasors of every vector of a settled large-signal record over its last 20
+    periods."""
     t = record["time"]
-    require_settled(t, record[signal], F0)
     start, _ = periods_window(t, F0, WINDOW)
     return {key: phasor(t, record[key], F0, start, WINDOW) for key in record if key != "time"}
 
@@ -170,14 +169,13 @@ def sweep_body(environment, level, cell):
 
 def large_signal(environment, name, body, instances, probe, vectors, derived=""):
     """Preset the thermal nodes of every npn13G2 under `instances`, then run to settling and
-    write `vectors` (with any `derived` vectors made by let lines) to name.dat."""
+    return the record of `vectors` (with any `derived` vectors made by let lines)."""
     folder = environment["folder"]
     devices = deck_npns(Path(environment["netlist"]).read_text() + body, instances)
-    body += OPTIONS
     initial = preset_devices(folder, body, devices, f"{name}_preset")
-    saved = " ".join(vector for vector in vectors.split() if "(" in vector)
-    save = f"{derived}wrdata {name}.dat {vectors}"
-    ngspice(folder, name, body + initial + f".save {saved}\n" + settled_control(probe, save))
+    record, _ = settled_transient(folder, name, body, devices, initial, probe, RUN_PERIODS * PERIOD, vectors,
+                                  derived=derived)
+    return record
 
 
 def extracted_capacitance(netlist):
@@ -390,9 +388,10 @@ def main():
     driver_x, driver_y, cell_x, cell_y, transimpedance = [], [], [], [], []
     for level in LEVELS_DBM:
         name = f"sweep_{level:+d}"
-        large_signal(environment, name, sweep_body(environment, level, cell), SWEEP_NPNS, "v(rfout)",
-                     "v(src) winding i(vsb) i(vsense) v(rfout) v(b1) v(vb)", derived="let winding = v(b1)-v(vb)\n")
-        phasors = settled_phasors(folder, name, "v(rfout)")
+        record = large_signal(environment, name, sweep_body(environment, level, cell), SWEEP_NPNS, "v(rfout)",
+                              "v(src) winding i(vsb) i(vsense) v(rfout) v(b1) v(vb)",
+                              derived="let winding = v(b1)-v(vb)\n")
+        phasors = settled_phasors(record)
         e_source, current, out = phasors["v(src)"], phasors["i(vsense)"], phasors["v(rfout)"]
         wave = phasors["winding"] + z_s * phasors["i(vsb)"]
         driver_x.append(abs(e_source))
@@ -420,8 +419,8 @@ def main():
         vs = emf_for_available_dbm(COMPARE_DBM)
         body = header("Sacpa model: whole amplifier at 4 dBm available", environment) + top_level() + WHOLE.format(
             reference=REFERENCE.format(node="iref", share="1"), drive=SOURCE.format(vs=vs, f0=F0))
-        large_signal(environment, "whole", body, ("XDUT",), "v(rfout)", "v(src) v(rfout)")
-        phasors = settled_phasors(folder, "whole", "v(rfout)")
+        record = large_signal(environment, "whole", body, ("XDUT",), "v(rfout)", "v(src) v(rfout)")
+        phasors = settled_phasors(record)
         p_in = available_power(abs(phasors["v(src)"]), 50.0)
         p_out = abs(phasors["v(rfout)"]) ** 2 / (2 * 50.0)
         transistor = {"pav_dbm": dbm(p_in), "pout_dbm": dbm(p_out)}

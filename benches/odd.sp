@@ -24,6 +24,9 @@ IK2 0 xdut.c2 dc 0 ac {k2} pwl(0 0 20p 0 25p {2m*k2} 30p {2m*k2} 35p 0)
 IK3 0 xdut.c3 dc 0 ac {k3} pwl(0 0 20p 0 25p {2m*k3} 30p {2m*k3} 35p 0)
 IK4 0 xdut.c4 dc 0 ac -1 pwl(0 0 20p 0 25p -2m 30p -2m 35p 0)
 
+* transient setting: odd (the .options and tran lines are written from sacpa/transient.py)
+.options method=trap reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sacpa import MeasurementError
+from sacpa.transient import run_check
 from sacpa.waves import read_wrdata
 
 PATTERNS = {"pair": (1, -1, 1, -1), "branch": (1, 1, -1, -1)}
@@ -35,6 +36,7 @@ def main():
 
             # kick: the anti-phase voltage late in the run against just after the kick
             kick = read_wrdata(folder / f"kick_{name}.dat")
+            run_check(folder, "odd", kick["time"])
             t = kick["time"]
             pattern = sum(kick[f"v(xdut.c{k})"] * sign for k, sign in enumerate(signs, 1)) / 4
             pattern = pattern - np.mean(pattern[t > t[-1] - KICK_WINDOW])

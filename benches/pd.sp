@@ -16,6 +16,7 @@ RLOAD rfout 0 50
 
 XDUT rfin rfout vcc vdd12 0 en iref sacpa
 
+* transient setting: pd (the .options and tran lines are written from sacpa/transient.py)
 .options method=gear reltol=1e-4
 .save i(vcc) i(vdd12) v(iref)
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from sacpa import MeasurementError
+from sacpa.transient import run_check
 from sacpa.waves import read_wrdata
 
 WINDOW = 5e-9
@@ -18,6 +19,7 @@ def main():
     try:
         record = read_wrdata(folder / "pd.dat")
         t = record["time"]
+        run_check(folder, "pd", t)
         if t[-1] - t[0] < 2 * WINDOW:
             raise MeasurementError("run too short for the averaging window")
         late = t >= t[-1] - WINDOW

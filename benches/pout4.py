@@ -8,9 +8,11 @@ from sacpa import MeasurementError
 from sacpa.power import (
     available_power, dbm, dc_power, fundamental_power, harmonic_levels, pae, phasor,
 )
-from sacpa.runs import deck, environment_from_signoff, ngspice, settled_control, spiceinit, thermal_preset
-from sacpa.settle import require_settled
-from sacpa.waves import periods_window, read_wrdata
+from sacpa.runs import (
+    PERIOD, RUN_PERIODS, deck, environment_from_signoff, settled_transient, spiceinit, thermal_devices,
+    thermal_preset,
+)
+from sacpa.waves import periods_window
 
 F0 = 60e9
 WINDOW = 20
@@ -23,14 +25,12 @@ def run(environment):
     spiceinit(folder)
     body = deck("pout4", environment, PARAMETERS)
     initial = thermal_preset(environment, body)
-    save = "wrdata pout.dat v(src) v(rfout) i(vcc) i(vdd12)"
-    ngspice(folder, "pout", body + initial + settled_control("v(rfout)", save))
+    return settled_transient(folder, "pout", body, thermal_devices(environment), initial, "v(rfout)",
+                             RUN_PERIODS * PERIOD, "v(src) v(rfout) i(vcc) i(vdd12)")
 
 
-def report(folder, vdd, vdd12):
-    record = read_wrdata(folder / "pout.dat")
+def report(record, change, vdd, vdd12):
     t = record["time"]
-    change = require_settled(t, record["v(rfout)"], F0)
     start, _ = periods_window(t, F0, WINDOW)
     source = abs(phasor(t, record["v(src)"], F0, start, WINDOW))
     p_in = available_power(source, SOURCE_OHMS)
@@ -51,8 +51,8 @@ def report(folder, vdd, vdd12):
 def main():
     try:
         environment = environment_from_signoff()
-        run(environment)
-        report(environment["folder"], float(environment["vdd"]), float(environment["vdd12"]))
+        record, change = run(environment)
+        report(record, change, float(environment["vdd"]), float(environment["vdd12"]))
     except (MeasurementError, KeyError, OSError) as error:
         sys.exit(f"pout4: {error}")
 

@@ -19,6 +19,5 @@ RLOAD rfout 0 50
 
 XDUT rfin rfout vcc vdd12 0 en iref sacpa kpp={kpp}
 
-.options method=gear reltol=1e-4
 .save v(src) v(rfout) i(vcc) i(vdd12)
 .end

@@ -26,14 +26,15 @@ RLOAD rfout 0 50
 
 XDUT rfin rfout vcc vdd12 0 en iref sacpa
 
-.options method=gear reltol=1e-4
+* transient setting: wake (the .options and tran lines are written from sacpa/transient.py)
+.options method=trap reltol=1e-7 trtol=7000
 .save v(rfout) v(en)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 63.4n 0 0.4p
+tran 0.2p 63.4n 0 0.2p
 wrdata wake.dat v(rfout) v(en)
 .endc
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from sacpa import MeasurementError
+from sacpa.transient import run_check
 from sacpa.wake import (POWER_DOWN_DB, SETTLED_PERIODS, enable_spans, fall_depth, settled_level,
                         wake_time, worst)
 from sacpa.waves import read_wrdata
@@ -19,6 +20,7 @@ def main():
     try:
         record = read_wrdata(folder / "wake.dat")
         t, out, enable = record["time"], record["v(rfout)"], record["v(en)"]
+        run_check(folder, "wake", t)
         spans = enable_spans(t, enable)
         if len(spans) != 3:
             raise MeasurementError(f"expected three enable rises, found {len(spans)}")

@@ -6,8 +6,12 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from sacpa import MeasurementError
+from sacpa.settle import settling
 from sacpa.thermal import initial_conditions, npn_instances, settled_rise, time_constant
+from sacpa.transient import check, setting
 from sacpa.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,10 +22,11 @@ PERIOD = 1 / F0
 # (3 ns), long enough for the bias nodes to follow the drive.
 PRESET_PERIODS = 180
 
-# A preset run settles electrically in about 5 ns. Its last 20 periods are compared with those
-# 5.5 ns (one npn13G2 thermal time constant) earlier, within 0.02 dB, and a run that misses
-# runs once more at twice the length.
-RUN_PERIODS = 720
+# A preset run settles electrically in about 4 ns (0.005 dB from settled at tt, 0.001 dB at
+# ss_hot). It lasts 600 periods (10 ns), its last 20 are compared with those 5.5 ns (one npn13G2
+# thermal time constant) earlier, within 0.02 dB, and a run that misses runs once more from the
+# thermal nodes that it reached.
+RUN_PERIODS = 600
 WINDOW = 20
 LAG = 5.5e-9
 TOLERANCE_DB = 0.02
@@ -69,7 +74,7 @@ def bench_circuit(name):
     text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
     return "\n".join(line for line in text.splitlines()
-                     if not line.lower().startswith((".include", ".end"))) + "\n"
+                     if not line.lower().startswith((".include", ".end", ".options"))) + "\n"
 
 
 def deck(bench, environment, parameters):
@@ -94,49 +99,72 @@ def windows(length):
     return late, early
 
 
+def thermal_devices(environment, instance="xdut", subcircuit="sacpa"):
+    """Every npn13G2 under the bench's top instance, with its Nx."""
+    netlist = Path(environment["netlist"]).read_text() + top_level()
+    return npn_instances(netlist, instance, subcircuit)
+
+
 def thermal_preset(environment, body, name="preset", periods=PRESET_PERIODS):
     """`.ic` lines for every npn13G2 under the bench's XDUT, from a short run of `body`."""
-    netlist = Path(environment["netlist"]).read_text() + top_level()
-    return preset_devices(environment["folder"], body, npn_instances(netlist, "xdut", "sacpa"), name, periods)
+    return preset_devices(environment["folder"], body, thermal_devices(environment), name, periods)
 
 
-def settled_control(probe, save, periods=RUN_PERIODS):
-    """Control block of a large-signal run and its one doubling."""
-    length = periods * PERIOD
-    late, early = windows(length)
-    return f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 0.5p {length:.6g} 0 0.4p
-meas tran late rms {probe} from={late[0]:.6g} to={late[1]:.6g}
-meas tran early rms {probe} from={early[0]:.6g} to={early[1]:.6g}
-let change = abs(20*log10(late/early))
-if change > {TOLERANCE_DB}
-  tran 0.5p {2 * length:.6g} 0 0.4p
-end
-{save}
-.endc
-.end
-"""
+def control(name, setting_name, stop, vectors, derived=""):
+    """Control block of one transient of a setting from the table, writing `vectors` to name.dat."""
+    chosen = setting(setting_name)
+    return (f"{chosen.options()}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"{chosen.tran(stop)}\n{derived}wrdata {name}.dat {vectors}\n.endc\n.end\n")
+
+
+def transient(folder, name, body, setting_name, stop, vectors, derived=""):
+    """Runs one transient of `body` and returns its record, whose time vector must fit the
+    setting."""
+    saved = " ".join(vector for vector in vectors.split() if "(" in vector)
+    ngspice(folder, name, body + f".save {saved}\n" + control(name, setting_name, stop, vectors, derived))
+    record = read_wrdata(Path(folder) / f"{name}.dat")
+    check(setting_name, record["time"], stop)
+    return record
+
+
+def thermal_vectors(devices):
+    return " ".join(f"v({node}.t)" for node, _ in devices)
+
+
+def settled_transient(folder, name, body, devices, initial, probe, stop, vectors, settle_end=None,
+                      setting_name="large_signal", derived=""):
+    """A large-signal run from the thermal `.ic` lines `initial`, settled at `settle_end` (its
+    end unless given): the probe's last 20 periods there and 5.5 ns earlier agree within
+    0.02 dB. A run that has not settled runs once more from the thermal nodes that it reached
+    at `settle_end`, and then it must have. Returns the record and the settling change."""
+    settle_end = float(stop) if settle_end is None else float(settle_end)
+    vectors = f"{vectors} {thermal_vectors(devices)}"
+    for attempt in ("", "_again"):
+        record = transient(folder, name + attempt, body + initial, setting_name, stop, vectors, derived)
+        t = record["time"]
+        keep = t <= settle_end * (1 + 1e-9)
+        settled, change = settling(t[keep], record[probe][keep], F0, WINDOW, LAG, TOLERANCE_DB)
+        if settled:
+            return record, change
+        reached = [float(np.interp(settle_end, t, record[f"v({node}.t)"])) for node, _ in devices]
+        initial = initial_conditions([node for node, _ in devices], reached)
+    raise MeasurementError(f"{name}: output not settled after a second run, {change:+.3f} dB "
+                           f"from 5.5 ns earlier")
 
 
 def preset_devices(folder, body, devices, name="preset", periods=PRESET_PERIODS):
     """Runs `body` briefly and returns the `.ic` lines that start each of the npn13G2 `devices`
     (as `deck_npns` gives them) at the thermal rise that it was heading for.
 
-    The run only estimates where the nodes are heading, so it takes a relative tolerance of 1e-3
-    and a coarse step, which cost a third of the run's time. The kit's MOS models can stop there
-    with a time step too small, and then the run is repeated at the bench's own tolerance.
+    The run only estimates where the nodes are heading, so it takes the table's coarse preset
+    setting. The kit's MOS models can stop there with a time step too small, and then the run
+    is repeated with the large-signal setting.
     """
-    vectors = " ".join(f"v({node}.t)" for node, _ in devices)
-    control = (f".save {vectors}\n{{options}}.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-               f"tran 1p {periods * PERIOD:.6g} 0 1p\nwrdata {name}.dat {vectors}\n.endc\n.end\n")
+    vectors = thermal_vectors(devices)
     try:
-        ngspice(folder, name, body + control.format(options=".options reltol=1e-3\n"))
+        record = transient(folder, name, body, "preset", periods * PERIOD, vectors)
     except MeasurementError:
-        ngspice(folder, name, body + control.format(options=""))
-    record = read_wrdata(folder / f"{name}.dat")
+        record = transient(folder, name, body, "large_signal", periods * PERIOD, vectors)
     rises = [settled_rise(record["time"], record[f"v({node}.t)"], time_constant(nx)) for node, nx in devices]
     return initial_conditions([node for node, _ in devices], rises)
 

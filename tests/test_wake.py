@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from sacpa import MeasurementError
+from sacpa.transient import setting
 from sacpa.wake import (POWER_DOWN_DB, crossing, enable_spans, envelope, fall_depth, fall_time,
                         settled_level, wake_time, worst)
 
@@ -189,10 +190,14 @@ TOPS = (0.9, 1.0, 0.8)
 FEEDTHROUGH = 1e-3
 
 
-def bench_record(folder, uneven_time, rise_taus, tau_off):
-    """Write wake.dat and return each rise's expected wake-up time. Each span settles to its
-    own level, so that a depth taken against the wrong span shows."""
-    t = uneven_time(SPANS[-1][1], 1 / (40 * F0))
+def bench_record(folder, uneven_time, rise_taus, tau_off, step=0.13e-12):
+    """Write wake.dat and the run's deck, and return each rise's expected wake-up time. Each
+    span settles to its own level, so that a depth taken against the wrong span shows. The
+    steps stay under the wake setting's ceiling unless `step` is larger."""
+    stop = SPANS[-1][1]
+    t = uneven_time(stop, step)
+    t = np.append(t[t < stop], stop)
+    (folder / "run.sp").write_text(f"* wake\n.control\n{setting('wake').tran(stop)}\n.endc\n.end\n")
     level = FEEDTHROUGH * np.minimum(t * F0 / 20, 1.0)
     start, expected = FEEDTHROUGH, []
     for number, ((rise, fall), top, tau) in enumerate(zip(SPANS, TOPS, rise_taus)):
@@ -257,6 +262,14 @@ def test_post_prints_each_rise_and_the_worst(tmp_path, uneven_time, rise_taus, t
     assert figures["wake_fall2_db"] == pytest.approx(gap_depth(TOPS[0], 24, tau_off), abs=0.05)
     assert figures["wake_fall3_db"] == pytest.approx(gap_depth(TOPS[1], 120, tau_off), abs=0.05)
     assert POWER_DOWN_DB < figures["wake_fall2_db"] < 35
+
+
+def test_post_fails_a_record_coarser_than_its_setting(tmp_path, uneven_time):
+    bench_record(tmp_path, uneven_time, (1.0e-9, 0.5e-9, 0.7e-9), 0.15e-9, step=0.3e-12)
+    run = run_post(tmp_path)
+    assert run.returncode != 0
+    assert "largest step" in run.stderr
+    assert " = " not in run.stdout
 
 
 def test_post_fails_a_short_gap_that_does_not_power_down(tmp_path, uneven_time):

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Converged figures of the binding rows at their worst corners (make converge).
+
+Each case runs first as sign-off runs it, by `signoff sim`, on the kit's card at the bench's
+setting. Each of its run folders then runs again at that setting and at steps twice and half as
+long, on the kit's card and on a copy of it whose npn13G2 epi charge (qco) is zero. The copy is
+for the study only: ngspice stamps that charge's companion conductance without its current term,
+so on the kit's card every large-signal figure drifts as the step shrinks, while the charge
+itself carries under a microampere. Nothing here signs off.
+"""
+
+import argparse
+import csv
+import importlib.util
+import io
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from contextlib import redirect_stdout
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sacpa import MeasurementError  # noqa: E402
+from sacpa import transient  # noqa: E402
+from sacpa.card import on_card, zero_epi_card  # noqa: E402
+
+# case: bench, corner, conditions and mismatch samples for signoff sim, and the figures kept.
+# signoff sim runs every row of the bench at that corner, so the k_pp crossings come with the
+# nominal run. The nominal run is studied at twice, once and half the bench's own step, the
+# others at once and half.
+CASES = {
+    "pout4_ss_hot": ("pout4", "ss_hot", [], 0, ["pout_dbm", "pae_pct", "pdc_mw", "hd2_dbc", "hd3_dbc"]),
+    "pout4_ss_hot_mismatch": ("pout4", "ss_hot", [], 8, ["pout_dbm", "pae_pct"]),
+    "pout4_tt": ("pout4", "tt", [], 0, ["pout_dbm", "pae_pct", "pdc_mw"]),
+    "pout7_ff_cold": ("pout7", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 0,
+                      ["vce_peak_v", "vce_peak_wake_v", "vce_peak_burst_v", "vce_peak_rewake_v", "pout7_dbm",
+                       "hd2_dbc", "hd3_dbc"]),
+    "pout7_ff_cold_mismatch": ("pout7", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 8, ["vce_peak_v"]),
+    "wake_ss_cold": ("wake", "ss_cold", [], 0, ["wake_ns", "wake_rise1_ns", "wake_rise2_ns", "wake_rise3_ns",
+                                                "wake_fall2_db", "wake_fall3_db"]),
+    "model_ss_cold": ("model", "ss_cold", [], 0, ["pout_3db_dbm", "pout_1db_dbm", "gain_ss_db"]),
+}
+NOMINAL = (2, 1, 0.5)
+OTHERS = (1, 0.5)
+
+
+def factors(case, run):
+    """Step multiples for one run folder of a case."""
+    plain = CASES[case][3] == 0 and "kpp" not in run
+    return NOMINAL if plain else OTHERS
+
+
+# the setting that each bench's study scales
+SCALED = {"pout4": "large_signal", "pout7": "large_signal", "model": "large_signal", "wake": "wake"}
+POSTS = {"wake": "wake_post.py"}
+
+
+def scaled(name, factor):
+    base = transient.setting(name)
+    return replace(base, step=base.step * factor, ceiling=base.ceiling * factor)
+
+
+def load(bench):
+    spec = importlib.util.spec_from_file_location(f"bench_{bench}", ROOT / "benches" / f"{bench}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def header_parameters(text):
+    values = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", text))
+    temperature = re.search(r"(?m)^\.temp (\S+)$", text)
+    seed = re.search(r"(?m)^\.option seed=(\d+)", text)
+    return values, temperature.group(1) if temperature else None, seed.group(1) if seed else None
+
+
+def rerun(job):
+    """One run folder again at a scaled step on one card; returns the printed figures."""
+    bench, corner, source, target, factor, card = job
+    source, target = Path(source), Path(target)
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir(parents=True)
+    transient.SETTINGS[SCALED[bench]] = scaled(SCALED[bench], factor)
+    card = Path(card) if card else None
+    output = io.StringIO()
+    try:
+        if bench in POSTS:
+            deck = on_card((source / "run.sp").read_text(), card)
+            deck = transient.written_with(deck, transient.SETTINGS[SCALED[bench]])
+            (target / "run.sp").write_text(deck)
+            init = target / "spice"
+            shutil.copytree(source.parents[2] / "spice", init)
+            run = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=target,
+                                 env={**os.environ, "SPICE_USERINIT_DIR": str(init)},
+                                 stdin=subprocess.DEVNULL, capture_output=True, text=True)
+            if run.returncode:
+                raise MeasurementError(f"ngspice failed in {target}")
+            os.environ["SIGNOFF_DIR"] = str(target)
+            with redirect_stdout(output):
+                load(POSTS[bench].removesuffix(".py")).main()
+        else:
+            header = on_card((source / "header.spice").read_text(), card)
+            (target / "header.spice").write_text(header)
+            shutil.copy(source / "cells.spice", target / "cells.spice")
+            values, temperature, seed = header_parameters(header)
+            os.environ.update({f"SIGNOFF_{name.upper()}": value for name, value in values.items()})
+            os.environ.update({"SIGNOFF_HEADER": str(target / "header.spice"),
+                               "SIGNOFF_NETLIST": str(target / "cells.spice"),
+                               "SIGNOFF_DIR": str(target), "SIGNOFF_CORNER": corner})
+            if temperature:
+                os.environ["SIGNOFF_TEMP"] = temperature
+            if seed:
+                os.environ["SIGNOFF_SEED"] = seed
+            with redirect_stdout(output):
+                load(bench).main()
+    except SystemExit as stop:
+        if stop.code:
+            return {"error": str(stop.code)}
+    except MeasurementError as error:
+        return {"error": str(error)}
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output.getvalue())}
+
+
+def signoff_runs(case, out, jobs):
+    bench, corner, conditions, samples, _ = CASES[case]
+    command = ["signoff", "sim", "signoff/sacpa.toml", bench, "--corner", corner, "--samples", str(samples),
+               "--out", str(out), "-j", str(jobs)]
+    for condition in conditions:
+        command += ["--at", condition]
+    subprocess.run(command, cwd=ROOT, check=True)
+    folders = sorted(path.parent for path in (out / "spec" / bench).glob("*/command.log")) or \
+        sorted(path.parent for path in (out / "spec" / bench).glob("*/run.sp"))
+    if not folders:
+        raise MeasurementError(f"{case}: signoff sim left no run folders under {out}")
+    return folders
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cases", nargs="*", default=list(CASES))
+    parser.add_argument("--out", default="build/converge")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args()
+    out = (ROOT / args.out).resolve()
+    card = out / "card"
+    zero_epi_card(card)
+
+    jobs, where = [], []
+    for case in args.cases:
+        if case not in CASES:
+            sys.exit(f"converge: no case {case}")
+        bench, corner, _, _, _ = CASES[case]
+        for folder in signoff_runs(case, out / "signoff" / case, args.jobs):
+            for factor in factors(case, folder.name):
+                for label, chosen in (("kit", None), ("zero_qco", card)):
+                    target = out / "study" / case / folder.name / f"{label}_x{factor:g}"
+                    jobs.append((bench, corner, str(folder), str(target), factor, str(chosen) if chosen else ""))
+                    where.append((case, folder.name, label, factor))
+
+    with ProcessPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(rerun, jobs))
+
+    rows = []
+    for (case, run, label, factor), figures in zip(where, results):
+        names = CASES[case][4]
+        step = scaled(SCALED[CASES[case][0]], factor).ceiling
+        rows.append({"case": case, "run": run, "card": label, "step_ps": f"{step * 1e12:g}",
+                     **{name: figures.get(name, "") for name in names}, "error": figures.get("error", "")})
+    names = sorted({key for row in rows for key in row} - {"case", "run", "card", "step_ps", "error"})
+    with open(out / "converge.csv", "w", newline="") as file:
+        writer = csv.DictWriter(file, ["case", "run", "card", "step_ps", *names, "error"])
+        writer.writeheader()
+        writer.writerows(rows)
+    (out / "converge.json").write_text(json.dumps(rows, indent=1))
+    failed = [row for row in rows if row["error"]]
+    for row in rows:
+        print(" ".join(f"{key}={value}" for key, value in row.items() if value != ""))
+    if failed:
+        sys.exit(f"converge: {len(failed)} runs failed")
+
+
+if __name__ == "__main__":
+    main()

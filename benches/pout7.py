@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Peak collector-emitter voltage of every npn13G2 at 7 dBm available: a cold wake-up from
+power-down, then a burst onto the biased, hot amplifier with the enable's fall, gap and second
+rise. Also the output and its harmonics before the fall."""
+
+import sys
+
+import numpy as np
+
+from sacpa import MeasurementError
+from sacpa.power import dbm, fundamental_power, harmonic_levels
+from sacpa.runs import (
+    PERIOD, RUN_PERIODS, deck, environment_from_signoff, preset_devices, settled_transient, spiceinit,
+    thermal_devices, transient,
+)
+from sacpa.settle import amplitude_db
+from sacpa.wake import worst
+
+F0 = 60e9
+WINDOW = 20
+PARAMETERS = ("vdd", "vdd12", "pav", "kpp", "iref")
+
+# Every npn13G2 has its emitter on VSS, the bench ground, so its Vce is its collector node.
+COLLECTORS = {
+    "driver": "v(xdut.cd)",
+    "cell1": "v(xdut.c1)",
+    "cell2": "v(xdut.c2)",
+    "cell3": "v(xdut.c3)",
+    "cell4": "v(xdut.c4)",
+    "mirrors": "v(iref)",
+}
+VECTORS = "v(src) v(rfout) v(en) " + " ".join(COLLECTORS.values())
+
+# The cold run enables at 1 ns and lasts until the wake-up is over; the heating after it is the
+# hot run's. The hot run starts enabled from preset thermal nodes, settles, and then the enable
+# falls, stays low for 2 ns and rises again.
+COLD_LENGTH = 12e-9
+SETTLE = RUN_PERIODS * PERIOD
+GAP = 2e-9
+AFTER_RISE = 8e-9
+HOT = f".param on=1 tfall={SETTLE:.6g} gap={GAP:.6g}\n"
+
+# the wake-up counts as over once the output is within the wake row's 1 dB of its settled level
+WAKE_BAND_DB = 1.0
+
+
+def peaks(record, start=None, stop=None):
+    t = record["time"]
+    keep = np.ones(t.size, bool)
+    if start is not None:
+        keep &= t >= start
+    if stop is not None:
+        keep &= t <= stop
+    return {name: (float(np.max(record[node][keep])), float(t[keep][np.argmax(record[node][keep])]))
+            for name, node in COLLECTORS.items()}
+
+
+def require_woken(record, settled_db, what):
+    t = record["time"]
+    reached = amplitude_db(t, record["v(rfout)"], F0, t[-1], WINDOW)
+    if abs(reached - settled_db) > WAKE_BAND_DB:
+        raise MeasurementError(f"{what} ends {reached - settled_db:+.2f} dB from the settled output, "
+                               f"so its wake-up is not over")
+
+
+def run(environment):
+    folder = environment["folder"]
+    spiceinit(folder)
+    body = deck("pout7", environment, PARAMETERS)
+    devices = thermal_devices(environment)
+
+    cold = transient(folder, "cold", body, "large_signal", COLD_LENGTH, VECTORS)
+    initial = preset_devices(folder, body + HOT, devices)
+    hot, change = settled_transient(folder, "hot", body + HOT, devices, initial, "v(rfout)",
+                                    SETTLE + GAP + AFTER_RISE, VECTORS, settle_end=SETTLE)
+    return cold, hot, change
+
+
+def report(cold, hot, change):
+    t = hot["time"]
+    steady = t <= SETTLE * (1 + 1e-9)
+    out = hot["v(rfout)"][steady]
+    settled_db = amplitude_db(t[steady], out, F0, SETTLE, WINDOW)
+    require_woken(cold, settled_db, "the cold run")
+    require_woken(hot, settled_db, "the second rise")
+
+    parts = {"wake": peaks(cold), "burst": peaks(hot, stop=SETTLE), "rewake": peaks(hot, start=SETTLE)}
+    devices = {name: max(part[name][0] for part in parts.values()) for name in COLLECTORS}
+    where, vce_peak = worst(devices)
+    part, (_, when) = max(((name, part[where]) for name, part in parts.items()), key=lambda item: item[1][0])
+    p_out = fundamental_power(t[steady], out, F0, 50.0, WINDOW)
+    harmonics = harmonic_levels(t[steady], out, F0, WINDOW)
+
+    print(f"vce_peak_v = {vce_peak:.4g}")
+    for name, value in devices.items():
+        print(f"vce_peak_{name}_v = {value:.4g}")
+    for name, part_peaks in parts.items():
+        print(f"vce_peak_{name}_v = {max(value for value, _ in part_peaks.values()):.4g}")
+    print(f"vce_peak_time_ns = {when * 1e9:.4g}")
+    print(f"vce_peak_in_hot_run = {int(part != 'wake')}")
+    print(f"pout7_dbm = {dbm(p_out):.4g}")
+    print(f"hd2_dbc = {harmonics[2]:.4g}")
+    print(f"hd3_dbc = {harmonics[3]:.4g}")
+    print(f"settling_db = {change:.3g}")
+
+
+def main():
+    try:
+        report(*run(environment_from_signoff()))
+    except (MeasurementError, KeyError, OSError) as error:
+        sys.exit(f"pout7: {error}")
+
+
+if __name__ == "__main__":
+    main()
