@@ -32,29 +32,35 @@ from sacpa import transient  # noqa: E402
 from sacpa.card import on_card, zero_epi_card  # noqa: E402
 
 # case: bench, corner, conditions and mismatch samples for signoff sim, and the figures kept.
-# signoff sim runs every row of the bench at that corner, so the k_pp crossings come with the
-# nominal run. The nominal run is studied at twice, once and half the bench's own step, the
-# others at once and half.
+# signoff sim runs every row of the bench at that corner, so the k_pp crossings and the mismatch
+# samples come with the nominal run.
 CASES = {
-    "pout4_ss_hot": ("pout4", "ss_hot", [], 0, ["pout_dbm", "pae_pct", "pdc_mw", "hd2_dbc", "hd3_dbc"]),
-    "pout4_ss_hot_mismatch": ("pout4", "ss_hot", [], 8, ["pout_dbm", "pae_pct"]),
+    "pout4_ss_hot": ("pout4", "ss_hot", [], 8, ["pout_dbm", "pae_pct", "pdc_mw", "hd2_dbc", "hd3_dbc"]),
     "pout4_tt": ("pout4", "tt", [], 0, ["pout_dbm", "pae_pct", "pdc_mw"]),
-    "pout7_ff_cold": ("pout7", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 0,
+    "pout7_ff_cold": ("pout7", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 8,
                       ["vce_peak_v", "vce_peak_wake_v", "vce_peak_burst_v", "vce_peak_rewake_v", "pout7_dbm",
                        "hd2_dbc", "hd3_dbc"]),
-    "pout7_ff_cold_mismatch": ("pout7", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 8, ["vce_peak_v"]),
     "wake_ss_cold": ("wake", "ss_cold", [], 0, ["wake_ns", "wake_rise1_ns", "wake_rise2_ns", "wake_rise3_ns",
                                                 "wake_fall2_db", "wake_fall3_db"]),
     "model_ss_cold": ("model", "ss_cold", [], 0, ["pout_3db_dbm", "pout_1db_dbm", "gain_ss_db"]),
 }
-NOMINAL = (2, 1, 0.5)
-OTHERS = (1, 0.5)
+
+# (card, step multiple) of the reruns of each run folder. The nominal run shows the halvings on
+# both cards; a k_pp crossing shows the last halving on the study copy; a mismatch sample runs at
+# the bench's own step on the study copy. The kit's card at the bench's own step is the signoff
+# sim run itself.
+NOMINAL = (("kit", 2), ("kit", 0.5), ("zero_qco", 2), ("zero_qco", 1), ("zero_qco", 0.5))
+CROSSING = (("zero_qco", 1), ("zero_qco", 0.5))
+SAMPLE = (("zero_qco", 1),)
 
 
-def factors(case, run):
-    """Step multiples for one run folder of a case."""
-    plain = CASES[case][3] == 0 and "kpp" not in run
-    return NOMINAL if plain else OTHERS
+def plan(run):
+    """Reruns of one run folder, by its name."""
+    if "_sample_" in run:
+        return SAMPLE
+    if "kpp" in run:
+        return CROSSING
+    return NOMINAL
 
 
 # the setting that each bench's study scales
@@ -129,6 +135,20 @@ def rerun(job):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output.getvalue())}
 
 
+def table_row(case, run, card, factor, names, figures):
+    step = scaled(SCALED[CASES[case][0]], factor).ceiling
+    return {"case": case, "run": run, "card": card, "step_ps": f"{step * 1e12:g}",
+            **{name: figures.get(name, "") for name in names}, "error": figures.get("error", "")}
+
+
+def run_figures(folder):
+    """Figures that signoff sim printed for one run folder, from its command or post log."""
+    log = folder / ("command.log" if (folder / "command.log").is_file() else "post.log")
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    return figures or {"error": f"no figures in {log}"}
+
+
 def signoff_runs(case, out, jobs):
     bench, corner, conditions, samples, _ = CASES[case]
     command = ["signoff", "sim", "signoff/sacpa.toml", bench, "--corner", corner, "--samples", str(samples),
@@ -153,27 +173,24 @@ def main():
     card = out / "card"
     zero_epi_card(card)
 
-    jobs, where = [], []
+    jobs, where, rows = [], [], []
     for case in args.cases:
         if case not in CASES:
             sys.exit(f"converge: no case {case}")
-        bench, corner, _, _, _ = CASES[case]
+        bench, corner, _, _, names = CASES[case]
         for folder in signoff_runs(case, out / "signoff" / case, args.jobs):
-            for factor in factors(case, folder.name):
-                for label, chosen in (("kit", None), ("zero_qco", card)):
-                    target = out / "study" / case / folder.name / f"{label}_x{factor:g}"
-                    jobs.append((bench, corner, str(folder), str(target), factor, str(chosen) if chosen else ""))
-                    where.append((case, folder.name, label, factor))
+            figures = run_figures(folder)
+            rows.append(table_row(case, folder.name, "kit", 1, names, figures))
+            for label, factor in plan(folder.name):
+                target = out / "study" / case / folder.name / f"{label}_x{factor:g}"
+                jobs.append((bench, corner, str(folder), str(target), factor, str(card) if label != "kit" else ""))
+                where.append((case, folder.name, label, factor))
 
     with ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(rerun, jobs))
 
-    rows = []
     for (case, run, label, factor), figures in zip(where, results):
-        names = CASES[case][4]
-        step = scaled(SCALED[CASES[case][0]], factor).ceiling
-        rows.append({"case": case, "run": run, "card": label, "step_ps": f"{step * 1e12:g}",
-                     **{name: figures.get(name, "") for name in names}, "error": figures.get("error", "")})
+        rows.append(table_row(case, run, label, factor, CASES[case][4], figures))
     names = sorted({key for row in rows for key in row} - {"case", "run", "card", "step_ps", "error"})
     with open(out / "converge.csv", "w", newline="") as file:
         writer = csv.DictWriter(file, ["case", "run", "card", "step_ps", *names, "error"])

@@ -2,8 +2,9 @@
 """Time-step study of one npn13G2 driven hard at 60 GHz (make npn-study).
 
 Runs benches/npn_drive.sp at ff_cold's HBT models and -20 C over a series of integration
-settings, on the kit's card and on the study copy with the epi charge at zero, and prints one
-table row for each run: the averages over the tenth nanosecond, the CPU seconds and the points.
+settings, on the kit's card and on study copies with the epi charge at zero and at ten times
+the kit's, and prints one table row for each run: the averages over the tenth nanosecond, the
+CPU seconds and the points.
 """
 
 import argparse
@@ -18,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sacpa.card import kit_models, zero_epi_card  # noqa: E402
+from sacpa.card import epi_card, kit_models  # noqa: E402
 
 STOP = "10n"
 MEASURES = """meas tran vbase avg v(b) from=9n to=10n
@@ -39,6 +40,7 @@ SERIES = [
     ("trap_1e-4", "trap", 1e-4, None, "kit", 1),
     ("gear_1e-7", "gear", 1e-7, 7000, "kit", 1),
     ("gear_1e-7_zero_qco", "gear", 1e-7, 7000, "zero_qco", 1),
+    ("gear_1e-7_ten_qco", "gear", 1e-7, 7000, "ten_qco", 1),
     ("trap_1e-7_zero_qco", "trap", 1e-7, 7000, "zero_qco", 1),
     ("gear_1e-4_selft0", "gear", 1e-4, None, "kit", 0),
     ("gear_1e-7_selft0", "gear", 1e-7, 7000, "kit", 0),
@@ -47,7 +49,7 @@ SERIES = [
 
 def deck(card, method, reltol, trtol, step, selft, folder, name):
     models = kit_models() / "cornerHBT.lib"
-    library = f".lib {models} hbt_bcs" if card == "kit" else f".include {folder.parent / 'card' / 'hbt_bcs.inc'}"
+    library = f".lib {models} hbt_bcs" if card == "kit" else f".include {folder.parent / card / 'hbt_bcs.inc'}"
     circuit = (ROOT / "benches" / "npn_drive.sp").read_text().split("\n", 1)[1]
     circuit = circuit.replace("npn13G2 Nx=10", f"npn13G2 Nx=10 selft={selft}")
     options = f".options method={method} reltol={reltol:g}" + (f" trtol={trtol:g}" if trtol else "")
@@ -79,7 +81,8 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args()
     out = (ROOT / args.out).resolve()
-    zero_epi_card(out / "card")
+    epi_card(out / "zero_qco", 0.0)
+    epi_card(out / "ten_qco", 1e-17)
 
     jobs = []
     for name, method, reltol, trtol, card, selft in SERIES:

@@ -362,3 +362,182 @@ them, so which one took the drop away is open. The bias clamps (4 um, two finger
 the 2 pF decoupling at each bias node with a time constant near the gap itself at 1.08 V, and
 the retuned match delivers about 0.8 dB more of the available power at ss_hot, where the output is then
 further into compression and less sensitive to bias. The row stands in ``signoff/pending``.
+
+Large-signal figures that moved with the time step
+--------------------------------------------------
+
+The large-signal figures of every CI run up to commit 31d8587 moved when the time step was
+refined, and kept moving down to 0.00625 ps: at ff_cold the ``pout7`` output went from 14.38 to
+13.68 dBm, and at ss_hot ``pout4`` went from 10.56 to 10.18 dBm and its DC power from 90.6 to
+83.1 mW. Each halving moved them about as far as the last, where a second-order method would
+move them a quarter as far.
+
+One npn13G2 shows it alone. ``benches/npn_drive.sp`` is an Nx = 10 device on a 1 nH feed into
+20 ohm, its base fed through a 650 ohm ballast from 0.95 V and driven through 2 pF from a 0.5 V,
+60 GHz source of 5 ohm, at ff_cold's HBT models and -20 C. ``make npn-study`` runs it for 10 ns
+over a series of settings (``benches/npn_study.py``) and averages over the tenth nanosecond.
+The base current is read twice, as the current through a 0 V source in the base lead and as the
+device's own report (``@q[ib]``, the sum of its intrinsic junction currents). Some of its rows,
+gear with the step ceiling given (with reltol 1e-7 the truncation-error tolerance is kept where
+it was by trtol 7000):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, step ceiling (ps)
+     - Base node (V)
+     - Base lead (uA)
+     - Device's report (uA)
+     - Collector (mA)
+     - Crest (V)
+     - CPU (s)
+   * - reltol 1e-4, 0.4
+     - 0.9054
+     - 105.8
+     - 131.0
+     - 33.36
+     - 1.664
+     - 0.8
+   * - reltol 1e-4, 0.05
+     - 0.8732
+     - 118.0
+     - 81.2
+     - 29.74
+     - 1.593
+     - 2.5
+   * - reltol 1e-4, 0.00625
+     - 0.8120
+     - 211.9
+     - 53.6
+     - 23.98
+     - 1.482
+     - 15.7
+   * - reltol 1e-7, 0.4
+     - 0.8907
+     - 130.1
+     - 124.4
+     - 31.69
+     - 1.632
+     - 0.9
+   * - reltol 1e-7, 0.05
+     - 0.8896
+     - 92.7
+     - 90.1
+     - 31.47
+     - 1.626
+     - 3.1
+   * - reltol 1e-7, 0.00625
+     - 0.8813
+     - 105.7
+     - 85.7
+     - 30.58
+     - 1.609
+     - 22.0
+   * - reltol 1e-7, qco = 0, 0.05
+     - 0.8909
+     - 90.9
+     - 91.1
+     - 31.62
+     - 1.629
+     - 3.5
+   * - reltol 1e-7, qco = 0, 0.00625
+     - 0.8916
+     - 90.0
+     - 91.4
+     - 31.69
+     - 1.630
+     - 21.4
+   * - reltol 1e-7, ten times qco, 0.00625
+     - 0.8257
+     - 189.3
+     - 59.6
+     - 25.14
+     - 1.505
+     - 22.2
+
+The rest of the study's rows are in ``build/npn_study/npn_study.csv`` after the target runs.
+Two faults of ngspice's VBIC, both in its load routine, add up to what the reviews saw.
+
+- The transient Jacobian leaves out the transcapacitances, the derivative of the base-emitter
+  charge with respect to the base-collector voltage above all. In saturation that charge
+  depends strongly on the base-collector voltage (through qb and the xtf term), so Newton
+  converges slowly there and stops, at reltol 1e-4, with an error whose charge current grows
+  as the step shrinks. This is why tf and xtf set to zero closed most of the gap in the first
+  search. At reltol 1e-7 the base node no longer moves by tens of millivolts: 0.8907 V at
+  0.4 ps and 0.8896 V at 0.05 ps against 0.9054 and 0.8732 V at 1e-4. Without self-heating
+  (``selft=0``) the device then converges by 0.1 ps (0.9062 V from 0.4 to 0.0125 ps).
+- The epi charge Qbcx (qco times Kbcx, between the intrinsic base and the extrinsic collector)
+  has its companion conductance put into the matrix but not the matching term on the right-hand
+  side. At Newton's fixed point that leaves a conductance of a0/h times dQbcx/dVbcx across that
+  junction, so a current flows from base to collector in saturation that no model term asks
+  for, and it doubles with each halving of the step. It grows with temperature, through gamm
+  and Kbcx, which is why the device converged without self-heating at -20 C and drifts with it
+  (about 30 K of rise here). The base lead carries that current and the device's report does
+  not: at 0.00625 ps the two differ by 20 uA on the kit's card, by 130 uA with ten times qco,
+  and by under 2 uA with qco at zero, at any step. With qco at zero every figure converges
+  (0.8909 V, 31.62 mA, 1.629 V from 0.1 to 0.025 ps), and trap does so by 0.1 ps as well. The
+  charge itself is tiny: qco is 1e-18 C and Kbcx stays under 2, so it carries well under a
+  microampere at 60 GHz.
+
+A 60 GHz large-signal run of the npn13G2 therefore needs reltol 1e-7 (with trtol raised by the
+same factor, so the step control stays where it was), and a step of about 0.1 ps with trap,
+which is where the figures converge on the card with qco at zero. A finer step does not help on
+the kit's card, because the epi-charge fault grows as the step shrinks, so the kit's card never
+converges under step refinement in ngspice 45. The benches run the kit's card as it is; the
+converged figures, and how far each CI figure sits from them, come from ``make converge``
+(README), which also runs the study copy. Changing qco is for that study only.
+
+The same held in the whole amplifier. These runs are the ``pout4`` deck at ss_hot (4 dBm, 12 ns
+from preset thermal nodes) and the first 14 ns of the old ``pout7`` deck at ff_cold, copied out
+of ``signoff sim`` run folders of commit 31d8587's netlists and rerun one at a time with the
+setting changed (not a make target):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, setting, step (ps)
+     - Card
+     - Output (dBm)
+     - PAE (%)
+     - DC power (mW)
+     - CPU (s)
+   * - ``pout4`` ss_hot, gear 1e-4, 0.4 ceiling (as committed)
+     - kit
+     - 10.562
+     - 9.74
+     - 91.14
+     - 120
+   * - ``pout4`` ss_hot, gear 1e-7, 0.4 / 0.2 / 0.1 / 0.05
+     - kit
+     - 10.560 / 10.571 / 10.549 / 10.499
+     - 9.74 / 9.80 / 9.84 / 9.87
+     - 91.06 / 90.80 / 89.79 / 88.24
+     - 141 / 181 / 305 / 554
+   * - ``pout4`` ss_hot, gear 1e-7, 0.4 / 0.2 / 0.1 / 0.05
+     - qco = 0
+     - 10.577 / 10.599 / 10.605 / 10.606
+     - 9.69 / 9.74 / 9.75 / 9.75
+     - 92.04 / 92.11 / 92.13 / 92.14
+     - 123 / 154 / 286 / 508
+   * - ``pout4`` ss_hot, trap 1e-7, 0.2 / 0.1 / 0.05
+     - qco = 0
+     - 10.602 / 10.605 / 10.606
+     - 9.743 / 9.751 / 9.753
+     - 92.13 / 92.14 / 92.14
+     - 164 / 285 / 520
+   * - ``pout4`` ss_hot, trap 1e-7, 0.1
+     - kit
+     - 10.532
+     - 9.86
+     - 89.21
+     - 285
+
+At ss_hot the harmonics converge with trap 1e-7 too (HD2 -41.66, -41.78 and -41.81 dBc, HD3
+-23.35, -23.27 and -23.26 dBc at 0.2, 0.1 and 0.05 ps). The first 14 ns of ``pout7`` at ff_cold
+with gear 1e-7 and qco at zero gave the cells' crest 1.5251, 1.5250, 1.5288, 1.5304 and 1.5308 V
+and the driver's 1.4791, 1.4887, 1.5004, 1.5031 and 1.5037 V at 0.4 to 0.025 ps, and with trap the
+driver's crest over the first 7 ns was 1.5009, 1.5032 and 1.5037 V at 0.2, 0.1 and 0.05 ps. On
+the kit's card the cells' crest at 14 ns came out 1.4950 V at 0.1 ps with gear, 34 mV under the
+copy, because the hot cells saturate and the epi-charge fault loads them. The wake-up of the first
+rise at ss_cold, VDD12 1.08 V (qco at zero, trap 1e-7) was 10.126, 10.119 and 10.116 ns at 0.4,
+0.2 and 0.1 ps. The settings that the benches now take are in ``sacpa/transient.py``.

@@ -1,10 +1,11 @@
-"""A study copy of the kit's npn13G2 card with its epi charge (qco) at zero.
+"""Study copies of the kit's npn13G2 card with its epi charge (qco) changed.
 
 ngspice stamps the VBIC epi charge's companion conductance into the matrix without the matching
 current term, which leaves a conductance of a0/h times dQbcx/dVbcx between the intrinsic base
 and the extrinsic collector. On the kit's card (qco = 1e-18 C) that conductance carries far
-more current than the charge itself, and more as the step h shrinks. The copy shows what the
-model gives without it. It is for the convergence study only and never signs off.
+more current than the charge itself, and more as the step h shrinks. A copy with qco at zero
+shows what the model gives without it, and one with ten times qco shows the conductance grow
+with it. They are for the convergence study only and never sign off.
 """
 
 import os
@@ -25,15 +26,15 @@ def kit_models():
     return folder
 
 
-def zero_epi_card(folder):
+def epi_card(folder, qco=0.0):
     """Writes the kit's HBT corner sections, each as SECTION.inc, on copies of its model files
-    with qco set to zero."""
+    with qco set to `qco`."""
     kit = kit_models()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("sg13g2_hbt_mod.lib", "sg13g2_hbt_mod_mismatch.lib"):
         text = (kit / name).read_text(errors="replace")
-        changed, count = re.subn(r"(?m)^\+ qco = \S+", "+ qco = 0", text)
+        changed, count = re.subn(r"(?m)^\+ qco = \S+", f"+ qco = {qco:g}", text)
         if count == 0:
             raise MeasurementError(f"no qco in {name}")
         (folder / name).write_text(changed)
@@ -49,6 +50,10 @@ def zero_epi_card(folder):
         body = re.sub(r"(?m)^\s*\.include (\S+)", lambda match: f".include {folder / match.group(1)}", body)
         (folder / f"{section}.inc").write_text(body)
     return folder
+
+
+def zero_epi_card(folder):
+    return epi_card(folder, 0.0)
 
 
 def on_card(text, card):

@@ -29,10 +29,11 @@ XCORE b1 b2 b3 b4 c1 c2 c3 c4 vb1 vb2 vb3 vb4 IREF VSS sacpa_core
 XCOMB c1 c2 c3 c4 vc RFOUT VSS sacpa_combiner kpp={kpp}
 
 * cell supply feed
-* About 1.3 ohm of rppd shared by the four primaries. At ff_cold the cells' mean current rises
-* from about 40 mA at rest to 100 mA at 7 dBm, so the cold ends drop by about 0.13 V where the
-* crest would otherwise pass 1.6 V, and by less at ss_hot and 4 dBm.
-XCFEED VCC vc VSS rppd w=230e-6 l=0.8e-6 b=0
+* About 1.55 ohm of rppd shared by the four primaries (1.42 at bcs, 1.67 at wcs). At
+* ff_cold the cells' mean current rises from about 40 mA at rest to 100 mA at 7 dBm, so the cold
+* ends drop by about 0.14 V where the crest would otherwise pass 1.6 V, and by less at ss_hot
+* and 4 dBm. l is 1.1 um since the converged runs: 0.8 um left 1.615 V at ff_cold and k_pp 0.7.
+XCFEED VCC vc VSS rppd w=230e-6 l=1.1e-6 b=0
 
 * second-harmonic traps at the cell collectors, 30 fF with 59 pH
 XTRAP1 c1 VSS sacpa_trap
