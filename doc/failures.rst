@@ -541,3 +541,48 @@ the kit's card the cells' crest at 14 ns came out 1.4950 V at 0.1 ps with gear, 
 copy, because the hot cells saturate and the epi-charge fault loads them. The wake-up of the first
 rise at ss_cold, VDD12 1.08 V (qco at zero, trap 1e-7) was 10.126, 10.119 and 10.116 ns at 0.4,
 0.2 and 0.1 ps. The settings that the benches now take are in ``sacpa/transient.py``.
+
+Crest at ff_cold and k_pp 0.7 on converged runs
+-----------------------------------------------
+
+With the converged setting (trap, reltol 1e-7, 0.1 ps) and the study copy of the card, the new
+``pout7`` gave 1.615 V at ff_cold with the primaries coupled at 0.7, where the CI run of commit
+ada4307 had shown 1.585 V. The worst moment is the carrier's arrival on the biased, hot amplifier
+(0.35 ns into the hot run), 6 mV above the settled crest, and the collector waveform there holds
+0.84 V of DC, 0.76 V of fundamental and 0.22 V of third harmonic, with only 0.03 V of second. At
+the nominal k_pp the crest was 1.540 V. Every figure below is from runs at the converged setting on
+the study copy, one run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell feed (rppd, w = 230 um)
+     - Crest, ff_cold, k_pp 0.7 (V)
+     - Output, ss_hot (dBm)
+     - Output, ss_hot, k_pp 0.4 (dBm)
+     - 3 dB point, ss_cold, model (dBm)
+   * - l = 0.8 um (1.21 ohm typical), before
+     - 1.615
+     - 10.60
+     - 10.46
+     - 10.26
+   * - attempt 1: l = 1.0 um
+     - 1.592
+     - not run
+     - 10.38
+     - not run
+   * - attempt 2: l = 1.2 um
+     - 1.570
+     - 10.39
+     - 10.28
+     - 10.16
+   * - attempt 3, kept: l = 1.1 um (1.55 ohm typical)
+     - 1.581
+     - 10.45
+     - 10.33
+     - 10.19
+
+A feed of rhigh, whose negative temperature coefficient would put more resistance at -20 C than
+at 85 C, was ruled out by its corners: the slow corner takes rhigh at wcs, 18 % above typical, so
+at ss_hot it would drop more than rppd does. The trap holds the second harmonic down, and a third
+harmonic network was not tried.

@@ -47,8 +47,10 @@ class Setting:
         t = np.asarray(t, dtype=float)
         if t.ndim != 1 or t.size < 2:
             raise MeasurementError("no time vector")
+        # ngspice's wrdata keeps ten digits, so a step read back at 50 ns can look a few parts
+        # in 1e5 longer than it was
         largest = float(np.max(np.diff(t)))
-        if largest > self.ceiling * (1 + 1e-6):
+        if largest > self.ceiling * (1 + 1e-3):
             raise MeasurementError(
                 f"largest step {largest * 1e12:.4g} ps is over the setting's {self.ceiling * 1e12:.4g} ps"
             )

@@ -30,6 +30,12 @@ def test_record_within_its_setting(uneven_time):
     assert FINE.check(t, 2e-9) <= 0.1e-12
 
 
+def test_record_read_back_at_ten_digits_fits():
+    t = np.arange(0, 250001) * 0.2e-12 + 10e-9
+    t = np.array([float(f"{value:.9e}") for value in t])
+    assert setting("wake").check(t, t[-1]) == pytest.approx(0.2e-12, rel=1e-3)
+
+
 def test_record_with_a_coarse_step_fails(uneven_time):
     t = uneven_time(2e-9, 0.1e-12)
     t = np.append(t[t < 2e-9], 2e-9)
