@@ -2,15 +2,17 @@
 
 source mag/sacpa_lib.tcl
 
-# device sizes (um): w and fingers, all at the minimum length
+# device sizes (um): w and fingers, all at the minimum length, one finger each
 set gate_l 0.13
+set input_n {2 1}
+set input_p {16 1}
 set inverter_n {1 1}
-set inverter_p {2 2}
-set reset {2 2}
-set pulse {20 8}
-set shunt {10 4}
-set driver_clamp {20 8}
-set bias_clamp {4 2}
+set inverter_p {2 1}
+set reset {2 1}
+set pulse {20 1}
+set shunt {10 1}
+set driver_clamp {20 1}
+set bias_clamp {8 1}
 set timer_res {0.5 10}
 set timer_cap {10 10}
 set delay_res {0.5 20}
@@ -21,6 +23,8 @@ proc mos {name kind size} {
     pcell $name $kind w=${w}u,l=${gate_l}u,ng=$ng
 }
 
+mos en_nmos_input nmos $input_n
+mos en_pmos_input pmos $input_p
 mos en_nmos_in nmos $inverter_n
 mos en_pmos_in pmos $inverter_p
 mos en_nmos_reset nmos $reset
@@ -32,22 +36,23 @@ resistor en_timer_res rppd $timer_res
 resistor en_delay_res rppd $delay_res
 capacitor en_timer_cap $timer_cap
 
+proc finger_width {size} {
+    return [expr {[lindex $size 0] / double([lindex $size 1])}]
+}
+
 # PCell finger pitch: contact strip 0.16 and 0.11 to the gate on either side
 set pitch [expr {0.38 + $gate_l}]
 
-# rows (um): active tops, the VSS rail between them, the VDD12 rail on top
+# rows (um): active tops, the VSS rail between them, the VDD12 rail on top. The single
+# fingers hang from the row tops, the driver clamps and the pulse pair longest.
 set rail 2
-set n_top 3.7
+set n_top [expr {[finger_width $driver_clamp] + 1.5}]
 set vss_y [expr {$n_top + 0.75}]
-set p_top [expr {$n_top + 6}]
+set p_top [expr {$n_top + 3.5 + [finger_width $pulse]}]
 set iref_y [expr {$p_top + 0.75}]
 set vdd_y [expr {$p_top + 1.5}]
 set height [expr {$vdd_y + $rail}]
 set eni_y [expr {$vss_y + $rail + 0.15}]
-
-proc finger_width {size} {
-    return [expr {[lindex $size 0] / double([lindex $size 1])}]
-}
 
 proc strip {x k} {
     global pitch
@@ -145,16 +150,18 @@ set edb_x [expr {$x_in4 + $inverter_right}]
 
 # The pulse pair sits over the shunt, so that IREF drops straight from the top of MPB
 # onto the shunt's drain.
-set iref_x [expr {[strip $x_shunt 1] + 0.5 * ([strip $x_shunt 3] - [strip $x_shunt 1]) + 0.08}]
-set x_pulse_b [expr {$iref_x - [strip 0 [lindex $pulse 1]] - 0.08}]
+set iref_x [expr {[strip $x_shunt 1] + 0.08}]
+set x_pulse_b [expr {$iref_x - [strip 0 0] - 0.08}]
 set x_pulse_a [expr {$x_pulse_b - [pitch_of $pulse]}]
 
-# timer: ENI lead, resistor, capacitor, then the delay capacitor at the right end
+# timer: ENI lead, resistor, capacitor, then the delay capacitor at the right end. The
+# resistor's head sits just under the VDD12 rail, and both capacitors span the VSS rail's
+# height, where their bottom plates join it, with the delay resistor under them.
 set lead_x [expr {$edb_x + 1}]
 set res_x [expr {$lead_x + 0.6}]
-set res_y 0.5
+set res_y [expr {$p_top + 0.93 - [lindex $timer_res 1] - 0.13}]
 set cap_x [expr {$res_x + [lindex $timer_res 0] + 1.1}]
-set cap_y 1.3
+set cap_y [expr {$n_top - [finger_width $reset] - 1.4}]
 set delay_cap_x [expr {$cap_x + [lindex $timer_cap 0] + 1.8}]
 set width [expr {$delay_cap_x + [lindex $timer_cap 0] + 1}]
 set rail_end [expr {$edb_x - 0.6}]
@@ -175,8 +182,8 @@ rect ntapc 1.1 [expr {$vdd_y + 0.6}] [expr {$well_right - 0.6}] [expr {$height -
 # input buffer
 set up_n [expr {$vss_y + 0.1}]
 set up_p [expr {$vdd_y + 0.1}]
-lassign [device en_nmos_in $x_in1 $n_top $inverter_n $up_n [expr {$enb_x + 0.2}]] en_x en_n
-lassign [device en_pmos_in $x_in1 $p_top $inverter_p $up_p [expr {$enb_x + 0.2}]] en_x en_p
+lassign [device en_nmos_input $x_in1 $n_top $input_n $up_n [expr {$enb_x + 0.2}]] en_x en_n
+lassign [device en_pmos_input $x_in1 $p_top $input_p $up_p [expr {$enb_x + 0.2}]] en_x en_p
 device en_nmos_in $x_in2 $n_top $inverter_n $up_n [expr {$eni_x + 0.2}]
 device en_pmos_in $x_in2 $p_top $inverter_p $up_p [expr {$eni_x + 0.2}]
 rect m2 [expr {$en_x - 0.2}] $en_n [expr {$en_x + 0.2}] $en_p
@@ -207,21 +214,28 @@ foreach x [list $bridge_left $bridge_right] {
 }
 rect m3 $bridge_left [expr {$n_gate - 0.2}] $bridge_right [expr {$n_gate + 0.2}]
 
-# pulse pair: MPA's drains and MPB's odd strips share the chg bar, MPB's even strips carry IREF
+# pulse pair: MPA's drain and MPB's right strip share the chg bar, MPB's left strip carries IREF
 set a [device en_pmos_pulse $x_pulse_a $p_top $pulse $up_p]
 set b [device en_pmos_pulse $x_pulse_b $p_top $pulse [expr {$iref_y + 0.3}]]
 set chg_y [expr {$p_top - [finger_width $pulse] - 0.5}]
 rect m1 [strip $x_pulse_a 1] $chg_y [expr {[strip $x_pulse_b 1] + 0.16}] [expr {$chg_y + 0.3}]
-rect m1 [strip $x_pulse_b 0] $iref_y [expr {[strip $x_pulse_b 8] + 0.16}] [expr {$iref_y + 0.3}]
+
+# The pulse fingers reach further than 20 from the rail's tie (LU.a), so an n-well tie runs
+# down beside MPA, its Metal1 joined to MPA's source strip.
+set tie_bottom [expr {$p_top - [finger_width $pulse] + 0.2}]
+rect ntap [expr {$x_pulse_a - 1.05}] $tie_bottom [expr {$x_pulse_a - 0.55}] [expr {$p_top - 0.1}]
+rect ntapc [expr {$x_pulse_a - 0.95}] [expr {$tie_bottom + 0.1}] [expr {$x_pulse_a - 0.65}] [expr {$p_top - 0.2}]
+rect m1 [expr {$x_pulse_a - 1.05}] $tie_bottom [expr {[strip $x_pulse_a 0] + 0.16}] [expr {$p_top - 0.1}]
 set p_gate [expr {$p_top + 0.33}]
 rect m2 [expr {$enb_x - 0.2}] [expr {$p_gate - 0.175}] [expr {[lindex $a 0] + 0.175}] [expr {$p_gate + 0.175}]
 
 # ENB from the first inverter to both gate lines
 set n_drain [expr {$n_top - [finger_width $inverter_n] - 0.35}]
 set p_drain [expr {$p_top - [finger_width $inverter_p] - 0.35}]
-jump $enb_x $n_drain
-jump $enb_x $p_drain
-rect m3 [expr {$enb_x - 0.2}] [expr {$n_drain - 0.2}] [expr {$enb_x + 0.2}] [expr {$p_gate + 0.2}]
+set input_n_drain [expr {$n_top - [finger_width $input_n] - 0.35}]
+jump $enb_x $input_n_drain
+jump $enb_x [expr {$p_top - [finger_width $input_p] - 0.35}]
+rect m3 [expr {$enb_x - 0.2}] [expr {$input_n_drain - 0.2}] [expr {$enb_x + 0.2}] [expr {$p_gate + 0.2}]
 stack 2 3 [expr {$enb_x - 0.2}] [expr {$n_gate - 0.2}] [expr {$enb_x + 0.2}] [expr {$n_gate + 0.2}]
 stack 2 3 [expr {$enb_x - 0.2}] [expr {$p_gate - 0.2}] [expr {$enb_x + 0.2}] [expr {$p_gate + 0.2}]
 
@@ -231,8 +245,8 @@ jump $eni_x $p_drain
 rect m3 [expr {$eni_x - 0.2}] [expr {$n_drain - 0.2}] [expr {$eni_x + 0.2}] [expr {$p_drain + 0.2}]
 stack 2 3 [expr {$eni_x - 0.2}] $eni_y [expr {$eni_x + 0.2}] [expr {$eni_y + 0.4}]
 rect m2 [expr {$eni_x - 0.2}] $eni_y [expr {$lead_x + 0.2}] [expr {$eni_y + 0.4}]
-rect m2 [expr {$lead_x - 0.2}] 0.05 [expr {$lead_x + 0.2}] [expr {$eni_y + 0.4}]
-rect m2 [expr {$lead_x - 0.2}] 0.05 [expr {$res_x + 0.5}] 0.45
+rect m2 [expr {$lead_x - 0.2}] $eni_y [expr {$lead_x + 0.2}] [expr {$res_y - 0.05}]
+rect m2 [expr {$lead_x - 0.2}] [expr {$res_y - 0.45}] [expr {$res_x + 0.5}] [expr {$res_y - 0.05}]
 place en_timer_res $res_x $res_y
 rect via1 [expr {$res_x + 0.15}] [expr {$res_y - 0.38}] [expr {$res_x + 0.35}] [expr {$res_y - 0.18}]
 
@@ -255,7 +269,7 @@ rect m2 [expr {$end_x - 0.2}] $p_gate [expr {$end_x + 0.2}] [expr {$head + 0.3}]
 rect m2 [expr {$end_x - 0.2}] [expr {$p_gate + 0.45}] [expr {$res_x + 0.5}] [expr {$head + 0.3}]
 rect via1 [expr {$res_x + 0.15}] [expr {$head + 0.05}] [expr {$res_x + 0.35}] [expr {$head + 0.25}]
 place en_timer_cap $cap_x $cap_y
-set plate_y [expr {$p_drain - 0.3}]
+set plate_y [expr {$eni_y + 1.5}]
 tower $end_x $plate_y 0.8 6
 rect m6 [expr {$end_x - $tower_pad / 2.0}] [expr {$plate_y - $tower_pad / 2.0}] [expr {$cap_x + 2}] [expr {$plate_y + $tower_pad / 2.0}]
 

@@ -53,27 +53,27 @@ DEVICES = {
         XCD VB VSS cap_cmim w=36e-6 l=36e-6
     """,
     "sacpa_en": """
-        XMP1 ENB EN VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u ng=2
-        XMN1 ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-        XMP2 ENI ENB VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u ng=2
+        XMP1 ENB EN VDD12 VDD12 sg13_lv_pmos w=16u l=0.13u ng=1
+        XMN1 ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+        XMP2 ENI ENB VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u ng=1
         XMN2 ENI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
         XRT ENI END VSS rppd w=0.5e-6 l=10e-6 b=0
         XCT END VSS cap_cmim w=10e-6 l=10e-6
-        XMT END ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-        XMPA chg ENB VDD12 VDD12 sg13_lv_pmos w=20u l=0.13u ng=8
-        XMPB IREF END chg VDD12 sg13_lv_pmos w=20u l=0.13u ng=8
-        XMS IREF ENB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
-        XMC0 VBD ENB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8
-        XMC1 VB1 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-        XMC2 VB2 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-        XMC3 VB3 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-        XMC4 VB4 ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+        XMT END ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+        XMPA chg ENB VDD12 VDD12 sg13_lv_pmos w=20u l=0.13u ng=1
+        XMPB IREF END chg VDD12 sg13_lv_pmos w=20u l=0.13u ng=1
+        XMS IREF ENB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+        XMC0 VBD ENB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=1
+        XMC1 VB1 ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
+        XMC2 VB2 ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
+        XMC3 VB3 ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
+        XMC4 VB4 ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
         XRD END EDD VSS rppd w=0.5e-6 l=20e-6 b=0
         XCD EDD VSS cap_cmim w=10e-6 l=10e-6
-        XMTD EDD ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-        XMP4 EDB EDD VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u ng=2
+        XMTD EDD ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+        XMP4 EDB EDD VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u ng=1
         XMN4 EDB EDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-        XMC0D VBD EDB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8
+        XMC0D VBD EDB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=1
     """,
 }
 

@@ -7,24 +7,39 @@ E {}
 T {Sacpa enable} -100 -150 0 0 0.5 0.5 {}
 T {the pins are kept in port order in the file, which the SPICE
 above instantiates by position} -100 -90 0 0 0.2 0.2 {}
-T {input buffer from VDD12} -40 250 0 0 0.2 0.2 {}
+T {input inverter from VDD12, one finger each. MP1 is 16 um
+because ENB carries about 90 um of gate: with 2 um it rose
+in over 1 ns at 1.08 V, longer than a 0.4 ns off time, and
+the output did not fall; 16 um raises it within 0.1 ns and
+keeps the finger within 20 um of the rail's well tie. MN1
+is 2 um, so that ENB falls on EN rising as fast as it did
+with 73 um of gate and 1 um, and the pulse keeps its timing} -100 250 0 0 0.2 0.2 {}
+T {second inverter, 2 and 1 um in one
+finger each: it drives the timer
+resistor alone} 170 260 0 0 0.2 0.2 {}
 T {RC of about 0.8 ns sets
 the fast-charge pulse} 380 70 0 0 0.2 0.2 {}
 T {resets the timer as fast as the clamps
 empty the bias nodes, so a short off
-time still gives a full pulse} 590 150 0 0 0.2 0.2 {}
+time still gives a full pulse; 2 um in
+one finger empties the 150 fF of CT} 590 150 0 0 0.2 0.2 {}
 T {fast-charge pulse into the reference
 line, where the reference transistors
-clamp it at one Vbe} 590 60 0 0 0.2 0.2 {}
+clamp it at one Vbe; 20 um each for the
+pulse current, one finger each since they
+switch only at the enable's edges} 590 10 0 0 0.2 0.2 {}
 T {shunts the bench reference
-in power-down} 920 300 0 0 0.2 0.2 {}
+in power-down; 10 um in one
+finger sinks its 6.1 mA at 85 C} 920 300 0 0 0.2 0.2 {}
 T {clamps the driver bias in power-down,
-five times the cells' clamp: a slow clamp
-leaves the driven driver in class C with
-its feed drop gone, and its collector
+20 um in one finger: a slow clamp leaves
+the driven driver in class C with its
+feed drop gone, and its collector
 reached 1.72 V at ff_cold} 240 720 0 0 0.2 0.2 {}
-T {clamps the bias node
-in power-down} 500 720 0 0 0.2 0.2 {}
+T {clamps the bias node in power-down,
+8 um in one finger: at 4 um the 2 pF
+of each node did not empty within a
+0.4 ns off time at ss_hot and 1.08 V} 500 720 0 0 0.2 0.2 {}
 N -60 160 80 160 {}
 N 80 100 80 160 {}
 N 80 160 80 220 {}
@@ -119,15 +134,15 @@ C {iopin.sym} -60 0 0 1 {name=p8 lab=VDD12}
 C {iopin.sym} -60 700 0 1 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MP1
 l=0.13u
-w=2u
-ng=2
+w=16u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=MN1
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -136,7 +151,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 100 0 0 {name=MP2
 l=0.13u
 w=2u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -169,7 +184,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MT
 l=0.13u
 w=2u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -179,7 +194,7 @@ C {lab_wire.sym} 530 230 0 0 {name=l3 lab=END}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 100 0 0 {name=MPA
 l=0.13u
 w=20u
-ng=8
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -187,7 +202,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 230 0 0 {name=MPB
 l=0.13u
 w=20u
-ng=8
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -195,7 +210,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 320 0 0 {name=MS
 l=0.13u
 w=10u
-ng=4
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -204,39 +219,39 @@ C {lab_wire.sym} 840 165 0 0 {name=l4 lab=chg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MC0
 l=0.13u
 w=20u
-ng=8
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 600 0 0 {name=MC1
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MC2
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 600 0 0 {name=MC3
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 600 0 0 {name=MC4
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -266,7 +281,7 @@ C {lab_pin.sym} 1100 310 0 0 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 280 0 0 {name=MTD
 l=0.13u
 w=2u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -278,7 +293,7 @@ C {lab_pin.sym} 1260 310 0 0 {name=l13 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MP4
 l=0.13u
 w=2u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -302,7 +317,7 @@ C {lab_pin.sym} 1380 160 0 0 {name=l17 lab=EDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MC0D
 l=0.13u
 w=20u
-ng=8
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -315,4 +330,7 @@ T {second, slower RC holds the driver bias
 clamped about 2 ns after the cells are
 released, so the cells are biased before
 the drive arrives; MC0 alone clamps it
-again at power-down, as fast as before} 1080 340 0 0 0.2 0.2 {}
+again at power-down, as fast as before.
+MTD (2 um), MP4 (2 um) and MN4 (1 um) are
+one finger each and keep the delay; MC0D
+is MC0's size, 20 um in one finger} 1080 340 0 0 0.2 0.2 {}
