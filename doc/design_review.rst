@@ -205,5 +205,7 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - open: ``pout4`` and the ``model`` bench are preset and run 720 periods in place of 2000, and
        ``pout7`` and ``wake`` start cold by definition and were not shortened, but the drawn
        enable's 57 extracted MOS fingers cost more in every whole-amplifier run than the
-       presets saved; fewer fingers in its clamps and pulse pair are the next change
+       presets saved. Its transistors are now one finger each (17 extracted instances), and
+       a ``wake`` run at ss_hot takes 276 CPU seconds against 410 (README); the whole run has
+       not been timed since
 

@@ -347,6 +347,15 @@ clamps and the pulse pair carry eight fingers each on 20 um of width, where two 
 would do for devices that switch only at the enable edges, so fewer fingers are the next
 change to make.
 
+Each of the enable's 17 transistors is now drawn as one finger, up to 20 um long, so the
+extraction holds 17 MOS instances. The ``wake`` bench at ss_hot and VDD12 1.08 V, one
+``signoff sim`` process each on a shared machine, took 410 CPU seconds with the 57 fingers and
+276 with the 17 (the second with the wider input and clamps of the next section, which add no
+instance). The first 6 ns of ``pout7`` at ff_cold, as in the paragraph above but on this
+machine, took 31.0 CPU seconds with the 57 fingers, 19.5 with that enable as a schematic and
+19.7 with the 17 fingers. The 20 um PMOS fingers of the pulse pair reach more than 20 um from the tie in the
+VDD12 rail, which the kit's latch-up rule LU.a refuses, so a well tie runs down beside them.
+
 Wake-up rise that the bench cannot measure
 ------------------------------------------
 
@@ -361,7 +370,112 @@ every corner. Both changed in this revision, and the run was not repeated withou
 them, so which one took the drop away is open. The bias clamps (4 um, two fingers) discharge
 the 2 pF decoupling at each bias node with a time constant near the gap itself at 1.08 V, and
 the retuned match delivers about 0.8 dB more of the available power at ss_hot, where the output is then
-further into compression and less sensitive to bias. The row stands in ``signoff/pending``.
+further into compression and less sensitive to bias. The row stood in ``signoff/pending``.
+
+The cause was the enable's input inverter. Its 2 um PMOS drove ENB, which carries about 73 um
+of clamp, shunt and pulse gate, and at ss_hot and 1.08 V ENB had reached only 0.77 V when EN
+returned 0.4 ns after falling, so the clamps had hardly begun. A run of the same deck from the
+enabled operating point, EN low for 0.4 ns, gave the same 0.22 dB fall as the ``wake`` bench
+(1.065 V to 1.038 V in the envelope of whole periods), so such short runs of 30 CPU seconds
+served for the study:
+
+.. list-table:: Fall of the output in the 0.4 ns gap at ss_hot and VDD12 1.08 V, enable as schematic in one finger each with 20 fF on ENB, input NMOS 1 um (2 um in the last two rows)
+   :header-rows: 1
+
+   * - Input PMOS, bias clamps
+     - Fall (dB)
+   * - 2 um, 4 um (as drawn, extracted)
+     - 0.22
+   * - 20 um, 4 um
+     - 15.3
+   * - 20 um, 4 um, driver clamp 40 um
+     - 18.1
+   * - 20 um, 4 um, shunt 20 um
+     - 16.9
+   * - 20 um, 4 um, delay reset 8 um and its inverter 8 um
+     - 18.3
+   * - 20 um, 8 um
+     - 24.4
+   * - 12 um, 8 um
+     - 20.4
+   * - 16 um, 8 um
+     - 24.5
+
+With ENB fast, the cells' bias nodes are what is left: each 4 um clamp emptied its 2 pF by
+only 0.1 V within the gap. The enable now has a 16 um input PMOS, which keeps its finger
+within 20 um of the rail's tie, and 8 um bias clamps. The input NMOS went from 1 to 2 um,
+because with 1 um and the larger load ENB fell 0.58 ns after EN rose at ss_hot and 1.08 V,
+against 0.30 ns before, which would have delayed the pulse. With 2 um and the drawn layout it
+falls after 0.21 ns there (0.14 against 0.21 ns at tt). The pulse keeps its timing: from
+ENB's fall until END turns MPB off takes 1 to 2.5 % less than before at tt, ss_cold, ss_hot
+and ff_cold (3.15 against 3.22 ns at ss_hot and 1.08 V), and EDB, which releases the driver's
+second clamp, falls within 0.02 ns of where it did at tt and ff_cold. The ``wake`` bench with
+the drawn enable then gives, from ``signoff sim`` outside CI:
+
+.. list-table:: Fall of RFOUT's envelope in the 0.4 ns gap, and wake-up, drawn enable
+   :header-rows: 1
+
+   * - Corner
+     - VDD12 (V)
+     - Before the gap (V)
+     - Fall (dB)
+     - Wake-up, worst rise (ns)
+   * - tt
+     - 1.08
+     - 1.357
+     - 34.6
+     - 7.14
+   * - tt
+     - 1.32
+     - 1.357
+     - 34.8
+     - 6.81
+   * - ss_cold
+     - 1.08
+     - 1.122
+     - 32.1
+     - 10.25
+   * - ss_cold
+     - 1.32
+     - 1.121
+     - 31.8
+     - 9.69
+   * - ss_hot
+     - 1.08
+     - 1.067
+     - 28.0
+     - 8.28
+   * - ss_hot
+     - 1.32
+     - 1.067
+     - 31.2
+     - 7.81
+   * - ff_cold
+     - 1.08
+     - 1.628
+     - 38.1
+     - 5.81
+   * - ff_cold
+     - 1.32
+     - 1.628
+     - 38.3
+     - 5.58
+   * - ff_hot
+     - 1.08
+     - 1.576
+     - 37.6
+     - 5.22
+   * - ff_hot
+     - 1.32
+     - 1.576
+     - 37.8
+     - 5.03
+
+The fall compares the mean envelope over the 10 periods before EN's half-way crossing on its
+way down with the last whole period that ends before its crossing on the way back. The
+``pd`` bench at ff_hot and VDD12 1.32 V gives 0.061 uA, and ``pout7`` at ff_cold, 0.945 V and
+VDD12 1.32 V gives a peak Vce of 1.514 V at k_pp 0.56 and 1.585 V at 0.7, as before. The row
+has left ``signoff/pending``.
 
 Large-signal figures that moved with the time step
 --------------------------------------------------

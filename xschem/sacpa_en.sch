@@ -7,16 +7,16 @@ E {}
 T {Sacpa enable} -100 -150 0 0 0.5 0.5 {}
 T {the pins are kept in port order in the file, which the SPICE
 above instantiates by position} -100 -90 0 0 0.2 0.2 {}
-T {input inverter from VDD12, one finger each. MP1 is 16 um
-because ENB carries about 90 um of gate: with 2 um it rose
-in over 1 ns at 1.08 V, longer than a 0.4 ns off time, and
-the output did not fall; 16 um raises it within 0.1 ns and
-keeps the finger within 20 um of the rail's well tie. MN1
-is 2 um, so that ENB falls on EN rising as fast as it did
-with 73 um of gate and 1 um, and the pulse keeps its timing} -100 250 0 0 0.2 0.2 {}
-T {second inverter, 2 and 1 um in one
-finger each: it drives the timer
-resistor alone} 170 260 0 0 0.2 0.2 {}
+T {input inverter. MP1: 16 um, one
+finger; ENB carries about 90 um of
+gate, and with 2 um it rose in over
+1 ns at 1.08 V, so the clamps missed
+a 0.4 ns off time. MN1: 2 um, one
+finger; at 1 um ENB fell in 0.6 ns
+on EN rising and the pulse came late} -115 262 0 0 0.2 0.2 {}
+T {MP2 and MN2, 2 and 1 um, one
+finger each: this inverter
+drives the timer alone} 400 98 0 0 0.2 0.2 {}
 T {RC of about 0.8 ns sets
 the fast-charge pulse} 380 70 0 0 0.2 0.2 {}
 T {resets the timer as fast as the clamps
@@ -25,9 +25,9 @@ time still gives a full pulse; 2 um in
 one finger empties the 150 fF of CT} 590 150 0 0 0.2 0.2 {}
 T {fast-charge pulse into the reference
 line, where the reference transistors
-clamp it at one Vbe; 20 um each for the
-pulse current, one finger each since they
-switch only at the enable's edges} 590 10 0 0 0.2 0.2 {}
+clamp it at one Vbe; 20 um each for
+the pulse current, one finger each
+since they switch only at the rise} 590 58 0 0 0.2 0.2 {}
 T {shunts the bench reference
 in power-down; 10 um in one
 finger sinks its 6.1 mA at 85 C} 920 300 0 0 0.2 0.2 {}

@@ -79,12 +79,17 @@ specification's. The datasheet, `doc/datasheet.rst`, gives the same rows.
 | Spread of the cells' gains from base to RFOUT, own row | at most 1 dB | 0.00018 dB | every corner |
 | Spread of the cells' phases from base to RFOUT, own row | at most 5 degrees | 0.0014 degrees | every corner |
 
-Every binding row has its figure inside its limit wherever it was measured, but
-`signoff run signoff/sacpa.toml` ends in SIGNOFF OPEN: at ss_hot with VDD12 at 1.08 V
-the `wake` bench's second enable rise, 0.4 ns after the first falls, finds the output still
-within 1 dB of settled, so its post cannot measure a wake-up and the run gives no figure (the
-other rises there give 8.2 ns). The row stands in `signoff/pending` with that reason, and
-`doc/failures.rst` says what is known of it. The 3 dB compression point, now a locked row at
+Every binding row has its figure inside its limit wherever it was measured. In the CI run of
+ada4307 `signoff run signoff/sacpa.toml` ended in SIGNOFF OPEN: at ss_hot with VDD12 at 1.08 V
+the `wake` bench's second enable rise, 0.4 ns after the first falls, found the output still
+within 1 dB of settled, so its post could not measure a wake-up and the run gave no figure
+(the other rises there gave 8.2 ns). The enable's input inverter was too weak: its 2 um PMOS
+took more than 1 ns to raise the 73 um of gate on ENB at 1.08 V, so the clamps had hardly
+begun when EN returned. The enable now has a 16 um input PMOS and 8 um bias clamps
+(`doc/failures.rst`), and `signoff sim` runs of `wake` outside CI, at every corner and both
+VDD12 limits, see the output fall by 28.0 dB or more in that gap and give wake-up times of
+5.03 to 10.25 ns, so the row has left `signoff/pending`. The table's wake-up figures are still
+those of the CI run of ada4307. The 3 dB compression point, now a locked row at
 every corner, is met from the model. The input match was retuned for the drawn driver, which
 raised S21 at ss_hot from 9.25 to 10.01 dB and met the S11 stretch row at every corner. The
 driver's bias is now released about 2 ns after the cells', which took the worst crest at
@@ -183,7 +188,10 @@ through a resistor that matches its stage's base resistance times the area ratio
 ballast of about 650 ohm to its stage's bias node. Every stage has the same base network per
 emitter unit, so the driver keeps 1.5 times a cell's current at every corner even though the
 lines are shared. The driver takes two mirror leaves. In power-down the enable network clamps
-every bias node and the reference line to VSS. On wake-up it drives a short PMOS pulse, timed
+every bias node and the reference line to VSS. Its input inverter has a 16 um PMOS, so that
+ENB, which carries about 90 um of clamp, shunt and pulse gate, rises within 0.1 ns of EN
+falling even at VDD12 1.08 V and ss_hot, and a power-down of 0.4 ns takes the output down by
+28 dB or more. On wake-up it drives a short PMOS pulse, timed
 by an RC of about 0.8 ns, into the reference line, where the reference transistors hold it
 near one Vbe. The driver's bias is held clamped about 2 ns longer than the cells', by a second
 clamp on a slower RC, so the cells are biased before the drive arrives. Without it the driver
@@ -214,21 +222,25 @@ attach, with a wide VSS between. The driver's three instances sit side by side i
 way, drawn by the same procedure, with the input strap on the bottom edge, the collector strap
 on the top edge where the splitter attaches, and an 8 um VSS bus with vias along its whole
 length between them. The driver's mirror is drawn once and placed twice. The enable network
-puts its NMOS row, the VSS rail and its PMOS row in an n-well under the VDD12 rail, with the
-pulse pair and both RC timers together at one end.
+puts its NMOS row, the VSS rail and its PMOS row in an n-well under the VDD12 rail, with both
+RC timers together at one end. Each of its 17 transistors is one finger that hangs from the
+top of its row, the 20 um clamps and pulse pair the longest, so its extraction holds 17 MOS
+instances. A well tie runs down beside the pulse pair, whose far ends would otherwise lie
+more than 20 um from the rail's tie (latch-up rule LU.a).
 
 | Block | Script | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
 | power core | `mag/sacpa_core.tcl` | 472.0 x 73.2 | 34,565 | 554 |
 | driver | `mag/sacpa_drv.tcl` | 84.1 x 56.8 | 4,777 | 120 |
 | bias mirror (placed twice) | `mag/sacpa_bias.tcl` | 41.0 x 47.0 | 1,927 | 28 |
-| enable | `mag/sacpa_en.tcl` | 64.2 x 13.2 | 854 | 74 |
+| enable | `mag/sacpa_en.tcl` | 50.9 x 48.5 | 2,470 | 90 |
 
 Sizes are from the scripts, areas and wiring capacitance from the CI run's `signoff run
-signoff/core.toml`. The extraction puts 33.7 fF of wiring on the driver's collector and 21.7 fF
-on its input, where the schematic had estimated 10 and 8 fF. That cost about 0.2 dB of S21 at
-ss_hot and moved the input match, which was then retuned (`doc/passives.rst`). The pictures
-are made by `make layout-png`.
+signoff/core.toml`, the enable's from this revision's `signoff run signoff/core.toml` outside
+CI (it was 64.2 x 13.2 um, 854 um2 and 74 fF with its fingers side by side). The extraction
+puts 33.7 fF of wiring on the driver's collector and 21.7 fF on its input, where the schematic
+had estimated 10 and 8 fF. That cost about 0.2 dB of S21 at ss_hot and moved the input match,
+which was then retuned (`doc/passives.rst`). The pictures are made by `make layout-png`.
 
 ![The drawn core, from make layout-png](doc/sacpa_core_layout.png)
 
@@ -299,15 +311,18 @@ netlists:
 | the `model` bench presets every transient, and one sweep of the real driver and a cut cell replaces 8 driver runs and 8 cell runs | `model` at tt, with other runs beside it | 22 minutes wall | 7.5 |
 | `pout7` as a cold wake-up run and a preset hot run | `pout7` at ff_cold | 40 ns of simulated time | 37 ns, so it was not kept |
 | the enable network drawn: its extracted netlist has 57 MOS fingers (21 devices in the schematic) and 69 wiring capacitors | the first 6 ns of `pout7` at ff_cold | 51 CPU seconds with the enable as schematic | 88 with it extracted |
+| the enable's 17 transistors drawn as one finger each, so 17 MOS instances in place of 57 | `wake` at ss_hot, VDD12 1.08 V, one `signoff sim` process on a shared machine | 410 CPU seconds | 276 |
+| the same | the first 6 ns of `pout7` at ff_cold, single ngspice runs on this machine | 31.0 CPU seconds with the 57 fingers, 19.5 with that enable as schematic | 19.7 |
 | benches listed longest first (`model`, `wake`, `pout7`, `pout4`) | the whole run | | wall time only |
 
 `pout7` and `wake` were not shortened. Both start cold and powered down by definition, so
 their transistors must heat up within the run, and the first rise of `wake` and the enabled
 stretch of `pout7` keep their 30 ns and 2000 periods. Every row, corner, mismatch seed,
-planted fault and settling threshold is as before. The drawn enable costs more in every
-whole-amplifier run than the presets save, because each MOS finger is its own PSP instance in
-the extracted netlist. Fewer, wider fingers in its clamps and pulse pair (ng of 8 on four
-20 um devices today) are the next lever. `signoff run signoff/core.toml` takes about 3 minutes of it.
+planted fault and settling threshold is as before. The drawn enable cost more in every
+whole-amplifier run than the presets saved, because each MOS finger is its own PSP instance in
+the extracted netlist. Its transistors are now one finger each, which took a third off a
+`wake` run and brought the drawn enable to the cost of its schematic; the whole sign-off has
+not been timed since. `signoff run signoff/core.toml` takes about 3 minutes of it.
 `make typical` was not timed after this revision. At ed844e0 the review measured 10 minutes
 12 seconds (50 CPU minutes) in a fresh clone with an empty HOME.
 
