@@ -356,8 +356,8 @@ machine, took 31.0 CPU seconds with the 57 fingers, 19.5 with that enable as a s
 19.7 with the 17 fingers. The 20 um PMOS fingers of the pulse pair reach more than 20 um from the tie in the
 VDD12 rail, which the kit's latch-up rule LU.a refuses, so a well tie runs down beside them.
 
-Wake-up rise that the bench cannot measure
-------------------------------------------
+Wake-up rise that the bench could not measure
+---------------------------------------------
 
 The ``wake`` bench enables three times, the second time after a gap of only 0.4 ns (half the
 pulse timer's RC), so that the timer's reset is tested. In the CI run of commit ada4307, at
@@ -375,11 +375,12 @@ further into compression and less sensitive to bias. The row stood in ``signoff/
 The cause was the enable's input inverter. Its 2 um PMOS drove ENB, which carries about 73 um
 of clamp, shunt and pulse gate, and at ss_hot and 1.08 V ENB had reached only 0.77 V when EN
 returned 0.4 ns after falling, so the clamps had hardly begun. A run of the same deck from the
-enabled operating point, EN low for 0.4 ns, gave the same 0.22 dB fall as the ``wake`` bench
-(1.065 V to 1.038 V in the envelope of whole periods), so such short runs of 30 CPU seconds
-served for the study:
+enabled operating point, EN low for 0.4 ns, gave a fall of 0.22 dB (1.065 to 1.038 V), and so
+did the ``wake`` bench itself there (1.067 to 1.040 V), both read in the envelope of whole
+carrier periods, where the peaks above were read from the CI run's waveform. Such short runs
+of 30 CPU seconds therefore served for the study:
 
-.. list-table:: Fall of the output in the 0.4 ns gap at ss_hot and VDD12 1.08 V, enable as schematic in one finger each with 20 fF on ENB, input NMOS 1 um (2 um in the last two rows)
+.. list-table:: Fall of the output in the 0.4 ns gap at ss_hot and VDD12 1.08 V: the drawn enable of before, then schematics in one finger each with 20 fF on ENB and a 1 um input NMOS (2 um in the last two rows)
    :header-rows: 1
 
    * - Input PMOS, bias clamps
