@@ -220,8 +220,8 @@ set b [device en_pmos_pulse $x_pulse_b $p_top $pulse [expr {$iref_y + 0.3}]]
 set chg_y [expr {$p_top - [finger_width $pulse] - 0.5}]
 rect m1 [strip $x_pulse_a 1] $chg_y [expr {[strip $x_pulse_b 1] + 0.16}] [expr {$chg_y + 0.3}]
 
-# The pulse fingers reach further than 20 from the rail's tie (LU.a), so an n-well tie runs
-# down beside MPA, its Metal1 joined to MPA's source strip.
+# The pulse fingers' far ends lie more than 20 um from the rail's tie (LU.a), so an n-well
+# tie runs down beside MPA, its Metal1 joined to MPA's source strip.
 set tie_bottom [expr {$p_top - [finger_width $pulse] + 0.2}]
 rect ntap [expr {$x_pulse_a - 1.05}] $tie_bottom [expr {$x_pulse_a - 0.55}] [expr {$p_top - 0.1}]
 rect ntapc [expr {$x_pulse_a - 0.95}] [expr {$tie_bottom + 0.1}] [expr {$x_pulse_a - 0.65}] [expr {$p_top - 0.2}]
@@ -269,6 +269,7 @@ rect m2 [expr {$end_x - 0.2}] $p_gate [expr {$end_x + 0.2}] [expr {$head + 0.3}]
 rect m2 [expr {$end_x - 0.2}] [expr {$p_gate + 0.45}] [expr {$res_x + 0.5}] [expr {$head + 0.3}]
 rect via1 [expr {$res_x + 0.15}] [expr {$head + 0.05}] [expr {$res_x + 0.35}] [expr {$head + 0.25}]
 place en_timer_cap $cap_x $cap_y
+# the lead to CT's top plate runs just above the ENI line, inside the plate
 set plate_y [expr {$eni_y + 1.5}]
 tower $end_x $plate_y 0.8 6
 rect m6 [expr {$end_x - $tower_pad / 2.0}] [expr {$plate_y - $tower_pad / 2.0}] [expr {$cap_x + 2}] [expr {$plate_y + $tower_pad / 2.0}]
