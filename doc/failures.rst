@@ -370,7 +370,8 @@ every corner. Both changed in this revision, and the run was not repeated withou
 them, so which one took the drop away is open. The bias clamps (4 um, two fingers) discharge
 the 2 pF decoupling at each bias node with a time constant near the gap itself at 1.08 V, and
 the retuned match delivers about 0.8 dB more of the available power at ss_hot, where the output is then
-further into compression and less sensitive to bias. The row stood in ``signoff/pending``.
+further into compression and less sensitive to bias. The row stood in ``signoff/pending`` for
+this.
 
 The cause was the enable's input inverter. Its 2 um PMOS drove ENB, which carries about 73 um
 of clamp, shunt and pulse gate, and at ss_hot and 1.08 V ENB had reached only 0.77 V when EN
@@ -411,72 +412,66 @@ falls after 0.21 ns there (0.14 against 0.21 ns at tt). The pulse keeps its timi
 ENB's fall until END turns MPB off takes 1 to 2.5 % less than before at tt, ss_cold, ss_hot
 and ff_cold (3.15 against 3.22 ns at ss_hot and 1.08 V), and EDB, which releases the driver's
 second clamp, falls within 0.02 ns of where it did at tt and ff_cold. The ``wake`` bench with
-the drawn enable then gives, from ``signoff sim`` outside CI:
+the drawn enable then gives, from ``signoff sim`` outside CI with the bench's post of commit
+2d59bf9 and the transient setting of commit 53ded5d:
 
-.. list-table:: Fall of RFOUT's envelope in the 0.4 ns gap, and wake-up, drawn enable
+.. list-table:: Fall of the output in the 0.4 ns gap (``wake_fall2_db``) and wake-up, drawn enable
    :header-rows: 1
 
    * - Corner
      - VDD12 (V)
-     - Before the gap (V)
      - Fall (dB)
      - Wake-up, worst rise (ns)
    * - tt
      - 1.08
-     - 1.357
-     - 34.6
-     - 7.14
+     - 35.45
+     - 7.08
    * - tt
      - 1.32
-     - 1.357
-     - 34.8
-     - 6.81
+     - 37.42
+     - 6.75
    * - ss_cold
      - 1.08
-     - 1.122
-     - 32.1
-     - 10.25
+     - 32.30
+     - 10.23
    * - ss_cold
      - 1.32
-     - 1.121
-     - 31.8
-     - 9.69
+     - 33.39
+     - 9.66
    * - ss_hot
      - 1.08
-     - 1.067
-     - 28.0
-     - 8.28
+     - 28.17
+     - 8.27
    * - ss_hot
      - 1.32
-     - 1.067
-     - 31.2
-     - 7.81
+     - 31.63
+     - 7.80
    * - ff_cold
      - 1.08
-     - 1.628
-     - 38.1
-     - 5.81
+     - 40.95
+     - 5.79
    * - ff_cold
      - 1.32
-     - 1.628
-     - 38.3
-     - 5.58
+     - 41.37
+     - 5.56
    * - ff_hot
      - 1.08
-     - 1.576
-     - 37.6
-     - 5.22
+     - 38.32
+     - 5.21
    * - ff_hot
      - 1.32
-     - 1.576
-     - 37.8
-     - 5.03
+     - 42.04
+     - 5.02
 
-The fall compares the mean envelope over the 10 periods before EN's half-way crossing on its
-way down with the last whole period that ends before its crossing on the way back. The
-``pd`` bench at ff_hot and VDD12 1.32 V gives 0.061 uA, and ``pout7`` at ff_cold, 0.945 V and
-VDD12 1.32 V gives a peak Vce of 1.514 V at k_pp 0.56 and 1.585 V at 0.7, as before. The row
-has left ``signoff/pending``.
+The post refused the run at ff_cold and VDD12 1.08 V, because the largest step that it read from
+``wake.dat`` was 2.000003e-13 s against the setting's 0.2 ps and its tolerance of one part in a
+million. The times are written with 10 digits, so after 10 ns they resolve only 1e-18 s, five
+parts in a million of the step. Its figures above are the post's own functions run on the same
+record without that check. With the setting of before (gear, 0.4 ps), the same enable gave
+28.0 dB and 8.28 ns at ss_hot and 1.08 V, and 5.03 to 10.25 ns over the ten runs. The ``pd``
+bench at ff_hot and VDD12 1.32 V gives 0.061 uA, and ``pout7`` at ff_cold, 0.945 V and VDD12
+1.32 V, with the deck of before, gave a peak Vce of 1.514 V at k_pp 0.56 and 1.585 V at 0.7, as
+before. The row stays in ``signoff/pending``, now for the step check alone.
 
 Large-signal figures that moved with the time step
 --------------------------------------------------
