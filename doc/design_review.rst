@@ -206,6 +206,6 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        ``pout7`` and ``wake`` start cold by definition and were not shortened, but the drawn
        enable's 57 extracted MOS fingers cost more in every whole-amplifier run than the
        presets saved. Its transistors are now one finger each (17 extracted instances), and
-       a ``wake`` run at ss_hot takes 276 CPU seconds against 410 (README); the whole run has
+       a ``wake`` run at ss_hot takes 426 CPU seconds against 661 (README); the whole run has
        not been timed since
 

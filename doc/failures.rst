@@ -351,7 +351,8 @@ Each of the enable's 17 transistors is now drawn as one finger, up to 20 um long
 extraction holds 17 MOS instances. The ``wake`` bench at ss_hot and VDD12 1.08 V, one
 ``signoff sim`` process each on a shared machine, took 410 CPU seconds with the 57 fingers and
 276 with the 17 (the second with the wider input and clamps of the next section, which add no
-instance). The first 6 ns of ``pout7`` at ff_cold, as in the paragraph above but on this
+instance). With the transient setting of commit 53ded5d (trap, 0.2 ps) the same deck took 661
+and 426 CPU seconds, as two ngspice runs side by side. The first 6 ns of ``pout7`` at ff_cold, as in the paragraph above but on this
 machine, took 31.0 CPU seconds with the 57 fingers, 19.5 with that enable as a schematic and
 19.7 with the 17 fingers. The 20 um PMOS fingers of the pulse pair reach more than 20 um from the tie in the
 VDD12 rail, which the kit's latch-up rule LU.a refuses, so a well tie runs down beside them.

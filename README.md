@@ -313,7 +313,8 @@ netlists:
 | the `model` bench presets every transient, and one sweep of the real driver and a cut cell replaces 8 driver runs and 8 cell runs | `model` at tt, with other runs beside it | 22 minutes wall | 7.5 |
 | `pout7` as a cold wake-up run and a preset hot run | `pout7` at ff_cold | 40 ns of simulated time | 37 ns, so it was not kept |
 | the enable network drawn: its extracted netlist has 57 MOS fingers (21 devices in the schematic) and 69 wiring capacitors | the first 6 ns of `pout7` at ff_cold | 51 CPU seconds with the enable as schematic | 88 with it extracted |
-| the enable's 17 transistors drawn as one finger each, so 17 MOS instances in place of 57 | `wake` at ss_hot, VDD12 1.08 V, one `signoff sim` process on a shared machine | 410 CPU seconds | 276 |
+| the enable's 17 transistors drawn as one finger each, so 17 MOS instances in place of 57 | `wake` at ss_hot, VDD12 1.08 V, with the transient setting of before (gear, 0.4 ps), one `signoff sim` process on a shared machine | 410 CPU seconds | 276 |
+| the same | `wake` at ss_hot, VDD12 1.08 V, with the setting of 53ded5d (trap, 0.2 ps), two single ngspice runs side by side on a shared machine | 661 CPU seconds | 426 |
 | the same | the first 6 ns of `pout7` at ff_cold, single ngspice runs on this machine | 31.0 CPU seconds with the 57 fingers, 19.5 with that enable as schematic | 19.7 |
 | benches listed longest first (`model`, `wake`, `pout7`, `pout4`) | the whole run | | wall time only |
 
