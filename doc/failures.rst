@@ -470,9 +470,16 @@ million. The times are written with 10 digits, so after 10 ns they resolve only 
 parts in a million of the step. Its figures above are the post's own functions run on the same
 record without that check. With the setting of before (gear, 0.4 ps), the same enable gave
 28.0 dB and 8.28 ns at ss_hot and 1.08 V, and 5.03 to 10.25 ns over the ten runs. The ``pd``
-bench at ff_hot and VDD12 1.32 V gives 0.061 uA, and ``pout7`` at ff_cold, 0.945 V and VDD12
-1.32 V, with the deck of before, gave a peak Vce of 1.514 V at k_pp 0.56 and 1.585 V at 0.7, as
-before. The row stays in ``signoff/pending``, now for the step check alone.
+bench at ff_hot and VDD12 1.32 V gives 0.061 uA. ``pout7`` at ff_cold, 0.945 V and VDD12 1.32 V,
+with the one deck of before, gave a peak Vce of 1.514 V at k_pp 0.56 and 1.585 V at 0.7, as
+before. The ``pout7`` of commit 53ded5d, a cold wake-up and a preset hot run whose enable falls
+after 10 ns and rises 2 ns later, gives 1.534 V at k_pp 0.56 and 1.606 V at 0.7, which misses
+the rows ``vce_peak`` and ``vce_peak_kpp``. That crest comes 0.35 ns into the hot run, as the
+carrier ramps onto the enabled amplifier (the finding ``carrier_onto_enabled_crest``), and the
+same hot run with the enable of before gives it too (1.6060 against 1.6061 V). The enable's
+turn-off does move: the crest just after EN falls rose from 1.546 to 1.568 V in the cells and
+from 1.469 to 1.506 V in the driver at k_pp 0.7, because the bias now collapses faster under
+the drive. The row stays in ``signoff/pending``, now for the step check alone.
 
 Large-signal figures that moved with the time step
 --------------------------------------------------
