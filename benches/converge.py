@@ -102,6 +102,7 @@ def rerun(job):
             deck = on_card((source / "run.sp").read_text(), card)
             deck = transient.written_with(deck, transient.SETTINGS[SCALED[bench]])
             (target / "run.sp").write_text(deck)
+            shutil.copy(source / "cells.spice", target / "cells.spice")
             init = target / "spice"
             shutil.copytree(source.parents[2] / "spice", init)
             run = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=target,
