@@ -215,7 +215,7 @@ none. Every row with a figure is met. The wake-up row is missing, because its ru
 and VDD12 1.08 V could not measure its second enable rise (``doc/failures.rst``), and the
 run then records no value for the row. Its other runs gave 5.0 to 10.1 ns (main table).
 The enable's input was strengthened after that run, and ``signoff sim`` runs of ``wake``
-outside CI give 5.02 to 10.23 ns at every corner and both VDD12 limits
+outside CI give 5.00 to 10.18 ns at every corner and both VDD12 limits
 (``doc/failures.rst``).
 
 .. include:: datasheet_rows.rst

@@ -413,8 +413,8 @@ falls after 0.21 ns there (0.14 against 0.21 ns at tt). The pulse keeps its timi
 ENB's fall until END turns MPB off takes 1 to 2.5 % less than before at tt, ss_cold, ss_hot
 and ff_cold (3.15 against 3.22 ns at ss_hot and 1.08 V), and EDB, which releases the driver's
 second clamp, falls within 0.02 ns of where it did at tt and ff_cold. The ``wake`` bench with
-the drawn enable then gives, from ``signoff sim`` outside CI with the bench's post of commit
-2d59bf9 and the transient setting of commit 53ded5d:
+the drawn enable then gives, from ``signoff sim`` outside CI on commit b5217c0 (the post of
+2d59bf9, the transient setting of 53ded5d and the 1.55 ohm cell feed of 557a51c):
 
 .. list-table:: Fall of the output in the 0.4 ns gap (``wake_fall2_db``) and wake-up, drawn enable
    :header-rows: 1
@@ -425,61 +425,54 @@ the drawn enable then gives, from ``signoff sim`` outside CI with the bench's po
      - Wake-up, worst rise (ns)
    * - tt
      - 1.08
-     - 35.45
-     - 7.08
+     - 35.29
+     - 7.04
    * - tt
      - 1.32
-     - 37.42
-     - 6.75
+     - 37.26
+     - 6.71
    * - ss_cold
      - 1.08
-     - 32.30
-     - 10.23
+     - 32.21
+     - 10.18
    * - ss_cold
      - 1.32
-     - 33.39
-     - 9.66
+     - 33.30
+     - 9.60
    * - ss_hot
      - 1.08
-     - 28.17
-     - 8.27
+     - 28.01
+     - 8.23
    * - ss_hot
      - 1.32
-     - 31.63
-     - 7.80
+     - 31.46
+     - 7.76
    * - ff_cold
      - 1.08
-     - 40.95
-     - 5.79
+     - 40.78
+     - 5.77
    * - ff_cold
      - 1.32
-     - 41.37
-     - 5.56
+     - 41.18
+     - 5.54
    * - ff_hot
      - 1.08
-     - 38.32
-     - 5.21
+     - 38.16
+     - 5.19
    * - ff_hot
      - 1.32
-     - 42.04
-     - 5.02
+     - 41.91
+     - 5.00
 
-The post refused the run at ff_cold and VDD12 1.08 V, because the largest step that it read from
-``wake.dat`` was 2.000003e-13 s against the setting's 0.2 ps and its tolerance of one part in a
-million. The times are written with 10 digits, so after 10 ns they resolve only 1e-18 s, five
-parts in a million of the step. Its figures above are the post's own functions run on the same
-record without that check. With the setting of before (gear, 0.4 ps), the same enable gave
-28.0 dB and 8.28 ns at ss_hot and 1.08 V, and 5.03 to 10.25 ns over the ten runs. The ``pd``
-bench at ff_hot and VDD12 1.32 V gives 0.061 uA. ``pout7`` at ff_cold, 0.945 V and VDD12 1.32 V,
-with the one deck of before, gave a peak Vce of 1.514 V at k_pp 0.56 and 1.585 V at 0.7, as
-before. The ``pout7`` of commit 53ded5d, a cold wake-up and a preset hot run whose enable falls
-after 10 ns and rises 2 ns later, gives 1.534 V at k_pp 0.56 and 1.606 V at 0.7, which misses
-the rows ``vce_peak`` and ``vce_peak_kpp``. That crest comes 0.35 ns into the hot run, as the
-carrier ramps onto the enabled amplifier (the finding ``carrier_onto_enabled_crest``), and the
-same hot run with the enable of before gives it too (1.6060 against 1.6061 V). The enable's
-turn-off does move: the crest just after EN falls rose from 1.546 to 1.568 V in the cells and
-from 1.469 to 1.506 V in the driver at k_pp 0.7, because the bias now collapses faster under
-the drive. The row stays in ``signoff/pending``, now for the step check alone.
+The deck of 53ded5d with the enable of before gave 0.25 dB at ss_hot and 1.08 V, and its post
+then fails the run. With the transient setting and cell feed of before (gear, 0.4 ps, 1.3 ohm),
+the new enable gave 28.0 dB and 8.28 ns there, and 5.03 to 10.25 ns over the ten runs. The
+``pd`` bench at ff_hot and VDD12 1.32 V gives 0.061 uA. ``pout7`` at ff_cold, 0.945 V, VDD12
+1.32 V and k_pp 0.7 gives a peak Vce of 1.573 V, 0.35 ns into its hot run as the carrier ramps
+onto the enabled amplifier, the same to 0.1 mV as with the enable of before in the same hot run.
+The enable's turn-off does move: the crest just after EN falls rose from 1.516 to 1.542 V in
+the cells and from 1.471 to 1.508 V in the driver, because the bias now collapses faster under
+the drive, and stays 31 mV under the crest of the burst. The row has left ``signoff/pending``.
 
 Large-signal figures that moved with the time step
 --------------------------------------------------

@@ -87,10 +87,8 @@ within 1 dB of settled, so its post could not measure a wake-up and the run gave
 took more than 1 ns to raise the 73 um of gate on ENB at 1.08 V, so the clamps had hardly
 begun when EN returned. The enable now has a 16 um input PMOS and 8 um bias clamps
 (`doc/failures.rst`), and `signoff sim` runs of `wake` outside CI, at every corner and both
-VDD12 limits, see the output fall by 28.2 dB or more in that gap and give wake-up times of
-5.02 to 10.23 ns. The row stays in `signoff/pending` with a new reason: the post refused the
-run at ff_cold and 1.08 V on its check of the time step, whose tolerance is finer than the
-printed times resolve (`doc/failures.rst`), though that record gives 5.79 ns. The table's wake-up figures are still
+VDD12 limits, see the output fall by 28.0 dB or more in that gap and give wake-up times of
+5.00 to 10.18 ns, so the row has left `signoff/pending`. The table's wake-up figures are still
 those of the CI run of ada4307. The 3 dB compression point, now a locked row at
 every corner, is met from the model. The input match was retuned for the drawn driver, which
 raised S21 at ss_hot from 9.25 to 10.01 dB and met the S11 stretch row at every corner. The
