@@ -3,9 +3,9 @@ Crossings
 
 The five corners put process, supply and temperature together in one way each. The
 specification's ranges also allow the other crossings, so each block's shortest bench was
-run once at those, outside CI, on the extracted core (``mag/sacpa_core.tcl`` at the commit
-that added this file) with the driver, its mirror and the enable as schematic. Every figure
-below comes from the command above its table. The benches are ``sp`` and ``sp_pd`` (driver,
+run once at those, outside CI, with every block extracted (the one-finger enable and the
+1.1 um cell feed included, the commit that changed this file). Every figure below comes from
+the command above its table. The benches are ``sp`` and ``sp_pd`` (driver,
 cells and passives, on and off), ``dc`` (the mirrors), ``pd`` (the enable) and ``odd`` (the
 core's anti-phase modes). The ``wake`` bench was not run at the crossings, because ``pd`` is
 the enable's shortest bench and the locked wake row already runs at both VDD12 limits at
@@ -30,15 +30,15 @@ ss process with res, cap and hbt at wcs, 0.855 V, VDD12 1.32 V, -20 C:
    * - Bench
      - Figures
    * - ``sp``
-     - S21 11.02 dB, S11 -6.8 dB, K 4.59 (least, at 47 GHz), abs(Delta) 0.707
+     - S21 11.25 dB, S11 -16.4 dB, K 5.68 (least, at 48.5 GHz), abs(Delta) 0.712
    * - ``sp_pd``
-     - K 11.1, abs(Delta) 0.796
+     - K 11.6, abs(Delta) 0.750
    * - ``dc``
-     - driver 14.62 mA, each cell 9.75 mA, driver over cell 1.499
+     - driver 14.62 mA, each cell 9.74 mA, driver over cell 1.500
    * - ``pd``
-     - 0.00057 uA in all
+     - 0.0012 uA in all
    * - ``odd``
-     - least Re(Z) at a collector 1.35 ohm, kick ratio 8.9e-7
+     - least Re(Z) at a collector 1.35 ohm, kick ratio 8.4e-7
 
 Fast and hot at low supply
 --------------------------
@@ -52,13 +52,13 @@ ff process with res, cap and hbt at bcs, 0.855 V, VDD12 1.08 V, 85 C:
    * - Bench
      - Figures
    * - ``sp``
-     - S21 17.09 dB, S11 -9.0 dB, K 3.29 (least, at 46.5 GHz), abs(Delta) 0.704
+     - S21 16.79 dB, S11 -22.5 dB, K 4.44 (least, at 48 GHz), abs(Delta) 0.704
    * - ``sp_pd``
-     - K 5.84, abs(Delta) 0.813
+     - K 6.22, abs(Delta) 0.762
    * - ``dc``
-     - driver 29.37 mA, each cell 19.67 mA, driver over cell 1.493
+     - driver 29.35 mA, each cell 19.61 mA, driver over cell 1.497
    * - ``pd``
-     - 0.056 uA in all
+     - 0.033 uA in all
    * - ``odd``
      - least Re(Z) at a collector 1.34 ohm, kick ratio 1.3e-6
 

@@ -7,8 +7,11 @@ show with a failing case. A second reading of the plan and the specification add
 R1 to R3. Nothing in either reading was simulated. The cases L1 to L6 come from a reading of
 the first landing itself: its netlists, its decks, and the waveforms of its large-signal runs
 at several corners. The fixes proposed there were then checked by hand against the combiner
-model. The table keeps each case, what was done
-about it, the test or run that covers it, and where it stands. Figures in the Status column
+model. The cases S1 to S5 come from a reading of the large-signal benches of commit 31d8587
+(its CI run folders, and single runs of its ``pout4`` and ``pout7`` decks with the setting
+changed one at a time), checked where marked by those runs, and W1 from the wake row that its CI
+run left unmeasured. The table keeps each case, what was done about it, the test or run that
+covers it, and where it stands. Figures in the Status column
 of DR3 and L1 to L6 come from ``signoff run signoff/sacpa.toml`` with the core extracted (the
 CI run of commit 853915a),
 the others from the first-cut runs on the schematic netlists, and for the combiner from its
@@ -208,4 +211,59 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        presets saved. Its transistors are now one finger each (17 extracted instances), and
        a ``wake`` run at ss_hot takes 426 CPU seconds against 661 (README); the whole run has
        not been timed since
-
+   * - S1
+     - Three tight runs that agree do not show convergence. Halving a fixed trap step moved the
+       ff_cold output by -0.03 to -0.21 dB per halving down to 0.00625 ps, and ``pout4`` at
+       ss_hot from 10.56 to 10.18 dBm.
+     - serious
+     - Find the cause first, then take each large-signal bench's setting from successive
+       halvings: every figure moves less at the last halving than at the one before, and by
+       under a third of 5 mV, 0.02 dB, 0.1 points of PAE, 0.1 ns and 0.2 dB of harmonic level.
+     - the time-step study in ``doc/failures.rst`` (``make npn-study``); ``make converge``
+     - closed: two faults of ngspice's VBIC (a Newton tolerance too loose for its incomplete
+       Jacobian, and the epi-charge stamp); the benches run trap, reltol 1e-7, 0.1 ps (``wake``
+       0.2 ps), converged on the study copy of the card. The kit's card keeps a step-dependent
+       offset, listed with each row in ``signoff/pending``
+   * - S2
+     - A check of the decks alone misses the step of ``pout4`` and ``model``, which write their
+       own ``tran`` lines, and of every doubled settling run.
+     - serious
+     - Every ``tran`` and ``.options`` line of a transient comes from one table, and each post
+       checks the time vector that it reads against its bench's setting.
+     - ``sacpa/transient.py`` and ``tests/test_transient.py``; every post fails a record whose
+       largest step or point count does not fit (``tests/test_wake.py`` has a coarse record)
+     - closed
+   * - S3
+     - A ``pout7`` split into a cold part and an enabled part loses the enable's fall with the
+       carrier on, where a slow driver clamp once crested 1.625 V.
+     - serious
+     - The enabled part keeps the fall, the 2 ns gap and the second rise, and its crest counts
+       in every crest row.
+     - rows vce_peak, vce_peak_kpp and vce_peak_mismatch (``pout7`` prints the crest of the
+       cold wake-up, the burst and the second rise apart)
+     - closed; the burst onto the hot amplifier is now the worst moment at ff_cold
+   * - S4
+     - At 1.8 times the CPU per simulated nanosecond, 0.7 of the sign-off time would leave
+       ``pout7`` and ``wake`` a quarter of their simulated time.
+     - serious
+     - Today's CPU is the limit and 0.7 of it the aim. Thermal tails run from presets, the
+       converged setting only where a figure is taken, and the enable has the fewest fingers.
+     - the two ``.ci/run`` runs in the README
+     - STATUS_S4
+   * - S5
+     - Converged settings could take a ``wake`` run past signoff's 30 minutes on the CI
+       machine, and an unsettled ``pout7`` reran from zero to 73.7 ns.
+     - serious
+     - Project every run on the CI machine before a push, keep runs under 30 minutes or set
+       ``minutes``, and continue a second settling try from the thermal nodes that the first
+       reached.
+     - README run times; ``sacpa.runs.settled_transient``
+     - STATUS_S5
+   * - W1
+     - The ``wake`` bench's second rise, 0.4 ns after the enable falls, found the output still
+       within 1 dB at ss_hot and VDD12 1.08 V (0.63 dB of fall), so it tested nothing.
+     - serious
+     - A 16 um input inverter that drives the clamps' gate within 0.1 ns at 1.08 V; the post
+       prints each gap's fall and fails a run whose short gap falls less than 20 dB.
+     - row wake; ``wake_fall2_db`` at every corner and both VDD12 limits
+     - STATUS_W1
