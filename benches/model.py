@@ -16,7 +16,7 @@ from sacpa.model import (
 )
 from sacpa.power import available_power, dbm, phasor
 from sacpa.runs import (
-    PERIOD, environment_from_signoff, ngspice, preset_devices, settled_transient, spiceinit,
+    PERIOD, RUN_PERIODS, environment_from_signoff, ngspice, preset_devices, settled_transient, spiceinit,
     top_level,
 )
 from sacpa.thermal import deck_npns
@@ -33,9 +33,7 @@ COMPARE_DBM = 4.0
 
 # Every large-signal run starts its npn13G2 thermal nodes at the rise that a short coarse run
 # was heading for, then runs 720 periods, and once more from where its thermal nodes got to if
-# it has not settled. The cut cell's bias settles more slowly than the whole amplifier's (0.025
-# dB from 4.5 to 10 ns at 0 dBm available and ss_cold), hence the longer run.
-PERIODS = 720
+# it has not settled.
 
 SUPPLIES = """
 .param vdd={vdd} vdd12={vdd12} iref={iref} kpp=0.56
@@ -175,7 +173,7 @@ def large_signal(environment, name, body, instances, probe, vectors, derived="")
     folder = environment["folder"]
     devices = deck_npns(Path(environment["netlist"]).read_text() + body, instances)
     initial = preset_devices(folder, body, devices, f"{name}_preset")
-    record, _ = settled_transient(folder, name, body, devices, initial, probe, PERIODS * PERIOD, vectors,
+    record, _ = settled_transient(folder, name, body, devices, initial, probe, RUN_PERIODS * PERIOD, vectors,
                                   derived=derived)
     return record
 

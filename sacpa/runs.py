@@ -22,11 +22,12 @@ PERIOD = 1 / F0
 # (3 ns), long enough for the bias nodes to follow the drive.
 PRESET_PERIODS = 180
 
-# A preset run settles electrically in about 4 ns (0.005 dB from settled at tt, 0.001 dB at
-# ss_hot). It lasts 600 periods (10 ns), its last 20 are compared with those 5.5 ns (one npn13G2
-# thermal time constant) earlier, within 0.02 dB, and a run that misses runs once more from the
-# thermal nodes that it reached.
-RUN_PERIODS = 600
+# A preset run still settles electrically for several nanoseconds, as the bias nodes follow the
+# drive through their ballast (0.033 dB from settled at 4.5 ns and 0.005 dB at 7 ns at ss_cold
+# and 2 dBm available). It lasts 720 periods (12 ns), its last 20 are compared with those 5.5 ns
+# (one npn13G2 thermal time constant) earlier, within 0.02 dB, and a run that misses runs once
+# more from the thermal nodes that it reached.
+RUN_PERIODS = 720
 WINDOW = 20
 LAG = 5.5e-9
 TOLERANCE_DB = 0.02
