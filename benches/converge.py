@@ -150,13 +150,17 @@ def run_figures(folder):
     return figures or {"error": f"no figures in {log}"}
 
 
-def signoff_runs(case, out, jobs):
+def signoff_runs(case, out, jobs, again=True):
+    """The run folders of signoff sim for a case. signoff sim exits non-zero when a row of the
+    bench has no figure at this corner (model_agreement is a tt row), so each folder's own log
+    is what counts."""
     bench, corner, conditions, samples, _ = CASES[case]
     command = ["signoff", "sim", "signoff/sacpa.toml", bench, "--corner", corner, "--samples", str(samples),
                "--out", str(out), "-j", str(jobs)]
     for condition in conditions:
         command += ["--at", condition]
-    subprocess.run(command, cwd=ROOT, check=True)
+    if again or not (out / "spec" / bench).is_dir():
+        subprocess.run(command, cwd=ROOT)
     folders = sorted(path.parent for path in (out / "spec" / bench).glob("*/command.log")) or \
         sorted(path.parent for path in (out / "spec" / bench).glob("*/run.sp"))
     if not folders:
@@ -169,6 +173,8 @@ def main():
     parser.add_argument("cases", nargs="*", default=list(CASES))
     parser.add_argument("--out", default="build/converge")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--keep-signoff", action="store_true",
+                        help="take the signoff sim runs of an earlier converge where there are any")
     args = parser.parse_args()
     out = (ROOT / args.out).resolve()
     card = out / "card"
@@ -179,7 +185,7 @@ def main():
         if case not in CASES:
             sys.exit(f"converge: no case {case}")
         bench, corner, _, _, names = CASES[case]
-        for folder in signoff_runs(case, out / "signoff" / case, args.jobs):
+        for folder in signoff_runs(case, out / "signoff" / case, args.jobs, not args.keep_signoff):
             figures = run_figures(folder)
             rows.append(table_row(case, folder.name, "kit", 1, names, figures))
             for label, factor in plan(folder.name):

@@ -33,11 +33,12 @@ VECTORS = "v(src) v(rfout) v(en) " + " ".join(COLLECTORS.values())
 
 # The cold run enables at 1 ns and lasts until the wake-up is over; the heating after it is the
 # hot run's. The hot run starts enabled from preset thermal nodes, settles, and then the enable
-# falls, stays low for 2 ns and rises again.
+# falls, stays low for 2 ns and rises again. The slow corners wake in up to about 10 ns after the
+# second rise, the fast ones in about 5.
 COLD_LENGTH = 12e-9
 SETTLE = RUN_PERIODS * PERIOD
 GAP = 2e-9
-AFTER_RISE = 8e-9
+AFTER_RISE = {"slow": 12e-9, "other": 8e-9}
 HOT = f".param on=1 tfall={SETTLE:.6g} gap={GAP:.6g}\n"
 
 # the wake-up counts as over once the output is within the wake row's 1 dB of its settled level
@@ -55,6 +56,10 @@ def peaks(record, start=None, stop=None):
             for name, node in COLLECTORS.items()}
 
 
+def after_rise(corner):
+    return AFTER_RISE["slow" if corner.startswith("ss") else "other"]
+
+
 def require_woken(record, settled_db, what):
     t = record["time"]
     reached = amplitude_db(t, record["v(rfout)"], F0, t[-1], WINDOW)
@@ -70,9 +75,11 @@ def run(environment):
     devices = thermal_devices(environment)
 
     cold = transient(folder, "cold", body, "large_signal", COLD_LENGTH, VECTORS)
-    initial = preset_devices(folder, body + HOT, devices)
-    hot, change = settled_transient(folder, "hot", body + HOT, devices, initial, "v(rfout)",
-                                    SETTLE + GAP + AFTER_RISE, VECTORS, settle_end=SETTLE)
+    hot_body = body + HOT
+    initial = preset_devices(folder, hot_body, devices)
+    hot, change = settled_transient(folder, "hot", hot_body, devices, initial, "v(rfout)",
+                                    SETTLE + GAP + after_rise(environment["corner"]), VECTORS,
+                                    settle_end=SETTLE)
     return cold, hot, change
 
 

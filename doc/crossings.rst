@@ -96,9 +96,10 @@ power is least, and ``pout7`` at ff_cold, where the crest is highest:
 
 The locked row ``p3db`` holds the output at 3 dB compression at every corner, from the model,
 at the nominal coupling. The crossing with the low end of the coupling estimate was run on the
-transistors at ss_cold, where the point is lowest, with every block extracted:
+transistors at ss_cold, where the point is lowest, with every block extracted, on the kit's card
+at the sign-off setting (commit 8c86bdb):
 ``signoff sim signoff/sacpa.toml pout4 --corner ss_cold --samples 0 --at kpp=0.4 --at
-pav=-20,0,1,2,3,4,5``.
+pav=-20,0,1,2,3``.
 
 .. list-table::
    :header-rows: 1
@@ -107,20 +108,23 @@ pav=-20,0,1,2,3,4,5``.
      - Output
      - Compression from -20 dBm
    * - -20 dBm
-     - -9.14 dBm
-     - 0 (10.88 dB of gain)
+     - -8.97 dBm
+     - 0 (11.03 dB of gain)
+   * - 0 dBm
+     - 8.75 dBm
+     - 2.28 dB
    * - 1 dBm
-     - 9.29 dBm
-     - 2.58 dB
+     - 9.35 dBm
+     - 2.68 dB
    * - 2 dBm
-     - 9.84 dBm
-     - 3.03 dB
+     - 9.86 dBm
+     - 3.17 dB
    * - 3 dBm
-     - 10.26 dBm
-     - 3.61 dB
+     - 10.23 dBm
+     - 3.80 dB
 
-The point falls at about 1.95 dBm available and 9.81 dBm out, 0.19 dB short of 10 dBm (about
-9.6 dBm before the driver was drawn and the input match retuned). It is listed in
-``signoff/pending``. More cell current at -20 C would move it (0.35 dB for a 14 % higher cold
-reference at k_pp = 0.56), but costs crest margin at ff_cold and k_pp = 0.7
+The point falls at about 1.65 dBm available and 9.68 dBm out, 0.32 dB short of 10 dBm (9.81 dBm
+before the cell feed was raised from 0.8 to 1.1 um to hold the crest at ff_cold and k_pp 0.7). It
+is listed in ``signoff/pending``. More cell current at -20 C would move it (0.35 dB for a 14 %
+higher cold reference at k_pp = 0.56), but costs crest margin at ff_cold and k_pp = 0.7
 (``doc/failures.rst``).
