@@ -68,8 +68,13 @@ SCALED = {"pout4": "large_signal", "pout7": "large_signal", "model": "large_sign
 POSTS = {"wake": "wake_post.py"}
 
 
+# the table as the benches take it; a worker process runs many reruns, so each one scales these
+# and never a setting that an earlier rerun in the same process has already scaled
+BASE = dict(transient.SETTINGS)
+
+
 def scaled(name, factor):
-    base = transient.setting(name)
+    base = BASE[name]
     return replace(base, step=base.step * factor, ceiling=base.ceiling * factor)
 
 
@@ -130,10 +135,19 @@ def rerun(job):
                 load(bench).main()
     except SystemExit as stop:
         if stop.code:
-            return {"error": str(stop.code)}
+            return kept(target, output, {"error": str(stop.code)})
     except MeasurementError as error:
-        return {"error": str(error)}
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output.getvalue())}
+        return kept(target, output, {"error": str(error)})
+    return kept(target, output, {name: float(value)
+                                 for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output.getvalue())})
+
+
+def kept(target, output, figures):
+    """The printed figures of one rerun, also left in its folder, so that an interrupted
+    converge keeps what it finished."""
+    (target / "figures.log").write_text(output.getvalue())
+    (target / "figures.json").write_text(json.dumps(figures, indent=1))
+    return figures
 
 
 def table_row(case, run, card, factor, names, figures):
@@ -193,7 +207,9 @@ def main():
                 jobs.append((bench, corner, str(folder), str(target), factor, str(card) if label != "kit" else ""))
                 where.append((case, folder.name, label, factor))
 
-    with ProcessPoolExecutor(args.jobs) as pool:
+    # one process a rerun: a rerun sets the bench's environment and the transient table, and
+    # neither may carry over into the next (a k_pp or supply left set would change its deck)
+    with ProcessPoolExecutor(args.jobs, max_tasks_per_child=1) as pool:
         results = list(pool.map(rerun, jobs))
 
     for (case, run, label, factor), figures in zip(where, results):

@@ -4,7 +4,8 @@ Crossings
 The five corners put process, supply and temperature together in one way each. The
 specification's ranges also allow the other crossings, so each block's shortest bench was
 run once at those, outside CI, with every block extracted (the one-finger enable and the
-1.1 um cell feed included, the commit that changed this file). Every figure below comes from
+1.1 um cell feed included: the circuits of commit b91a02f, which no later commit has
+changed). Every figure below comes from
 the command above its table. The benches are ``sp`` and ``sp_pd`` (driver,
 cells and passives, on and off), ``dc`` (the mirrors), ``pd`` (the enable) and ``odd`` (the
 core's anti-phase modes). The ``wake`` bench was not run at the crossings, because ``pd`` is
