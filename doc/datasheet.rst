@@ -13,77 +13,103 @@ four cells, mirrors, ballast and odd-mode damping, the driver, its mirror and th
 network) is drawn in Magic and simulated from its extracted netlist (capacitance only), and
 the match, splitter, combiner and second-harmonic traps are lumped models. Each table and
 figure below says where its numbers come from: the extracted blocks, the lumped passives, or
-the behavioural model. The main table, the rows by corner and the 3 dB compression table come
-from the CI run of commit ada4307. The plots and the other tables come from the CI run of
-commit 52f4ed3 and the make targets before it, with the driver, its mirror and the enable as
-schematics, the first input match and no driver clamp delay. They were not rerun for this
-revision, so they show the earlier circuit (its S21 at ss_hot was 0.56 dB lower and its S11
-up to 8 dB worse).
+the behavioural model. The main table, the rows by corner, the 3 dB compression table, the
+harmonics, the DC budget, the model table and the wake-up section come from the CI run of commit
+b8c4dfd, at the transient settings of ``sacpa/transient.py``, on the kit's npn13G2 card as it
+is. How far each large-signal figure of that run sits from its converged figure is in
+"Converged large-signal figures" (``make converge``). The model plots are redrawn from that CI
+run. The other plots (S-parameters, stability, wake-up, output power and PAE against drive, the
+transistor compression sweeps) and the passives table come from earlier runs named in their
+captions, with the driver, its mirror and the enable as schematics, the first input match, the
+cell feed of before and the transient setting of before (gear, reltol 1e-4, 0.4 ps ceiling),
+and were not rerun for this revision: they show the earlier circuit, whose S21 at ss_hot was
+0.56 dB lower and whose S11 was up to 8 dB worse.
 
-.. list-table:: Main figures at 60 GHz, 4 dBm available input (CI run of commit ada4307, every block extracted; compression from ``make sweep``; ACPR from the model)
+.. list-table:: Main figures at 60 GHz, 4 dBm available input (CI run of commit b8c4dfd, every block extracted, kit's card; converged figures from ``make converge`` on commit 1a8dfc8; compression and ACPR from the model)
    :header-rows: 1
 
    * - Figure
      - tt
      - Worst corner
+     - Converged, worst corner
      - Limit
    * - Output power into 50 ohm
-     - 12.65 dBm
-     - 10.56 dBm (ss_hot)
+     - 12.49 dBm
+     - 10.38 dBm (ss_hot)
+     - 10.45 dBm
      - at least 10 dBm
    * - PAE
-     - 17.2 %
-     - 9.7 % (ss_hot)
+     - 17.3 %
+     - 9.6 % (ss_hot)
+     - 9.4 %
      - at least 8 %
    * - Small-signal gain (S21)
-     - 14.25 dB
-     - 10.01 dB (ss_hot)
+     - 14.26 dB
+     - 9.96 dB (ss_hot)
+     - small signal, not a transient
      - at least 9 dB
    * - DC power
-     - 92.6 mW
+     - 88.1 mW
      -
+     - 92.4 mW (tt)
      - at most 120 mW at tt
-   * - Output at 1 dB / 3 dB compression
-     - 9.74 / 12.13 dBm
-     - 6.79 / 10.39 dBm (ss_cold)
+   * - Output at 1 dB / 3 dB compression, model
+     - 10.11 / 11.93 dBm
+     - 7.30 / 10.15 dBm (ss_cold)
+     - 7.14 / 10.19 dBm
      - 3 dB point at least 10 dBm
+   * - Peak Vce, 7 dBm, high supplies
+     - 1.370 V
+     - 1.516 V (ff_cold); 1.573 V with the primaries coupled at 0.7
+     - 1.526 V; 1.581 V
+     - below 1.6 V
    * - Wake-up to within 1 dB
-     - 7.06 ns
-     - 10.11 ns (ss_cold), one rise at ss_hot not measured
+     - 7.04 ns
+     - 10.18 ns (ss_cold, VDD12 1.08 V)
+     - 10.21 ns
      - at most 20 ns
    * - Power-down current, both supplies
-     - 0.005 uA
-     - 0.091 uA (ff_hot)
+     - 0.006 uA
+     - 0.061 uA (ff_hot)
+     - DC, not a transient
      - at most 10 uA
    * - S11
      - -20.8 dB
      - -14.4 dB (ss_hot)
+     - small signal
      - -10 dB (stretch)
    * - ACPR at 6 dB back-off, from the model
-     - -34.8 dBc
-     - -33.9 dBc (ss_cold)
+     - -35.2 dBc
+     - -34.3 dBc (ss_cold)
+     - not run
      - -30 dBc (stretch)
 
-.. list-table:: Output into 50 ohm at 3 dB compression (model: ``model`` bench in the CI run of commit ada4307, the locked row p3db; transistors: ``make sweep`` and ``make sweep CORNER=ss_cold`` on the circuits of commit 3f03a94, every block extracted)
+.. list-table:: Output into 50 ohm at 3 dB compression (model: ``model`` bench in the CI run of commit b8c4dfd, the locked row p3db; converged: ``make converge`` on commit 1a8dfc8; transistors: ``make sweep`` and ``make sweep CORNER=ss_cold`` on the circuits of commit 3f03a94 at the transient setting of before, every block extracted)
    :header-rows: 1
 
    * - Corner
      - Model
-     - Transistors
+     - Model, converged
+     - Transistors, commit 3f03a94
    * - tt
-     - 12.11 dBm
+     - 11.93 dBm
+     - not run
      - 12.13 dBm
    * - ss_cold
-     - 10.31 dBm
+     - 10.15 dBm
+     - 10.19 dBm
      - 10.39 dBm
    * - ss_hot
-     - 10.47 dBm
+     - 10.16 dBm
+     - not run
      - not run
    * - ff_cold
-     - 13.72 dBm
+     - 13.48 dBm
+     - not run
      - not run
    * - ff_hot
-     - 13.19 dBm
+     - 12.95 dBm
+     - not run
      - not run
 
 .. figure:: block_diagram.png
@@ -186,7 +212,7 @@ Absolute limits
      - Worst simulated
    * - Peak collector-emitter voltage of any npn13G2
      - below 1.6 V
-     - 1.585 V (ff_cold, primaries coupled at 0.7)
+     - 1.573 V (ff_cold, primaries coupled at 0.7; 1.581 V converged)
    * - Available input power
      - 7 dBm
      -
@@ -195,28 +221,27 @@ Absolute limits
      -
 
 The peak Vce is held below 1.6 V at 7 dBm available with both supplies at their high limits,
-at every corner, through the enable's edges (the ``pout7`` bench). The crest is highest at
-ff_cold, in the cells about 12 ns after EN rises (1.514 V at the nominal coupling, 1.585 V
-with the primaries coupled at 0.7). The driver's bias is released about 2 ns after the
-cells', so the driver no longer crests highest just after EN rises.
+at every corner, through the enable's edges (the ``pout7`` bench: a cold wake-up, then a 7 dBm
+burst ramped over 20 periods onto the biased, hot amplifier, EN falling with the carrier on,
+2 ns off and a second rise). The crest is highest at ff_cold (CI run of commit b8c4dfd, kit's
+card): 1.516 V at the nominal coupling, in the driver at the second rise (1.526 V converged),
+and 1.573 V with the primaries coupled at 0.7, in the cells as the burst arrives (1.581 V
+converged). The driver's bias is released about 2 ns after the cells', so the driver does not
+crest highest just after EN rises from cold.
 Nothing beyond these limits has been simulated.
 
 Electrical characteristics
 --------------------------
 
 The table gives every row of the specification and the project's own rows at each corner
-from ``signoff run signoff/sacpa.toml`` in the CI run of commit ada4307 (``.ci/run`` in a
+from ``signoff run signoff/sacpa.toml`` in the CI run of commit b8c4dfd (``.ci/run`` in a
 fresh clone). It is generated by ``benches/datasheet_rows.py`` from that run's
 ``spec/values.csv``. Each cell is the worst of that corner's runs (supply settings of the
 row, and mismatch seeds where the row has them). "From" says what was simulated: the
 amplifier with every block extracted, the lumped passives alone, or the behavioural model. An
 empty cell is a corner where the row does not apply, and "no figure" one where a run gave
-none. Every row with a figure is met. The wake-up row is missing, because its run at ss_hot
-and VDD12 1.08 V could not measure its second enable rise (``doc/failures.rst``), and the
-run then records no value for the row. Its other runs gave 5.0 to 10.1 ns (main table).
-The enable's input was strengthened after that run, and ``signoff sim`` runs of ``wake``
-outside CI give 5.00 to 10.18 ns at every corner and both VDD12 limits
-(``doc/failures.rst``).
+none. Every row is met. The large-signal rows are read on the kit's card, and their converged
+figures are in "Converged large-signal figures" below.
 
 .. include:: datasheet_rows.rst
 
@@ -226,10 +251,11 @@ Large-signal performance
 .. figure:: pout_pae.png
 
    Output power, gain and PAE against available input at tt, ss_hot and ff_cold, extracted
-   core (``make datasheet-figures`` for ss_hot and ff_cold, ``make sweep`` for tt).
+   core (``make datasheet-figures`` for ss_hot and ff_cold, ``make sweep`` for tt), on the
+   circuits of commit 3f03a94 and before, at the transient setting of before; not rerun.
 
-At tt the output reaches 9.67 dBm at 1 dB compression and 12.03 dBm at 3 dB compression, at
--3.4 and 1.0 dBm available, with 14.1 dB of small-signal gain (``make sweep``). ss_hot has the
+In that sweep at tt the output reached 9.67 dBm at 1 dB compression and 12.03 dBm at 3 dB
+compression, at -3.4 and 1.0 dBm available, with 14.1 dB of small-signal gain (``make sweep``). ss_hot has the
 least gain and output, ff_cold the most. PAE peaks between -2 and 6 dBm available, latest at
 ss_hot, and falls beyond as the output saturates while the DC current still rises. The input
 is rated to 7 dBm available (see the absolute limits), and the 8 dBm points show only the shape
@@ -237,10 +263,12 @@ of the curves.
 
 .. figure:: model_compression.png
 
-   Compression and AM-PM at every corner from the behavioural model, with the tt transistor
-   sweep laid over it (``make sweep-model``).
+   Compression and AM-PM at every corner from the behavioural model fitted in the CI run of
+   commit b8c4dfd (``benches/sweep_model.py --no-run`` on its ``model`` run folders), with the
+   tt transistor sweep of commit 3f03a94 laid over it.
 
-Harmonics at RFOUT, 4 dBm available (``pout4`` in the CI run of commit 52f4ed3, extracted core):
+Harmonics at RFOUT, 4 dBm available (``pout4`` in the CI run of commit b8c4dfd, every block
+extracted, kit's card; at ss_hot the converged figures are -39.7 and -22.8 dBc, ``make converge``):
 
 .. list-table::
    :header-rows: 1
@@ -252,20 +280,87 @@ Harmonics at RFOUT, 4 dBm available (``pout4`` in the CI run of commit 52f4ed3, 
      - ff_cold
      - ff_hot
    * - HD2 (dBc)
-     - -41.0
-     - -31.4
-     - -43.4
-     - -31.2
-     - -32.4
+     - -42.1
+     - -35.0
+     - -41.1
+     - -30.4
+     - -30.4
    * - HD3 (dBc)
-     - -20.5
-     - -25.2
-     - -25.8
-     - -16.7
-     - -18.2
+     - -20.2
+     - -23.3
+     - -23.1
+     - -17.0
+     - -19.0
 
 The traps at the collectors are tuned to the second harmonic. The third is not trapped and is
 highest at ff_cold, the corner of most gain.
+
+Converged large-signal figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice 45 integrates the kit's npn13G2 card with two faults (README, "Large-signal runs of
+the npn13G2", and ``doc/failures.rst``), one of which makes every large-signal figure drift as
+the time step shrinks. The benches run the kit's card as it is at trap, reltol 1e-7 and 0.1 ps
+(``wake`` 0.2 ps), the setting at which a study copy of the card with the epi charge qco at
+zero converges. ``make converge`` on commit 1a8dfc8 ran each binding row at its worst corner
+as sign-off runs it, then again at twice and half the step on both cards. The study copy is
+used for this study only.
+
+.. list-table:: Binding rows, CI against converged (``make converge`` on commit 1a8dfc8)
+   :header-rows: 1
+
+   * - Row, corner
+     - CI, kit's card
+     - Converged
+     - Limit
+   * - Output power, ss_hot
+     - 10.38 dBm
+     - 10.45 dBm
+     - at least 10 dBm
+   * - Output power, ss_hot, 8 mismatch seeds
+     - 10.30 to 10.36 dBm
+     - 10.36 to 10.42 dBm
+     - at least 10 dBm
+   * - Output power, ss_hot, primaries coupled at 0.4 and 0.7
+     - 10.24 and 10.25 dBm
+     - 10.33 and 10.27 dBm
+     - at least 10 dBm
+   * - PAE, ss_hot
+     - 9.55 %
+     - 9.36 %
+     - at least 8 %
+   * - PAE, ss_hot, 8 mismatch seeds
+     - 9.14 to 9.59 %
+     - 8.95 to 9.44 %
+     - at least 8 %
+   * - DC power at 4 dBm, tt
+     - 88.1 mW
+     - 92.4 mW
+     - at most 120 mW
+   * - Output at 3 dB compression, ss_cold, model
+     - 10.15 dBm
+     - 10.19 dBm
+     - at least 10 dBm
+   * - Peak Vce, ff_cold
+     - 1.516 V
+     - 1.526 V
+     - below 1.6 V
+   * - Peak Vce, ff_cold, primaries coupled at 0.4 and 0.7
+     - 1.535 and 1.573 V
+     - 1.547 and 1.581 V
+     - below 1.6 V
+   * - Peak Vce, ff_cold, 8 mismatch seeds
+     - 1.508 to 1.520 V
+     - 1.513 to 1.527 V
+     - below 1.6 V
+   * - Wake-up, ss_cold, VDD12 1.08 and 1.32 V
+     - 10.18 and 9.60 ns
+     - 10.21 and 9.64 ns
+     - at most 20 ns
+
+Every converged figure is met. CI reads the output power up to 0.10 dB low and the DC power
+about 4 mW low, and the PAE up to 0.42 points high and the crest up to 12 mV low, so the
+margins of the PAE and crest rows are smaller than CI shows by those amounts.
 
 Small signal and stability
 --------------------------
@@ -273,18 +368,21 @@ Small signal and stability
 .. figure:: sparams.png
 
    S21 and S11 from 1 to 120 GHz at every corner, enabled, extracted core
-   (``make datasheet-figures``).
+   (``make datasheet-figures`` on the circuits of commit 52f4ed3; not rerun).
 
 .. figure:: stability.png
 
    Rollett K and \|Delta\| from 1 to 120 GHz at every corner, enabled and powered down,
-   extracted core (``make datasheet-figures``).
+   extracted core (``make datasheet-figures`` on the circuits of commit 52f4ed3; not rerun).
 
-Rollett K stays above 1 and \|Delta\| below 1 from 1 to 120 GHz at every corner, enabled
-and powered down. The least K is 1.77 at 46.5 GHz at ff_cold, enabled, where the gain is
-highest. Below about 20 GHz K is far above the plotted range, because the windings shunt
-both ports. S11 at 60 GHz misses the stretch target of -10 dB except at ff_cold. The match
-was tuned for S21 with K above 1, and at ss_hot it reaches -6.0 dB.
+In the CI run of commit b8c4dfd Rollett K stays above 1 and \|Delta\| below 1 at every
+corner, enabled and powered down: the least K of the ``sp`` rows is 2.65 at ff_cold, enabled,
+where the gain is highest, and the largest \|Delta\| 0.762 (rows by corner above). In the
+plotted runs of commit 52f4ed3 the least K was 1.77 at 46.5 GHz at ff_cold, and below about
+20 GHz K is far above the plotted range, because the windings shunt both ports. The plots
+still show the first input match, with which S11 at 60 GHz missed the stretch target except
+at ff_cold; with the retuned match S11 is -14.4 dB or better at every corner (CI run of
+commit b8c4dfd).
 
 The odd modes of the four cells, which the ports do not see, are checked by the ``odd``
 bench: the cells are driven in anti-phase through internal ports from 1 to 200 GHz, and an
@@ -296,20 +394,75 @@ Wake-up and power-down
 
 .. figure:: wake.png
 
-   Wake-up with the carrier on at tt and ss_cold, extracted core (``make datasheet-figures``).
+   Wake-up with the carrier on at tt and ss_cold, extracted core (``make datasheet-figures`` on
+   the circuits of commit 52f4ed3, with the enable as schematic; not rerun).
 
-The wake bench runs the whole amplifier with the carrier on at 4 dBm available and steps EN
-three times: from a cold start, after 0.4 ns off and after 2 ns off. Wake-up is the time from
-the EN edge until RFOUT stays within 1 dB of its settled level, and the worst of the three is
-taken, at both VDD12 limits. It is longest at ss_cold, 7.31 ns, against the limit of 20 ns.
-In power-down the enable clamps every bias node and shunts the reference, and the two
-supplies draw 0.082 uA at most, at ff_hot with VDD12 at 1.32 V, the bench reference
-excluded.
+The wake bench runs the whole amplifier with the carrier on at 4 dBm available and raises EN
+three times: from a cold start, 0.4 ns after EN falls (the pulse timer not yet reset), and 2 ns
+after it falls. A rise's wake-up time runs from its EN edge to the last moment that the output
+enters the 1 dB window of its settled level (a rise whose output never left the window takes
+0 ns), and the worst rise is taken, at both VDD12 limits. The post fails a run whose output
+fell by less than 20 dB in the 0.4 ns gap, because that rise would not start from power-down.
+In the CI run of commit b8c4dfd the wake-up is longest at ss_cold with VDD12 at 1.08 V,
+10.18 ns against the limit of 20 ns, and the output falls by 28.0 dB or more in
+the 0.4 ns gap (least at ss_hot, 1.08 V).
+
+The enable's timing at the slow corners, from ``make enable-timing`` (commit 335c515, on the circuits of
+commit b91a02f, which are those of the CI run above, every block extracted, kit's card at the ``wake`` setting). Each case starts enabled and settled with
+the 4 dBm carrier on, holds EN low for 3 ns, then for 0.1, 0.2, 0.3 and 0.4 ns, each followed by
+12 ns to recover. "Fall" is the output's lowest per-period amplitude under its settled level,
+and "back within 1 dB" is the wake-up time after that pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDD12
+     - EN low to output 20 dB down (ns)
+     - Wake-up after 3 ns low (ns)
+     - Shortest EN low pulse that powers down (ns)
+     - 0.1 ns pulse: fall, back within 1 dB
+     - 0.2 ns pulse
+     - 0.3 ns pulse
+   * - ss_cold, 1.08 V
+     - 0.26
+     - 10.0
+     - 0.3 (25.9 dB)
+     - none, 0 ns
+     - 5.9 dB, 3.7 ns
+     - 25.9 dB, 8.1 ns
+   * - ss_cold, 1.32 V
+     - 0.17
+     - 9.5
+     - 0.2 (25.6 dB)
+     - 0.6 dB, 2.3 ns
+     - 25.6 dB, 7.8 ns
+     - 32.9 dB, 9.0 ns
+   * - ss_hot, 1.08 V
+     - 0.33
+     - 8.2
+     - 0.4 (27.9 dB)
+     - none, 0 ns
+     - 2.8 dB, 1.9 ns
+     - 13.3 dB, 6.5 ns
+   * - ss_hot, 1.32 V
+     - 0.22
+     - 7.8
+     - 0.3 (31.2 dB)
+     - 0.2 dB, 0.8 ns
+     - 12.4 dB, 5.9 ns
+     - 31.2 dB, 7.3 ns
+
+An EN low pulse of 0.4 ns or more powers the macro down at every corner and VDD12 (worst at ss_hot
+and 1.08 V). A shorter pulse only dips the output, by as little as nothing at 0.1 ns, and the
+output then comes back within 1 dB in up to 8.1 ns, sooner than from a full power-down.
+
+In power-down the enable clamps every bias node and shunts the reference, and the two supplies
+draw 0.061 uA at most, at ff_hot with VDD12 at 1.32 V, the bench reference excluded.
 
 DC budget
 ---------
 
-.. list-table:: DC currents at tt with no RF (``dc`` bench, ``make datasheet-figures``)
+.. list-table:: DC currents at tt with no RF (``dc`` bench in the CI run of commit b8c4dfd)
    :header-rows: 1
 
    * - Block
@@ -322,11 +475,11 @@ DC budget
      - 18.6 mW
    * - Power cells, each
      - VCC 0.9 V
-     - 13.79 mA
+     - 13.77 mA
      - 12.4 mW
    * - Power cells, four
      - VCC 0.9 V
-     - 55.16 mA
+     - 55.08 mA
      - 49.6 mW
    * - Reference line and mirrors (IREF)
      - VDD12 1.2 V
@@ -339,10 +492,10 @@ DC budget
    * - Total
      -
      -
-     - 73.4 mW
+     - 73.3 mW
 
 The cells run class AB, so their current rises with drive, and at 4 dBm available the total
-is 93.4 mW at tt. The bench reference is fed from VDD12 in every bench, so its 4.3 mA
+is 88.1 mW at tt in the CI run (kit's card) and 92.4 mW converged (``make converge``). The bench reference is fed from VDD12 in every bench, so its 4.3 mA
 (at 27 C) is counted in the DC power and PAE.
 
 Lumped passives
@@ -409,11 +562,13 @@ netlists, in four kinds of run:
   primary currents give the weights;
 - at tt, the whole amplifier at 4 dBm available, against which the model is held.
 
-Every large-signal run lasts 2000 periods past its ramp and must pass the settling test of the
-other large-signal benches. A fit must meet its points within 0.3 dB and 3 degrees, or the
+Every large-signal run starts from thermal nodes and bias preset by a 3 ns run at a cheap
+setting, lasts 720 periods at the ``large_signal`` setting of ``sacpa/transient.py`` (trap,
+reltol 1e-7, 0.1 ps) and must pass the settling test of the other large-signal benches; an
+unsettled run continues once from the thermal nodes that it reached. A fit must meet its points within 0.3 dB and 3 degrees, or the
 bench fails.
 
-.. list-table:: Model figures at each corner (``make sweep-model``, behavioural model)
+.. list-table:: Model figures at each corner (``model`` bench in the CI run of commit b8c4dfd, ``benches/sweep_model.py --no-run`` on its run folders, behavioural model)
    :header-rows: 1
 
    * - Figure
@@ -423,78 +578,80 @@ bench fails.
      - ff_cold
      - ff_hot
    * - Output at 4 dBm available (dBm)
-     - 12.56
-     - 10.71
-     - 10.21
-     - 13.95
-     - 13.73
+     - 12.51
+     - 10.80
+     - 10.35
+     - 14.01
+     - 13.70
    * - Transistors at 4 dBm available (dBm)
-     - 12.58
-     - 
-     - 
-     - 
-     - 
+     - 12.49
+     -
+     -
+     -
+     -
    * - Small-signal gain (dB)
-     - 14.42
-     - 11.21
-     - 9.45
-     - 18.74
-     - 17.68
+     - 14.12
+     - 11.15
+     - 9.79
+     - 17.65
+     - 17.07
    * - Output at 1 dB compression (dBm)
-     - 9.65
-     - 6.13
-     - 7.84
-     - 12.07
-     - 11.06
+     - 10.11
+     - 7.30
+     - 8.09
+     - 12.01
+     - 11.10
    * - Output at 3 dB compression (dBm)
-     - 11.78
-     - 9.68
-     - 10.09
-     - 13.44
-     - 12.93
+     - 11.93
+     - 10.15
+     - 10.16
+     - 13.48
+     - 12.95
    * - Available input at 3 dB compression (dBm)
-     - 0.36
-     - 1.47
-     - 3.64
-     - -2.30
-     - -1.76
+     - 0.81
+     - 2.00
+     - 3.38
+     - -1.17
+     - -1.11
    * - AM-PM at 3 dB compression (deg)
-     - 9.1
-     - 8.1
-     - 5.1
-     - 7.8
-     - 6.8
+     - 3.9
+     - 5.5
+     - 3.2
+     - 3.5
+     - 2.6
    * - ACPR, seed 1 (dBc)
-     - -34.0
-     - -33.5
-     - -34.7
-     - -34.9
-     - -34.8
+     - -35.2
+     - -34.3
+     - -35.1
+     - -35.5
+     - -35.3
    * - ACPR, seed 2 (dBc)
-     - -34.0
-     - -33.5
-     - -34.8
-     - -34.9
-     - -34.8
+     - -35.2
+     - -34.3
+     - -35.2
+     - -35.5
+     - -35.3
    * - Amplitude spread of the cells (dB)
-     - 0.008
+     - 0.007
      - 0.008
      - 0.009
      - 0.006
-     - 0.007
+     - 0.006
    * - Phase spread of the cells (deg)
      - 0.013
      - 0.017
      - 0.014
-     - 0.011
+     - 0.010
      - 0.009
 
-At tt the model gives 12.56 dBm at 4 dBm available and the bench's own whole-amplifier run
-12.58 dBm, so ``pout_err_db`` is 0.015 dB against the limit of 1 dB. At the other corners the
-model lies 0.09 to 0.26 dB below the ``pout4`` figures of the sign-off run. Its small-signal
-gain at tt is about 0.35 dB above the transistors' (14.42 against 14.06 dB from
-``make sweep``), and the two meet again in compression, as the overlay shows. The AM-PM polynomial
-holds only over the fitted range, so curves stop at 7 dBm available.
+At tt the model gives 12.51 dBm at 4 dBm available and the bench's own whole-amplifier run
+12.49 dBm, so ``pout_err_db`` is 0.026 dB against the limit of 1 dB. At the other corners the
+model lies 0.03 dB under to 0.08 dB above the ``pout4`` figures of the same CI run (10.80
+against 10.88 dBm at ss_cold, 10.35 against 10.38 at ss_hot, 14.01 against 14.01 at ff_cold,
+13.70 against 13.69 at ff_hot). At ss_cold the converged 3 dB point is 10.19 dBm, 0.04 dB
+above the CI figure (``make converge``). The transistor sweep laid over the plot is of an
+earlier circuit and setting, and the AM-PM polynomial holds only over the fitted range, so
+curves stop at 7 dBm available.
 
 ACPR is computed for a pi/2-QPSK carrier at 1.76 Gsymbol/s, the single-carrier rate of the
 directional multi-gigabit PHY of IEEE Std 802.11ad-2012 ("Amendment 3: Enhancements for Very

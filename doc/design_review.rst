@@ -249,7 +249,9 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - Today's CPU is the limit and 0.7 of it the aim. Thermal tails run from presets, the
        converged setting only where a figure is taken, and the enable has the fewest fingers.
      - the two ``.ci/run`` runs in the README
-     - STATUS_S4
+     - open: side by side in fresh clones, b8c4dfd took 254.8 CPU minutes against 252.1 for
+       31d8587 (+1.1 %), so the limit is missed by 2.7 minutes and the aim by 78; listed in
+       ``signoff/pending`` (signoff_time)
    * - S5
      - Converged settings could take a ``wake`` run past signoff's 30 minutes on the CI
        machine, and an unsettled ``pout7`` reran from zero to 73.7 ns.
@@ -258,7 +260,9 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        ``minutes``, and continue a second settling try from the thermal nodes that the first
        reached.
      - README run times; ``sacpa.runs.settled_transient``
-     - STATUS_S5
+     - closed: the longest run of the CI run of b8c4dfd (``wake`` at ff_hot, VDD12 1.08 V, 645 s)
+       projects to about 26 minutes on the CI machine, so the ``wake`` bench sets ``minutes = 45``;
+       every other run projects under 20 minutes
    * - W1
      - The ``wake`` bench's second rise, 0.4 ns after the enable falls, found the output still
        within 1 dB at ss_hot and VDD12 1.08 V (0.63 dB of fall), so it tested nothing.
@@ -266,4 +270,5 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - A 16 um input inverter that drives the clamps' gate within 0.1 ns at 1.08 V; the post
        prints each gap's fall and fails a run whose short gap falls less than 20 dB.
      - row wake; ``wake_fall2_db`` at every corner and both VDD12 limits
-     - STATUS_W1
+     - closed: in the CI run of b8c4dfd the short gap's fall is 28.0 dB or more at every corner and
+       both VDD12 limits (least at ss_hot, 1.08 V)

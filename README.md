@@ -15,7 +15,7 @@ simulated with the extracted netlists. The input match, the splitter, the combin
 second-harmonic traps and the supply feeds are lumped models.
 
 ```
-                 VCC            vd (VCC less 6 ohm)        vc (VCC less 1.3 ohm)
+                 VCC            vd (VCC less 6 ohm)        vc (VCC less 1.55 ohm)
                   |                     |                             |
 RFIN --[match]--[driver]--cd--[splitter 1:4]--b1--[cell 1]--c1--[combiner 4:1]-- RFOUT
                   |       |             |      --b2--[cell 2]--c2--|  (two secondaries
@@ -35,94 +35,201 @@ transistors are slowest, without running the cold corners hotter than they need.
 ## Results
 
 Every figure below is from `signoff run signoff/sacpa.toml` in the CI run of commit
-ada4307 (`.ci/run` in a fresh clone), with every block extracted (capacitance only),
-except the rows marked model, which come from the behavioural model fitted in the same run.
-The corners and limits are those of `signoff/sacpa.limits.toml`. Each cell is the worst of
-that corner's runs. Rows marked own row are the project's, and the others are the
-specification's. The datasheet, `doc/datasheet.rst`, gives the same rows.
+b8c4dfd (`.ci/run` in a fresh clone), with every block extracted (capacitance only),
+except the rows marked model, which come from the behavioural model fitted in the same run,
+and the rows of the lumped passives. The corners and limits are those of
+`signoff/sacpa.limits.toml`. Each cell is the worst of that corner's runs. Rows marked own row
+are the project's, and the others are the specification's. The datasheet, `doc/datasheet.rst`,
+gives the same rows. Every large-signal figure here is from the kit's card at the settings of
+`sacpa/transient.py`; how far each sits from its converged figure is in the next section.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output power, 4 dBm available (dBm) | at least 10 | 12.65 | 10.99 | 10.56 | 14.23 | 13.95 |
-| Output at 3 dB compression, model (dBm) | at least 10 | 12.11 | 10.31 | 10.47 | 13.72 | 13.19 |
-| PAE at 4 dBm available (%) | at least 8 | 17.2 | 14.2 | 9.7 | 21.7 | 18.9 |
-| DC power at 4 dBm available (mW) | at most 120 at tt | 93 | 71 | 91 | 111 | 118 |
-| S21 at 60 GHz (dB) | at least 9 | 14.25 | 11.24 | 10.01 | 17.79 | 17.16 |
-| Peak Vce, 7 dBm, 0.945 V, VDD12 1.32 V (V) | below 1.6 | 1.370 | 1.335 | 1.317 | 1.514 | 1.469 |
-| Wake-up, worst of VDD12 1.08 and 1.32 V (ns) | at most 20 | 7.06 | 10.11 | 8.22, one rise not measured | 5.73 | 5.20 |
-| Power-down current, VDD12 1.32 V (uA) | at most 10 | 0.005 | 0.001 | 0.003 | 0.013 | 0.091 |
-| Rollett K, enabled, least | above 1 | 4.86 | 5.74 | 9.07 | 2.70 | 4.37 |
-| abs(Delta), enabled, largest | below 1 | 0.708 | 0.712 | 0.706 | 0.708 | 0.704 |
-| Rollett K, powered down, least | above 1 | 8.56 | 11.68 | 11.92 | 6.30 | 6.29 |
-| abs(Delta), powered down, largest | below 1 | 0.756 | 0.751 | 0.751 | 0.762 | 0.762 |
-| S11 at 60 GHz, stretch (dB) | at most -10 | -20.8 | -16.4 | -14.4 | -17.6 | -22.1 |
-| Odd-mode least Re(Z) at a collector (ohm), own row | above 0 | 1.34 | 1.35 | 1.34 | 1.34 | 1.34 |
-| Anti-phase kick, late over early, own row | at most 0.1 | 1.1e-06 | 8.8e-07 | 9.0e-07 | 1.1e-06 | 1.3e-06 |
-| Spread of the cells' DC currents (%), own row | at most 10 | 1e-09 | 2e-09 | 3e-09 | 3e-09 | 7e-10 |
-| Driver over mean cell DC current, own row | 1.35 to 1.65 | 1.497 | 1.499 | 1.500 | 1.495 | 1.493 |
-| Cell DC current at rest (mA) | reported | 13.8 | 9.8 | 18.6 | 10.3 | 19.9 |
-| HD2 at RFOUT, 4 dBm (dBc) | reported | -42.0 | -32.6 | -41.2 | -32.3 | -33.2 |
-| HD3 at RFOUT, 4 dBm (dBc) | reported | -20.0 | -24.3 | -24.6 | -16.5 | -17.9 |
+| Output power, 4 dBm available (dBm) | at least 10 | 12.49 | 10.88 | 10.38 | 14.01 | 13.69 |
+| Output at 3 dB compression, model (dBm) | at least 10 | 11.93 | 10.15 | 10.16 | 13.48 | 12.95 |
+| PAE at 4 dBm available (%) | at least 8 | 17.3 | 14.0 | 9.6 | 21.4 | 19.2 |
+| DC power at 4 dBm available (mW) | at most 120 at tt | 88 | 70 | 88 | 106 | 109 |
+| S21 at 60 GHz (dB) | at least 9 | 14.26 | 11.25 | 9.96 | 17.82 | 17.16 |
+| Peak Vce, 7 dBm, 0.945 V, VDD12 1.32 V (V) | below 1.6 | 1.370 | 1.296 | 1.274 | 1.516 | 1.483 |
+| Wake-up, worst of VDD12 1.08 and 1.32 V (ns) | at most 20 | 7.04 | 10.18 | 8.23 | 5.77 | 5.19 |
+| Power-down current, VDD12 1.32 V (uA) | at most 10 | 0.006 | 0.001 | 0.003 | 0.018 | 0.061 |
+| Rollett K, enabled, least | above 1 | 4.79 | 5.67 | 9.04 | 2.65 | 4.31 |
+| abs(Delta), enabled, largest | below 1 | 0.708 | 0.712 | 0.706 | 0.709 | 0.704 |
+| Rollett K, powered down, least | above 1 | 8.51 | 11.62 | 11.76 | 6.27 | 6.25 |
+| abs(Delta), powered down, largest | below 1 | 0.756 | 0.751 | 0.750 | 0.762 | 0.762 |
+| S11 at 60 GHz, stretch (dB) | at most -10 | -20.8 | -16.4 | -14.4 | -17.7 | -22.1 |
+| Odd-mode least Re(Z) at a collector (ohm), own row | above 0 | 1.34 | 1.34 | 1.34 | 1.34 | 1.34 |
+| Anti-phase kick, late over early, own row | at most 0.1 | 1.1e-06 | 8.4e-07 | 8.5e-07 | 1.1e-06 | 1.2e-06 |
+| Spread of the cells' DC currents (%), own row | at most 10 | 4e-10 | 3e-10 | 6e-10 | 5e-10 | 6e-10 |
+| Driver over mean cell DC current, own row | 1.35 to 1.65 | 1.499 | 1.500 | 1.501 | 1.497 | 1.496 |
+| Cell DC current at rest (mA) | reported | 13.8 | 9.7 | 18.6 | 10.2 | 19.8 |
+| HD2 at RFOUT, 4 dBm (dBc) | reported | -42.1 | -35.0 | -41.1 | -30.4 | -30.4 |
+| HD3 at RFOUT, 4 dBm (dBc) | reported | -20.2 | -23.3 | -23.1 | -17.0 | -19.0 |
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Output power, 8 mismatch seeds | at least 10 dBm | 10.46 to 10.53 dBm | ss_hot |
-| PAE, 8 mismatch seeds | at least 8 % | 9.28 to 9.79 % | ss_hot |
-| Peak Vce, 8 mismatch seeds, own row | below 1.6 V | 1.515 to 1.522 V | ff_cold |
-| Output power, primaries coupled at 0.4 and 0.7, own row | at least 10 dBm | 10.41 and 10.41 dBm | ss_hot |
-| Peak Vce, primaries coupled at 0.4 and 0.7, own row | below 1.6 V | 1.517 and 1.585 V | ff_cold |
+| Output power, 8 mismatch seeds | at least 10 dBm | 10.30 to 10.36 dBm | ss_hot |
+| PAE, 8 mismatch seeds | at least 8 % | 9.14 to 9.59 % | ss_hot |
+| Peak Vce, 8 mismatch seeds, own row | below 1.6 V | 1.508 to 1.520 V | ff_cold |
+| Output power, primaries coupled at 0.4 and 0.7, own row | at least 10 dBm | 10.24 and 10.25 dBm | ss_hot |
+| Peak Vce, primaries coupled at 0.4 and 0.7, own row | below 1.6 V | 1.535 and 1.573 V | ff_cold |
 | Splitter loss, lumped model | at most 1.2 dB | 0.56 dB | tt |
 | Combiner loss, lumped model | at most 1.5 dB | 1.17 dB | tt |
 | Combiner ITR, lumped model | 4 to 5 | 4.62 | tt |
-| Model against transistors, output power at 4 dBm available | at most 1 dB | 0.047 dB (12.70 against 12.65 dBm) | tt |
-| ACPR from the model, stretch | at most -30 dBc | -34.8 dBc at tt, -33.9 dBc at worst | ss_cold |
+| Model against transistors, output power at 4 dBm available | at most 1 dB | 0.026 dB | tt |
+| ACPR from the model, stretch | at most -30 dBc | -35.2 dBc at tt, -34.3 dBc at worst | ss_cold |
 | Spread of the cells' gains from base to RFOUT, own row | at most 1 dB | 0.00018 dB | every corner |
 | Spread of the cells' phases from base to RFOUT, own row | at most 5 degrees | 0.0014 degrees | every corner |
 
-Every binding row has its figure inside its limit wherever it was measured. In the CI run of
-ada4307 `signoff run signoff/sacpa.toml` ended in SIGNOFF OPEN: at ss_hot with VDD12 at 1.08 V
-the `wake` bench's second enable rise, 0.4 ns after the first falls, found the output still
-within 1 dB of settled, so its post could not measure a wake-up and the run gave no figure
-(the other rises there gave 8.2 ns). The enable's input inverter was too weak: its 2 um PMOS
-took more than 1 ns to raise the 73 um of gate on ENB at 1.08 V, so the clamps had hardly
-begun when EN returned. The enable now has a 16 um input PMOS and 8 um bias clamps
-(`doc/failures.rst`), and `signoff sim` runs of `wake` outside CI, at every corner and both
-VDD12 limits, see the output fall by 28.0 dB or more in that gap and give wake-up times of
-5.00 to 10.18 ns, so the row has left `signoff/pending`. The table's wake-up figures are still
-those of the CI run of ada4307. The 3 dB compression point, now a locked row at
-every corner, is met from the model. The input match was retuned for the drawn driver, which
-raised S21 at ss_hot from 9.25 to 10.01 dB and met the S11 stretch row at every corner. The
-driver's bias is now released about 2 ns after the cells', which took the worst crest at
-ff_cold from the driver at wake-up (1.562 V) to the cells in steady drive (1.514 V). The smallest margin is at ff_cold with the primaries coupled at 0.7, 1.585 V in
-the cells about 12 ns after the enable.
-`signoff run signoff/core.toml` ends in SIGNOFF PASS: every block is drawn, clean in DRC and
-LVS, and the core's rows are judged on extracted netlists alone. `signoff/pending` also lists
-two findings of our own outside the rows, a 7 dBm carrier ramped onto an already enabled
-amplifier at ff_cold and k_pp = 0.7 (1.604 V), and the 3 dB point at ss_cold with the
-primaries coupled at 0.4 (9.81 dBm). `doc/failures.rst` records what was tried, and
-`doc/crossings.rst` the runs at the crossings of the specification's ranges.
+Every row is met, and both configurations end in SIGNOFF PASS: `signoff run
+signoff/sacpa.toml` with 28 of 28 rows and 2 of 2 planted faults, `signoff run
+signoff/core.toml` with DRC, LVS and extraction of every drawn block, its 6 rows and its fault.
+The wake-up row has a figure at every corner again. At ss_hot with VDD12 at 1.08 V the bench's
+second rise, 0.4 ns after EN falls, used to find the output still within 1 dB of settled, so
+the post measured nothing (`doc/failures.rst`). The enable's input inverter now has a 16 um
+PMOS, and in this run the output falls by 28.0 dB or more in that gap at every corner and both
+VDD12 limits (least at ss_hot, 1.08 V); the post fails a run whose short gap falls less than
+20 dB. The longest wake-up is 10.18 ns at ss_cold, 1.08 V.
+
+The figures are lower than in the CI run of ada4307 (10.56 dBm at ss_hot then), because every
+large-signal bench now runs the setting at which the figures converge (next section) and the
+cells are fed through about 1.55 ohm of rppd in place of 1.21, which brought the crest at
+ff_cold with the primaries coupled at 0.7 under 1.6 V on converged runs. The smallest margins
+are the output at ss_hot with the primaries coupled at 0.4 (10.24 dBm) and the crest at ff_cold
+with the primaries coupled at 0.7 (1.573 V, 1.581 V converged). `signoff/pending` lists the
+difference between each binding row's CI figure and its converged figure, and one finding of
+our own outside the rows: the 3 dB point at ss_cold with the primaries coupled at 0.4 (9.68
+dBm). `doc/failures.rst` records what was tried, and `doc/crossings.rst` the runs at the
+crossings of the specification's ranges.
+
+## Converged figures
+
+`make converge` runs each binding row at its worst corner the way sign-off runs it, and then
+reruns every one of those run folders at twice and half the step, on the kit's card and on the
+study copy of it with the epi charge (qco) at zero (`benches/converge.py`, results in
+`build/converge/converge.csv`). The study copy shows what the model gives without ngspice's
+epi-charge fault: there every figure converges at the sign-off step, and its figure at that step
+is the converged figure. The kit's card at the same step is what CI reads. The table is from
+`make converge` on commit 1a8dfc8, whose circuits and benches are those of the CI run above (about 30 minutes of `signoff sim` runs and 63 minutes of reruns on 8 cores).
+
+| Row, worst corner | Limit | CI (kit's card, the bench's step) | Kit's card, half the step | Study copy at twice, once and half the step | Converged | CI minus converged |
+|---|---|---|---|---|---|---|
+| pout, ss_hot (dBm) | at least 10 | 10.38 | 10.32 | 10.44 / 10.45 / 10.45 | 10.45 | -0.07 |
+| pae, ss_hot (%) | at least 8 | 9.55 | 9.60 | 9.36 / 9.36 / 9.37 | 9.36 | +0.19 |
+| DC power, ss_hot (mW) | | 88.03 | 86.00 | 91.57 / 91.57 / 91.57 | 91.57 | -3.54 |
+| HD2, ss_hot (dBc) | | -41.12 | -42.06 | -39.50 / -39.65 / -39.68 | -39.65 | -1.47 |
+| HD3, ss_hot (dBc) | | -23.06 | -23.25 | -22.85 / -22.78 / -22.76 | -22.78 | -0.28 |
+| pdc, tt (mW) | at most 120 | 88.12 | 85.57 | 92.49 / 92.43 / 92.43 | 92.43 | -4.31 |
+| pout, tt (dBm) | at least 10 | 12.49 | 12.41 | 12.58 / 12.59 / 12.59 | 12.59 | -0.10 |
+| pae, tt (%) | at least 8 | 17.27 | 17.40 | 16.86 / 16.91 / 16.92 | 16.91 | +0.36 |
+| p3db, ss_cold, model (dBm) | at least 10 | 10.15 | 10.12 | 10.18 / 10.19 / 10.19 | 10.19 | -0.04 |
+| Output at 1 dB compression, ss_cold, model (dBm) | | 7.30 | 7.39 | 7.13 / 7.14 / 7.15 | 7.14 | +0.16 |
+| Small-signal gain, ss_cold, model (dB) | | 11.15 | 11.14 | 11.17 / 11.17 / 11.18 | 11.17 | -0.02 |
+| vce_peak, ff_cold (V) | below 1.6 | 1.516 | 1.515 | 1.524 / 1.526 / 1.527 | 1.526 | -0.010 |
+| crest at the cold wake-up, ff_cold (V) | | 1.511 | 1.512 | 1.508 / 1.510 / 1.511 | 1.510 | +0.001 |
+| crest in the burst, ff_cold (V) | | 1.499 | 1.493 | 1.504 / 1.505 / 1.506 | 1.505 | -0.006 |
+| output at 7 dBm, ff_cold (dBm) | | 14.14 | 14.04 | 14.22 / 14.23 / 14.23 | 14.23 | -0.09 |
+| HD3 at 7 dBm, ff_cold (dBc) | | -16.31 | -17.66 | -15.04 / -15.00 / -14.98 | -15.00 | -1.31 |
+| wake, ss_cold, VDD12 1.08 V (ns) | at most 20 | 10.18 | 10.15 | 10.22 / 10.21 / 10.21 | 10.21 | -0.03 |
+| wake, ss_cold, VDD12 1.32 V (ns) | at most 20 | 9.60 | 9.57 | 9.64 / 9.64 / 9.63 | 9.64 | -0.04 |
+| fall in the 0.4 ns gap, ss_cold, 1.08 V (dB) | at least 20, post | 32.21 | 32.19 | 32.18 / 32.25 / 32.27 | 32.25 | -0.04 |
+
+| Row, runs | Limit | CI (kit's card) | Converged (study copy at the bench's step) | Study copy, half the step | CI minus converged |
+|---|---|---|---|---|---|
+| pout_kpp, ss_hot, k_pp 0.4 and 0.7 (dBm) | at least 10 | 10.24 and 10.25 | 10.33 and 10.27 | 10.33 and 10.27 | -0.09 and -0.02 |
+| PAE at k_pp 0.4 and 0.7, ss_hot (%) | | 8.96 and 9.37 | 8.95 and 8.95 | 8.96 and 8.95 | +0.00 and +0.42 |
+| pout_mismatch, ss_hot, 8 seeds (dBm) | at least 10 | 10.30 to 10.36 | 10.36 to 10.42 | not run | -0.05 to -0.07 |
+| pae_mismatch, ss_hot, 8 seeds (%) | at least 8 | 9.14 to 9.59 | 8.95 to 9.44 | not run | +0.14 to +0.24 |
+| pout at k_pp 0.4 and 0.7, tt (dBm) | | 12.38 and 12.36 | 12.47 and 12.44 | 12.48 and 12.44 | -0.09 and -0.08 |
+| vce_peak_kpp, ff_cold, k_pp 0.4 and 0.7 (V) | below 1.6 | 1.535 and 1.573 | 1.547 and 1.581 | 1.547 and 1.582 | -0.012 and -0.008 |
+| vce_peak_mismatch, ff_cold, 8 seeds (V) | below 1.6 | 1.508 to 1.520 | 1.513 to 1.527 | not run | -0.004 to -0.012 |
+
+Every figure of the study copy converges at the bench's own step: halving it moves each one
+less than the halving before and by less than a third of the issue's bounds (5 mV, 0.02 dB,
+0.1 points of PAE, 0.1 ns, 0.2 dB of harmonic level). Two figures that are not rows move by
+one digit of their printed resolution at the last halving, the model's small-signal gain at
+ss_cold (0.01 dB) and the wake bench's fall in the short gap (0.02 dB, 12 dB clear of its 20 dB
+threshold), and the bounds do not name them. Every converged figure meets its limit. The
+lowest converged margins are the output at ss_hot with the primaries coupled at 0.7 (10.27
+dBm), the 3 dB point at ss_cold (10.19 dBm) and the crest at ff_cold with the primaries
+coupled at 0.7 (1.581 V at 0.1 ps, 1.582 V at 0.05 ps).
+
+On the kit's card the figures keep moving as the step shrinks, in the direction of more base
+current: at half the step the output at ss_hot falls another 0.06 dB and the DC power 2 mW.
+The kit's card at the bench's step, which is what CI reads, sits 0.04 to 0.10 dB under the
+converged output, 3.5 to 4.3 mW under the converged DC power, 0.14 to 0.42 points above the
+converged PAE, 4 to 12 mV under the converged crest and 0.03 to 0.04 ns under the converged
+wake-up. So CI is on the safe side for output power, DC power and the 3 dB point, and on the
+unsafe side by up to 0.42 points of PAE and 12 mV of crest; both are met on the converged
+figures. `signoff/pending` carries each difference as a row of our own until CI itself reads
+converged figures.
+
+The mismatch samples ran once on the study copy at the bench's step, and the k_pp crossings
+at that step and at half of it (second table).
+
+## Large-signal runs of the npn13G2
+
+Until commit 31d8587 the large-signal figures moved when the time step was refined, and kept
+moving down to 0.00625 ps. The cause is two faults in ngspice 45's VBIC load routine, which the
+kit's npn13G2 uses, found on one transistor (`make npn-study`, `doc/failures.rst`):
+
+- The transient Jacobian leaves out the transcapacitances, chiefly the derivative of the
+  base-emitter diffusion charge with respect to the base-collector voltage. In saturation Newton
+  then converges slowly, and at the default reltol of 1e-4 it stops with an error whose charge
+  current grows as the step shrinks. At 60 GHz and full drive this moved the average base
+  current through the ballast, and so the bias, by tens of millivolts.
+- The epi charge (qco times Kbcx) has its companion conductance stamped without the matching
+  current term, which leaves a conductance of a0/h times dQbcx/dVbcx from the intrinsic base to
+  the extrinsic collector. It draws a base current that no model term asks for, doubles with
+  each halving of the step, and grows with temperature.
+
+A 60 GHz large-signal run of the npn13G2 therefore needs reltol 1e-7, with trtol raised by the
+same factor so that the step control stays where it was, and a step of 0.1 ps with trap. There
+the figures converge on a study copy of the card with qco at zero: halving the step moves every
+figure less than the halving before, and by less than a third of 5 mV, 0.02 dB, 0.1 points of
+PAE, 0.1 ns and 0.2 dB of harmonic level. A finer step does not help on the kit's card, whose
+epi-charge fault grows as the step shrinks, so the kit's card does not converge under step
+refinement in ngspice 45. Every bench runs the kit's card as it is, and `make converge` gives
+the converged figures and how far each CI figure sits from them. The settings are one table,
+`sacpa/transient.py`:
+
+| Setting | Method | reltol | Step and ceiling | Used by |
+|---|---|---|---|---|
+| large_signal | trap | 1e-7 (trtol 7000) | 0.1 ps | `pout4`, `pout7`, the `model` bench's transients |
+| wake | trap | 1e-7 (trtol 7000) | 0.2 ps | `wake` |
+| preset | gear | 1e-3 | 1 ps | the 3 ns runs that preset the thermal nodes |
+| dc, pd | gear | 1e-4 | 10 ps, 50 ps ceiling | `dc`, `pd` |
+| odd | trap | 1e-3 | 0.2 ps | the anti-phase kick of `odd` |
+
+The `wake` setting is the cheapest that converges for the wake-up time (10.126, 10.119, 10.116
+and 10.115 ns for the first rise at ss_cold, VDD12 1.08 V, at 0.4, 0.2, 0.1 and 0.05 ps on the
+study copy, before the changes of this revision). Every post checks the time vector that it
+reads against its bench's setting, its largest step and its point count, and fails the run
+otherwise.
 
 ## 3 dB compression point
 
 The specification opens with at least 10 dBm into 50 ohm at 3 dB compression. The locked row
-`p3db` holds it at every corner from the behavioural model, and two transistor sweeps hold the
-model against the amplifier at tt and at ss_cold, the corner where the point is lowest.
+`p3db` holds it at every corner from the behavioural model, whose figures below are from the
+`model` bench in the CI run of commit b8c4dfd. ss_cold, where the cells idle at 0.71 of
+their tt current, has the lowest point, and its converged figure is in the section above.
 
-| Corner | Model (dBm) | Transistor sweep (dBm) |
-|---|---|---|
-| tt | 12.11 | 12.13 (at 1.06 dBm available) |
-| ss_cold | 10.31 | 10.39 (at 2.33 dBm available) |
-| ss_hot | 10.47 | not run |
-| ff_cold | 13.72 | not run |
-| ff_hot | 13.19 | not run |
+| Corner | Model (dBm) |
+|---|---|
+| tt | 11.93 |
+| ss_cold | 10.15 (10.19 converged) |
+| ss_hot | 10.16 |
+| ff_cold | 13.48 |
+| ff_hot | 12.95 |
 
-The model column is from the `model` bench in the CI run of commit ada4307. The sweeps
-come from `make sweep` and `make sweep CORNER=ss_cold` (`pout4` in 1 dB steps from -20 to
-8 dBm available, every block extracted), run outside CI on the circuits of commit 3f03a94, and are in
-`doc/compression.csv` and `doc/compression_ss_cold.csv` with their curves.At 1 dB compression they give 9.74 dBm at tt and 6.79 dBm at
-ss_cold, with small-signal gains of 14.07 and 11.06 dB. At ss_cold with the primaries coupled
-at 0.4, the low end of their estimate, the transistors give 9.81 dBm at 3 dB compression,
-which is listed in `signoff/pending` (`doc/crossings.rst`).
+The transistor sweeps of `make sweep` and `make sweep CORNER=ss_cold` (`pout4` in 1 dB steps
+from -20 to 8 dBm available, every block extracted) were made on the circuits of commit 3f03a94
+at the transient setting of before, and were not run again: they gave 12.13 dBm at tt and 10.39
+dBm at ss_cold at 3 dB compression, with that setting's offsets (at ss_hot the old setting read
+0.04 dB under the converged output of the same circuit, `doc/failures.rst`). They are in
+`doc/compression.csv` and `doc/compression_ss_cold.csv` with their curves. At ss_cold with the
+primaries coupled at 0.4, the low end of their estimate, `pout4` of this revision gives
+9.68 dBm at 3 dB compression, which is listed in `signoff/pending` (`doc/crossings.rst`).
 
 ![Output power against available input at tt, every block extracted, from make sweep](doc/compression.png)
 
@@ -133,11 +240,9 @@ power cell is cut from the corner's extracted core with its own nets, and the re
 input match and splitter drive it at eight levels from -20 to 7 dBm available, while the
 splitter's other three windings carry copies of its base current and the combiner's other
 three primaries copies of its collector current. At tt the bench also runs the whole
-amplifier at 4 dBm available and compares the two. Until this revision the cell was the
-schematic with only its port capacitance from the extraction, which left the model's
-small-signal gain 0.35 to 0.42 dB above the amplifier's and its 3 dB point that much low
-(9.68 dBm at ss_cold). `doc/model.csv` and its plots (`make sweep-model`) are from that
-earlier bench and were not rerun.
+amplifier at 4 dBm available and compares the two. `doc/model.csv` and its plots are from the
+`model` bench runs of the CI run of commit b8c4dfd (`benches/sweep_model.py --no-run` on
+those run folders).
 
 ## Planted faults
 
@@ -202,7 +307,7 @@ Each stage's series base resistors are wide rppd, whose value hardly moves with 
 so the damping that holds K above 1 at ff_cold costs little gain at ss_hot. A series cmim and
 winding resonant near 120 GHz sits at each collector. The in-phase cells add their second
 harmonics, and without the traps the collector crest at 7 dBm and ff_cold was 0.6 V above a
-sine with the same trough. About 1.3 ohm of rppd feeds the four primaries and about 6 ohm the
+sine with the same trough. About 1.55 ohm of rppd feeds the four primaries and about 6 ohm the
 driver, so the collectors sit lower where the stages draw the most current.
 
 ## Layout
@@ -235,9 +340,9 @@ more than 20 um from the rail's tie (latch-up rule LU.a).
 | bias mirror (placed twice) | `mag/sacpa_bias.tcl` | 41.0 x 47.0 | 1,927 | 28 |
 | enable | `mag/sacpa_en.tcl` | 50.9 x 48.5 | 2,470 | 90 |
 
-Sizes are from the scripts, areas and wiring capacitance from the CI run's `signoff run
-signoff/core.toml`, the enable's from this revision's `signoff run signoff/core.toml` outside
-CI (it was 64.2 x 13.2 um, 854 um2 and 74 fF with its fingers side by side). The extraction
+Sizes are from the scripts, areas and wiring capacitance from `signoff run signoff/core.toml`
+in the CI run of commit b8c4dfd. The enable was 64.2 x 13.2 um, 854 um2 and 74 fF with its
+fingers side by side. The extraction
 puts 33.7 fF of wiring on the driver's collector and 21.7 fF on its input, where the schematic
 had estimated 10 and 8 fF. That cost about 0.2 dB of S21 at ss_hot and moved the input match,
 which was then retuned (`doc/passives.rst`). The pictures are made by `make layout-png`.
@@ -266,66 +371,82 @@ The tests:
 
     make test
 
-`make sweep` records the tt compression curve, and `make sweep CORNER=ss_cold` that of another
-corner (29 runs of `pout4`, about 70 CPU minutes), and each fails when the output at 3 dB
-compression is below 10 dBm. `make signoff` runs the whole sign-off of `signoff/sacpa.toml`,
-and `signoff run signoff/core.toml` that of the drawn core.
-
-The datasheet, `doc/datasheet.rst`, is built from these records, each made by a target that
-is not part of CI:
+`make signoff` runs the whole sign-off of `signoff/sacpa.toml`, and `signoff run
+signoff/core.toml` that of the drawn core. These targets are not part of CI, and their results
+are recorded here and in the datasheet:
 
 | Target | Makes | Runs |
 |---|---|---|
-| `make sweep-model` | `doc/model.csv`, `doc/model_compression.png`, `doc/model_acpr.png` | the `model` bench at the five corners side by side (about 20 minutes on 5 cores) |
-| `make datasheet-figures` | `doc/sparams.png`, `doc/stability.png`, `doc/wake.png`, `doc/pout_pae.png`, `doc/datasheet_figures.csv` | `sp` and `sp_pd` at five corners, `wake` at tt and ss_cold, `pout4` sweeps at ss_hot and ff_cold, `dc` at tt, `pd` at ff_hot (about 2.6 CPU hours) |
+| `make converge` | `build/converge/converge.csv` | every binding row at its worst corner as sign-off runs it, then again at half and twice the step on the kit's card and the study copy (about 8 CPU hours) |
+| `make npn-study` | `build/npn_study/npn_study.csv` | one npn13G2 at 60 GHz over 56 integration settings (about 10 CPU minutes) |
+| `make enable-timing` | `build/enable_timing/enable_timing.csv` | EN pulses of 3 ns down to 0.1 ns at ss_cold and ss_hot, both VDD12 limits (about 40 CPU minutes) |
+| `make sweep`, `make sweep CORNER=ss_cold` | `doc/compression.csv`, `doc/compression_ss_cold.csv` and their plots | `pout4` in 1 dB steps from -20 to 8 dBm available; fails when the output at 3 dB compression is below 10 dBm |
+| `make sweep-model` | `doc/model.csv`, `doc/model_compression.png`, `doc/model_acpr.png` | the `model` bench at the five corners side by side |
+| `make datasheet-figures` | `doc/sparams.png`, `doc/stability.png`, `doc/wake.png`, `doc/pout_pae.png`, `doc/datasheet_figures.csv` | `sp` and `sp_pd` at five corners, `wake` at tt and ss_cold, `pout4` sweeps at ss_hot and ff_cold, `dc` at tt, `pd` at ff_hot |
 | `make schematics` | `doc/schematic_*.png` | xschem in batch, then ImageMagick's SVG renderer with the DejaVu Sans font |
 | `make block-diagram` | `doc/block_diagram.png` | matplotlib only |
 | `benches/datasheet_rows.py VALUES` | `doc/datasheet_rows.rst` | none: it reads `spec/values.csv` of a `signoff run` |
 
 ## Run times
 
-`.ci/run` of commit ada4307 was run once in a fresh clone on this machine (8 cores), with
-an empty HOME, a fresh build folder and nothing else running. CPU minutes are the user and
-system time of `.ci/run` and everything that it waited for. The run of the last commit before
-this revision, ed844e0, was not repeated beside it, because the session had no time left for
-a second hour-long run. Its row below is the recorded CI run of commit 654ed3d on a machine of
-the same kind, nothing else running, and ed844e0 differs from 654ed3d only in two notes of
-`doc/failures.rst`. The review of this revision measured the same commit at 31 minutes and 210
-CPU minutes on another machine, so times do not carry from one machine to the next.
+`.ci/run` was run in fresh clones on this machine (8 cores), each with an empty HOME and a
+fresh build folder, one after the other. CPU minutes are the user and system time of `.ci/run`
+and everything that it waited for (`/usr/bin/time -v`). The review of this revision measured
+31d8587 at 275 CPU minutes on its machine, and the last CI run on the machine where CI runs
+took 621 CPU minutes and 92 of CI's 120 minutes, so that machine takes about 2.4 times this
+one's CPU time.
 
-| Commit | Wall time | CPU minutes | Sign-off |
+| Commit | Beside it | Wall time | CPU minutes | Sign-off |
+|---|---|---|---|---|
+| 31d8587, the last commit before this work | two single-threaded ngspice runs of a helper | 45 min 36 s | 250.2 | core PASS, sacpa OPEN on the wake row |
+| 31d8587 again | nothing | 38 min 9 s | 252.1 | core PASS, sacpa OPEN on the wake row |
+| b8c4dfd | nothing | 38 min 15 s | 254.8 | core PASS, sacpa PASS |
+
+Measured side by side with nothing else running, b8c4dfd takes 254.8 CPU minutes against
+252.1 for 31d8587, 1.1 % more, in the same wall time. The limit of no more CPU than 31d8587 is
+missed by 2.7 CPU minutes, and the aim of 0.7 of it (176 CPU minutes) by 78. The run of
+31d8587 with the two ngspice runs beside it gave 250.2. The sign-off time stands in
+`signoff/pending` as a row of our own with these figures. Every large-signal bench now runs
+the converged setting, which costs about 1.8 times the CPU per simulated nanosecond, and the
+levers below paid for almost all of it.
+
+Where the time goes, from the run folders of the two first runs above (each folder's first
+file creation to its last write, so with 8 runs on 8 cores about its CPU time; the run of
+31d8587 had 10 runs on 8 cores and its folder times add up to 314 minutes against 250 CPU
+minutes):
+
+| Bench | Runs | 31d8587, folder time (s) | b8c4dfd, folder time (s) | Longest run of b8c4dfd (s) | Projected on the CI machine (min) |
+|---|---|---|---|---|---|
+| `pout7` | 15 | 8,340 | 6,696 | 470 (ss_hot) | 19 |
+| `wake` | 10 | 7,296 | 4,533 | 645 (ff_hot, VDD12 1.08 V) | 26 |
+| `pout4` | 15 | 2,181 | 2,456 | 186 (ff_cold) | 8 |
+| `model` | 5 | 842 | 1,305 | 396 (tt) | 16 |
+| the other seven | 31 | 150 | 79 | 12 | 1 |
+
+Every run stays under signoff's 30 minutes on the CI machine by this projection, but the
+longest `wake` run comes to about 26, so the `wake` bench sets `minutes = 45` in
+`signoff/sacpa.toml` with that reason. The whole of CI projects to about 610 CPU minutes and, at the ratio of wall to CPU time of its last run, 90
+minutes there.
+
+What each lever bought, from single runs on this machine:
+
+| Lever | Run | Before | After |
 |---|---|---|---|
-| 654ed3d (as ed844e0) | 56 minutes | 380 | sacpa PASS, core OPEN |
-| ada4307 | 92 minutes | 621 | core PASS, sacpa FAIL on the wake row at ss_hot (listed in `signoff/pending` after the run, so OPEN) |
+| the enable's 17 transistors drawn as one finger each (17 extracted MOS instances in place of 57) | `wake` at ss_hot, VDD12 1.08 V, trap 0.2 ps | 661 CPU s | 426 |
+| the same | the first 6 ns of `pout7` at ff_cold | 31.0 CPU s (19.5 with the enable as schematic) | 19.7 |
+| `pout7` as a cold run of 12 ns, a 3 ns preset of the thermal nodes at gear, reltol 1e-3 and 1 ps, and a hot run of 720 periods with the enable's fall, the 2 ns gap and the second rise | `pout7` at ff_cold, at the converged setting | one run of 2000 periods past the wake-up, about 1.8 times the CPU per simulated nanosecond of the old setting (not run whole) | 405 CPU s (139 cold, 15 preset, 250 hot) |
+| the `wake` bench at 0.2 ps, the cheapest step at which the wake-up converges | the first rise of `wake` at ss_cold, VDD12 1.08 V, study copy, with the enable of before | 550 CPU s at 0.1 ps | 308 at 0.2 ps (the whole `wake` run there now takes 363) |
+| `pout4` and the `model` bench preset from a 3 ns run and run 720 periods, a second settling try continuing from the thermal nodes that the first reached | `pout4` at ss_hot | 2000 periods from cold | about 150 CPU s |
 
-The run of ada4307 took 92 minutes and 621 CPU minutes, 63 % more CPU than the recorded run,
-so the cut of a third that was aimed at was missed, and so were the specification's 30
-minutes. The commits after it add the pending row and documents only.
+The converged setting (trap, reltol 1e-7, 0.1 ps, against gear, reltol 1e-4 and a 0.4 ps
+ceiling before) costs about 1.8 times the CPU per simulated nanosecond of a whole-amplifier
+run. The levers above paid for it on `pout7` and `wake`, while `pout4` and the `model` bench,
+already preset, cost more than before. Every row, corner, mismatch seed, planted fault and
+settling threshold is as before.
 
-What each change bought, from `signoff sim` runs and single ngspice runs on one set of
-netlists:
-
-| Change | Run | Before | After |
-|---|---|---|---|
-| `pout4` presets its thermal nodes from a 180-period run, then runs 720 periods (2000 before), with the same settling test and one doubling | `pout4` at tt, one ngspice process each | 6.7 CPU minutes | 2.8, and the preset run takes 13 s in place of 40 s at a relative tolerance of 1e-3 |
-| the `model` bench presets every transient, and one sweep of the real driver and a cut cell replaces 8 driver runs and 8 cell runs | `model` at tt, with other runs beside it | 22 minutes wall | 7.5 |
-| `pout7` as a cold wake-up run and a preset hot run | `pout7` at ff_cold | 40 ns of simulated time | 37 ns, so it was not kept |
-| the enable network drawn: its extracted netlist has 57 MOS fingers (21 devices in the schematic) and 69 wiring capacitors | the first 6 ns of `pout7` at ff_cold | 51 CPU seconds with the enable as schematic | 88 with it extracted |
-| the enable's 17 transistors drawn as one finger each, so 17 MOS instances in place of 57 | `wake` at ss_hot, VDD12 1.08 V, with the transient setting of before (gear, 0.4 ps), one `signoff sim` process on a shared machine | 410 CPU seconds | 276 |
-| the same | `wake` at ss_hot, VDD12 1.08 V, with the setting of 53ded5d (trap, 0.2 ps), two single ngspice runs side by side on a shared machine | 661 CPU seconds | 426 |
-| the same | the first 6 ns of `pout7` at ff_cold, single ngspice runs on this machine | 31.0 CPU seconds with the 57 fingers, 19.5 with that enable as schematic | 19.7 |
-| benches listed longest first (`model`, `wake`, `pout7`, `pout4`) | the whole run | | wall time only |
-
-`pout7` and `wake` were not shortened. Both start cold and powered down by definition, so
-their transistors must heat up within the run, and the first rise of `wake` and the enabled
-stretch of `pout7` keep their 30 ns and 2000 periods. Every row, corner, mismatch seed,
-planted fault and settling threshold is as before. The drawn enable cost more in every
-whole-amplifier run than the presets saved, because each MOS finger is its own PSP instance in
-the extracted netlist. Its transistors are now one finger each, which took a third off a
-`wake` run and brought the drawn enable to the cost of its schematic; the whole sign-off has
-not been timed since. `signoff run signoff/core.toml` takes about 3 minutes of it.
-`make typical` was not timed after this revision. At ed844e0 the review measured 10 minutes
-12 seconds (50 CPU minutes) in a fresh clone with an empty HOME.
+`make typical` was not timed on this revision: the session ran out of time after the CI runs
+above. The commit that adds these documents, the `minutes` of the `wake` bench and the
+sign-off-time row to `signoff/pending` was not run through `.ci/run`.
 
 ## Layout of the repository
 
