@@ -68,13 +68,8 @@ SCALED = {"pout4": "large_signal", "pout7": "large_signal", "model": "large_sign
 POSTS = {"wake": "wake_post.py"}
 
 
-# the table as the benches take it; a worker process runs many reruns, so each one scales these
-# and never a setting that an earlier rerun in the same process has already scaled
-BASE = dict(transient.SETTINGS)
-
-
 def scaled(name, factor):
-    base = BASE[name]
+    base = transient.setting(name)
     return replace(base, step=base.step * factor, ceiling=base.ceiling * factor)
 
 
@@ -207,8 +202,9 @@ def main():
                 jobs.append((bench, corner, str(folder), str(target), factor, str(card) if label != "kit" else ""))
                 where.append((case, folder.name, label, factor))
 
-    # one process a rerun: a rerun sets the bench's environment and the transient table, and
-    # neither may carry over into the next (a k_pp or supply left set would change its deck)
+    # one process a rerun: a rerun sets the bench's environment and scales the transient table,
+    # and neither may carry over into the next (a k_pp or supply left set would change its deck,
+    # and a table scaled twice its step)
     with ProcessPoolExecutor(args.jobs, max_tasks_per_child=1) as pool:
         results = list(pool.map(rerun, jobs))
 
