@@ -31,11 +31,19 @@ COLLECTORS = {
 }
 VECTORS = "v(src) v(rfout) v(en) " + " ".join(COLLECTORS.values())
 
-# The cold run enables at 1 ns and lasts until the wake-up is over; the heating after it is the
-# hot run's. The hot run starts enabled from preset thermal nodes, settles, and then the enable
-# falls, stays low for 2 ns and rises again. The slow corners wake in up to about 10 ns after the
-# second rise, the fast ones in about 5.
-COLD_LENGTH = 12e-9
+# The cold run enables at 1 ns and lasts until the wake-up is over and its crest has passed;
+# the heating after it is the hot run's. At the fast corners the output is within 1 dB of its
+# settled level about 5 ns after the enable and the wake-up's crest comes 5 to 7 ns after it
+# (pout7 runs at ff_cold and ff_hot, k_pp 0.4, 0.56 and 0.7, commit e02c2cc), so the cold run
+# lasts 9 ns there. Past 9 ns only the warm-up towards the hot run's state is left: at ff_cold
+# and k_pp 0.7 the crest climbs from 1.512 V at 9 ns to 1.516 V at 12 ns, while the hot run
+# crests at 1.573 V; in every other of those runs the crest past 9 ns is at most 1 mV above
+# the highest before it.
+# At tt the crest creeps up by a few mV until 12 ns, and the slow corners wake in up to about
+# 10 ns, so both keep 12 ns. The hot run starts enabled from preset thermal nodes, settles,
+# and then the enable falls, stays low for 2 ns and rises again. The slow corners wake in up
+# to about 10 ns after the second rise, the fast ones in about 5.
+COLD_LENGTH = {"fast": 9e-9, "other": 12e-9}
 SETTLE = RUN_PERIODS * PERIOD
 GAP = 2e-9
 AFTER_RISE = {"slow": 12e-9, "other": 8e-9}
@@ -60,6 +68,10 @@ def after_rise(corner):
     return AFTER_RISE["slow" if corner.startswith("ss") else "other"]
 
 
+def cold_length(corner):
+    return COLD_LENGTH["fast" if corner.startswith("ff") else "other"]
+
+
 def require_woken(record, settled_db, what):
     t = record["time"]
     reached = amplitude_db(t, record["v(rfout)"], F0, t[-1], WINDOW)
@@ -74,7 +86,7 @@ def run(environment):
     body = deck("pout7", environment, PARAMETERS)
     devices = thermal_devices(environment)
 
-    cold = transient(folder, "cold", body, "large_signal", COLD_LENGTH, VECTORS)
+    cold = transient(folder, "cold", body, "large_signal", cold_length(environment["corner"]), VECTORS)
     hot_body = body + HOT
     initial = preset_devices(folder, hot_body, devices)
     hot, change = settled_transient(folder, "hot", hot_body, devices, initial, "v(rfout)",
