@@ -53,7 +53,7 @@ test: all
 # every bench once at the typical corner, and the table of results
 typical: all
 	@echo "make typical: $(BENCHES) at tt; the model and wake runs are the longest,"
-	@echo "  about 10 minutes on 8 cores with nothing else running, and nothing is printed until they end"
+	@echo "  about 13 minutes on 8 cores with nothing else running (58 CPU minutes), and nothing is printed until they end"
 	signoff sim signoff/sacpa.toml $(BENCHES) --corner tt --samples 0 --out build/signoff/typical; \
 	status=$$?; cat build/signoff/typical/spec/table.md; exit $$status
 

@@ -16,7 +16,7 @@ figure below says where its numbers come from: the extracted blocks, the lumped 
 the behavioural model. The main table, the rows by corner, the 3 dB compression table, the
 harmonics, the DC budget, the model table and the wake-up section come from the CI run of commit
 b8c4dfd, at the transient settings of ``sacpa/transient.py``, on the kit's npn13G2 card as it
-is. How far each large-signal figure of that run sits from its converged figure is in
+is. The CI run of commit 5b12f83 gave every row the same figure. How far each large-signal figure of that run sits from its converged figure is in
 "Converged large-signal figures" (``make converge``). The model plots are redrawn from that CI
 run. The other plots (S-parameters, stability, wake-up, output power and PAE against drive, the
 transistor compression sweeps) and the passives table come from earlier runs named in their

@@ -205,12 +205,14 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        the settling test still deciding; start the longest benches first. No row, corner,
        seed, fault or threshold is dropped or eased.
      - ``.ci/run`` of this revision, against the recorded run of the commit before it (README)
-     - open: ``pout4`` and the ``model`` bench are preset and run 720 periods in place of 2000, and
-       ``pout7`` and ``wake`` start cold by definition and were not shortened, but the drawn
-       enable's 57 extracted MOS fingers cost more in every whole-amplifier run than the
-       presets saved. Its transistors are now one finger each (17 extracted instances), and
-       a ``wake`` run at ss_hot takes 426 CPU seconds against 661 (README); the whole run has
-       not been timed since
+     - open: every large-signal bench now runs the converged setting (about 1.8 times the CPU
+       per simulated nanosecond), and the levers (the enable's transistors one finger each,
+       ``pout7`` split into a cold run and a preset hot run, its cold run 9 ns at the fast
+       corners, ``wake`` at 0.2 ps, presets for ``pout4`` and the ``model`` bench) paid for
+       most of it. Side by side in fresh clones, 5b12f83 took 280.1 CPU minutes against
+       263.2 for 31d8587 on one 8-core machine (+6.4 %), and b8c4dfd 254.8 against 252.1 on
+       another (+1.1 %); listed in ``signoff/pending`` (signoff_time). The whole of CI
+       projects to about 98 minutes on the machine where CI runs (README)
    * - S1
      - Three tight runs that agree do not show convergence. Halving a fixed trap step moved the
        ff_cold output by -0.03 to -0.21 dB per halving down to 0.00625 ps, and ``pout4`` at
@@ -249,9 +251,10 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - Today's CPU is the limit and 0.7 of it the aim. Thermal tails run from presets, the
        converged setting only where a figure is taken, and the enable has the fewest fingers.
      - the two ``.ci/run`` runs in the README
-     - open: side by side in fresh clones, b8c4dfd took 254.8 CPU minutes against 252.1 for
-       31d8587 (+1.1 %), so the limit is missed by 2.7 minutes and the aim by 78; listed in
-       ``signoff/pending`` (signoff_time)
+     - open: side by side in fresh clones, 5b12f83 took 280.1 CPU minutes against 263.2 for
+       31d8587 on one machine (+6.4 %) and b8c4dfd 254.8 against 252.1 on another (+1.1 %),
+       so the limit is missed by 16.9 and 2.7 minutes and the aim by about 100 and 78;
+       listed in ``signoff/pending`` (signoff_time)
    * - S5
      - Converged settings could take a ``wake`` run past signoff's 30 minutes on the CI
        machine, and an unsettled ``pout7`` reran from zero to 73.7 ns.
@@ -261,8 +264,9 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        reached.
      - README run times; ``sacpa.runs.settled_transient``
      - closed: the longest run of the CI run of b8c4dfd (``wake`` at ff_hot, VDD12 1.08 V, 645 s)
-       projects to about 26 minutes on the CI machine, so the ``wake`` bench sets ``minutes = 45``;
-       every other run projects under 20 minutes
+       projects to about 26 minutes on the CI machine, and that of 5b12f83 (the same run,
+       716 s on another machine) to about 28, so the ``wake`` bench sets ``minutes = 45``;
+       every other run projects under 22 minutes
    * - W1
      - The ``wake`` bench's second rise, 0.4 ns after the enable falls, found the output still
        within 1 dB at ss_hot and VDD12 1.08 V (0.63 dB of fall), so it tested nothing.

@@ -35,7 +35,8 @@ transistors are slowest, without running the cold corners hotter than they need.
 ## Results
 
 Every figure below is from `signoff run signoff/sacpa.toml` in the CI run of commit
-b8c4dfd (`.ci/run` in a fresh clone), with every block extracted (capacitance only),
+b8c4dfd (`.ci/run` in a fresh clone; the CI run of 5b12f83, whose `pout7` cold runs are
+shorter at the fast corners, gave every row the same figure), with every block extracted (capacitance only),
 except the rows marked model, which come from the behavioural model fitted in the same run,
 and the rows of the lumped passives. The corners and limits are those of
 `signoff/sacpa.limits.toml`. Each cell is the worst of that corner's runs. Rows marked own row
@@ -389,64 +390,68 @@ are recorded here and in the datasheet:
 
 ## Run times
 
-`.ci/run` was run in fresh clones on this machine (8 cores), each with an empty HOME and a
-fresh build folder, one after the other. CPU minutes are the user and system time of `.ci/run`
-and everything that it waited for (`/usr/bin/time -v`). The review of this revision measured
+`.ci/run` was run in fresh clones, each with an empty HOME and a fresh build folder, one after
+the other, on two 8-core machines: machine A in an earlier session and machine B in the
+session of commit 5b12f83. CPU minutes are the user and system time of `.ci/run` and
+everything that it waited for (`/usr/bin/time -v`). The review of this revision measured
 31d8587 at 275 CPU minutes on its machine, and the last CI run on the machine where CI runs
-took 621 CPU minutes and 92 of CI's 120 minutes, so that machine takes about 2.4 times this
-one's CPU time.
+took 621 CPU minutes and 92 of CI's 120 minutes, so that machine takes about 2.4 times
+machine A's CPU time and 2.3 times machine B's.
 
-| Commit | Beside it | Wall time | CPU minutes | Sign-off |
-|---|---|---|---|---|
-| 31d8587, the last commit before this work | two single-threaded ngspice runs of a helper | 45 min 36 s | 250.2 | core PASS, sacpa OPEN on the wake row |
-| 31d8587 again | nothing | 38 min 9 s | 252.1 | core PASS, sacpa OPEN on the wake row |
-| b8c4dfd | nothing | 38 min 15 s | 254.8 | core PASS, sacpa PASS |
-
-Measured side by side with nothing else running, b8c4dfd takes 254.8 CPU minutes against
-252.1 for 31d8587, 1.1 % more, in the same wall time. The limit of no more CPU than 31d8587 is
-missed by 2.7 CPU minutes, and the aim of 0.7 of it (176 CPU minutes) by 78. The run of
-31d8587 with the two ngspice runs beside it gave 250.2. The sign-off time stands in
-`signoff/pending` as a row of our own with these figures. Every large-signal bench now runs
-the converged setting, which costs about 1.8 times the CPU per simulated nanosecond, and the
-levers below paid for almost all of it.
-
-Where the time goes, from the run folders of the two first runs above (each folder's first
-file creation to its last write, so with 8 runs on 8 cores about its CPU time; the run of
-31d8587 had 10 runs on 8 cores and its folder times add up to 314 minutes against 250 CPU
-minutes):
-
-| Bench | Runs | 31d8587, folder time (s) | b8c4dfd, folder time (s) | Longest run of b8c4dfd (s) | Projected on the CI machine (min) |
+| Commit | Machine | Beside it | Wall time | CPU minutes | Sign-off |
 |---|---|---|---|---|---|
-| `pout7` | 15 | 8,340 | 6,696 | 470 (ss_hot) | 19 |
-| `wake` | 10 | 7,296 | 4,533 | 645 (ff_hot, VDD12 1.08 V) | 26 |
-| `pout4` | 15 | 2,181 | 2,456 | 186 (ff_cold) | 8 |
-| `model` | 5 | 842 | 1,305 | 396 (tt) | 16 |
-| the other seven | 31 | 150 | 79 | 12 | 1 |
+| 31d8587, the last commit before this work | A | two single-threaded ngspice runs of a helper | 45 min 36 s | 250.2 | core PASS, sacpa OPEN on the wake row |
+| 31d8587 again | A | nothing | 38 min 9 s | 252.1 | core PASS, sacpa OPEN on the wake row |
+| b8c4dfd | A | nothing | 38 min 15 s | 254.8 | core PASS, sacpa PASS |
+| 5b12f83 | B | a few runs of under a CPU minute in all (pytest of one file, two short ngspice runs) | 41 min 28 s | 280.1 | core PASS, sacpa PASS |
+| 31d8587 | B | for 6 of its 39 minutes, one single-threaded Python run (5.2 CPU minutes) | 39 min 14 s | 263.2 | core PASS, sacpa OPEN on the wake row |
 
+Side by side on machine A, b8c4dfd took 254.8 CPU minutes against 252.1 for 31d8587, 1.1 %
+more. Side by side on machine B, 5b12f83 took 280.1 against 263.2, 6.4 % more, 16.9 CPU
+minutes. The limit of no more CPU than 31d8587 is missed on both machines, and the aim of 0.7
+of it by about 100 CPU minutes on B. The sign-off time stands in `signoff/pending` as a row of
+our own with these figures. Every large-signal bench now runs the converged setting, which
+costs about 1.8 times the CPU per simulated nanosecond, and the levers below paid for most of
+it.
+
+Where the time goes, from the run folders of the two runs on machine B (each folder's first
+file creation to its last write, so with 8 runs on 8 cores about its CPU time):
+
+| Bench | Runs | 31d8587, folder time (s) | 5b12f83, folder time (s) | Longest run of 5b12f83 (s) | Projected on the CI machine (min) |
+|---|---|---|---|---|---|
+| `pout7` | 15 | 6,979 | 7,039 | 540 (ss_cold) | 21 |
+| `wake` | 10 | 6,054 | 5,202 | 716 (ff_hot, VDD12 1.08 V) | 28 |
+| `pout4` | 15 | 1,851 | 2,756 | 212 (ff_cold) | 8 |
+| `model` | 5 | 762 | 1,521 | 454 (tt) | 18 |
+| the other seven | 31 | 131 | 87 | 13 | 1 |
+
+`pout7`, split and preset, costs what it did at the old setting, and `wake` costs 14 % less,
+while `pout4` and the `model` bench, already preset before, cost 1.5 and 2 times as much.
 Every run stays under signoff's 30 minutes on the CI machine by this projection, but the
-longest `wake` run comes to about 26, so the `wake` bench sets `minutes = 45` in
-`signoff/sacpa.toml` with that reason. The whole of CI projects to about 610 CPU minutes and, at the ratio of wall to CPU time of its last run, 90
-minutes there.
+longest `wake` run comes to about 28, so the `wake` bench sets `minutes = 45` in
+`signoff/sacpa.toml` with that reason. The whole of CI projects to about 660 CPU minutes and,
+at the ratio of wall to CPU time of its last run there, 98 of its 120 minutes.
 
-What each lever bought, from single runs on this machine:
+What each lever bought, from single runs:
 
 | Lever | Run | Before | After |
 |---|---|---|---|
-| the enable's 17 transistors drawn as one finger each (17 extracted MOS instances in place of 57) | `wake` at ss_hot, VDD12 1.08 V, trap 0.2 ps | 661 CPU s | 426 |
-| the same | the first 6 ns of `pout7` at ff_cold | 31.0 CPU s (19.5 with the enable as schematic) | 19.7 |
-| `pout7` as a cold run of 12 ns, a 3 ns preset of the thermal nodes at gear, reltol 1e-3 and 1 ps, and a hot run of 720 periods with the enable's fall, the 2 ns gap and the second rise | `pout7` at ff_cold, at the converged setting | one run of 2000 periods past the wake-up, about 1.8 times the CPU per simulated nanosecond of the old setting (not run whole) | 405 CPU s (139 cold, 15 preset, 250 hot) |
-| the `wake` bench at 0.2 ps, the cheapest step at which the wake-up converges | the first rise of `wake` at ss_cold, VDD12 1.08 V, study copy, with the enable of before | 550 CPU s at 0.1 ps | 308 at 0.2 ps (the whole `wake` run there now takes 363) |
-| `pout4` and the `model` bench preset from a 3 ns run and run 720 periods, a second settling try continuing from the thermal nodes that the first reached | `pout4` at ss_hot | 2000 periods from cold | about 150 CPU s |
+| the enable's 17 transistors drawn as one finger each (17 extracted MOS instances in place of 57) | `wake` at ss_hot, VDD12 1.08 V, trap 0.2 ps, machine A | 661 CPU s | 426 |
+| the same | the first 6 ns of `pout7` at ff_cold, machine A | 31.0 CPU s (19.5 with the enable as schematic) | 19.7 |
+| `pout7` as a cold run of 12 ns, a 3 ns preset of the thermal nodes at gear, reltol 1e-3 and 1 ps, and a hot run of 720 periods with the enable's fall, the 2 ns gap and the second rise | `pout7` at ff_cold, at the converged setting, machine A | one run of 2000 periods past the wake-up, about 1.8 times the CPU per simulated nanosecond of the old setting (not run whole) | 405 CPU s (139 cold, 15 preset, 250 hot) |
+| the cold run of `pout7` 9 ns in place of 12 at the fast corners, where the wake-up and its crest are over by about 8 ns (12 of the bench's 15 runs) | the cold runs at ff_cold and ff_hot, machine B | 159 and 172 s at 12 ns (three runs side by side) | 108 to 131 s in the CI run of 5b12f83, about 540 CPU s over the bench; every row's figure unchanged |
+| the `wake` bench at 0.2 ps, the cheapest step at which the wake-up converges | the first rise of `wake` at ss_cold, VDD12 1.08 V, study copy, with the enable of before, machine A | 550 CPU s at 0.1 ps | 308 at 0.2 ps (the whole `wake` run there now takes 363) |
+| `pout4` and the `model` bench preset from a 3 ns run and run 720 periods, a second settling try continuing from the thermal nodes that the first reached | `pout4` at ss_hot, machine A | 2000 periods from cold | about 150 CPU s |
 
 The converged setting (trap, reltol 1e-7, 0.1 ps, against gear, reltol 1e-4 and a 0.4 ps
 ceiling before) costs about 1.8 times the CPU per simulated nanosecond of a whole-amplifier
-run. The levers above paid for it on `pout7` and `wake`, while `pout4` and the `model` bench,
-already preset, cost more than before. Every row, corner, mismatch seed, planted fault and
-settling threshold is as before.
+run. Every row, corner, mismatch seed, planted fault and settling threshold is as before.
+The next lever would preset the bias nodes of `pout4` and the `model` bench with their thermal
+nodes, so that their runs settle electrically sooner and can be shorter. It was not tried.
 
-`make typical` was not timed on this revision: the session ran out of time after the CI runs
-above. The commit that adds these documents, the `minutes` of the `wake` bench and the
-sign-off-time row to `signoff/pending` was not run through `.ci/run`.
+`make typical` took 12 min 36 s of wall time and 57.5 CPU minutes in a fresh clone of 5b12f83
+with an empty HOME on machine B, its build included, with nothing else running, and every
+row that it printed was met.
 
 ## Layout of the repository
 
