@@ -5,7 +5,7 @@ CELLS := sacpa_cell sacpa_drv sacpa_bias sacpa_en
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES := model wake pout7 pout4 passives sp sp_pd odd dc cellgain pd
 
-.PHONY: all venv netlists layout layout-png test typical sweep signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study enable-timing
+.PHONY: all venv netlists layout layout-png test typical sweep signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study enable-timing evm
 
 all: netlists venv layout
 
@@ -76,6 +76,11 @@ CASES ?=
 
 converge: all
 	$(PYTHON) benches/converge.py $(CASES)
+
+# EVM budget at every corner from the model and sp benches and a .noise run of the whole
+# amplifier (doc/evm_tables.rst and doc/evm.png)
+evm: all
+	$(PYTHON) benches/evm.py
 
 # the enable's timing at ss_cold and ss_hot, VDD12 1.08 and 1.32 V (build/enable_timing)
 enable-timing: all
