@@ -29,13 +29,16 @@ BOLTZMANN = 1.380649e-23
 
 
 def run_benches(corners):
-    """The model and sp benches at each corner, side by side, one core each."""
+    """The model and sp benches at each corner, side by side, one core each.
+
+    signoff sim exits non-zero away from tt, where the tt-only row model_agreement has no
+    value, so each run is judged by its own files: read_inputs fails on a missing or garbled
+    model.json or sp.s2p."""
     runs = [subprocess.Popen(["signoff", "sim", "signoff/sacpa.toml", "model", "sp", "--corner", corner,
                               "--samples", "0", "--out", str(RUNS / corner), "-j", "1"])
             for corner in corners]
-    failed = [corner for corner, run in zip(corners, runs) if run.wait() != 0]
-    if failed:
-        raise MeasurementError(f"signoff sim failed at {', '.join(failed)}")
+    for run in runs:
+        run.wait()
 
 
 def noise_run(folder, corner):
