@@ -670,6 +670,16 @@ worse.
    Output spectrum of the model at tt with the pi/2-QPSK carrier at 6 dB back-off, main and
    adjacent channels shaded (``make sweep-model``).
 
+EVM
+---
+
+The EVM budget of pi/2-BPSK, pi/2-QPSK and pi/2-16QAM at 1.76 Gsymbol/s is in
+``doc/evm.rst`` (``make evm``, behavioural model with the band's response from the ``sp``
+bench and the output noise from a ``.noise`` run). Compression sets it. pi/2-BPSK and
+pi/2-QPSK meet every single-carrier limit up to the highest drive at which the model holds,
+and pi/2-16QAM meets the -21 dB of MCS 12 up to a mean output of 8.17 dBm at ss_hot, 9.96 dBm
+at tt and 11.48 dBm at ff_cold. The limits were not checked against the standard's text.
+
 Layout
 ------
 

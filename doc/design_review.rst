@@ -196,6 +196,17 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        extracted nets and is driven by the real driver and splitter, which took out the
        model's 0.4 dB of excess gain. A 14 % higher cold reference was tried and not kept
        (``doc/failures.rst``)
+   * - E7
+     - The EVM filter as planned was the whole-amplifier S21, whose 14 dB of gain the model
+       already holds, so the model would be driven 14 dB too hard.
+     - minor
+     - The filter is S21 from 58.9 to 61.1 GHz divided by S21 at 60 GHz, in front of the
+       model.
+     - ``sacpa.evm.band_response``; ``tests/test_evm.py`` (a response equal to 1 at the
+       carrier, a flat channel at the EVM floor, a known gain slope); the band column of the
+       contributor table in ``doc/evm.rst``
+     - closed: the band's response gives -38 to -39 dB of EVM for pi/2-16QAM at every
+       corner (``make evm`` at commit 4d21d94), and the model's gain is not applied twice
    * - T1
      - The sign-off run took 56 to 62 minutes on 8 cores (380 to 412 CPU minutes) on this
        machine, against the specification's aim of 30 minutes, and the eight-way variant will

@@ -383,6 +383,7 @@ are recorded here and in the datasheet:
 | `make enable-timing` | `build/enable_timing/enable_timing.csv` | EN pulses of 3 ns down to 0.1 ns at ss_cold and ss_hot, both VDD12 limits (about 40 CPU minutes) |
 | `make sweep`, `make sweep CORNER=ss_cold` | `doc/compression.csv`, `doc/compression_ss_cold.csv` and their plots | `pout4` in 1 dB steps from -20 to 8 dBm available; fails when the output at 3 dB compression is below 10 dBm |
 | `make sweep-model` | `doc/model.csv`, `doc/model_compression.png`, `doc/model_acpr.png` | the `model` bench at the five corners side by side |
+| `make evm` | `doc/evm_tables.rst`, `doc/evm.png` | the `model` and `sp` benches at the five corners side by side, a `.noise` run of the whole amplifier at each, and the EVM budget of `sacpa/evm.py` (about 25 minutes on 8 cores) |
 | `make datasheet-figures` | `doc/sparams.png`, `doc/stability.png`, `doc/wake.png`, `doc/pout_pae.png`, `doc/datasheet_figures.csv` | `sp` and `sp_pd` at five corners, `wake` at tt and ss_cold, `pout4` sweeps at ss_hot and ff_cold, `dc` at tt, `pd` at ff_hot |
 | `make schematics` | `doc/schematic_*.png` | xschem in batch, then ImageMagick's SVG renderer with the DejaVu Sans font |
 | `make block-diagram` | `doc/block_diagram.png` | matplotlib only |
@@ -461,7 +462,7 @@ row that it printed was met.
 | `spice/` | hand-written levels above: core, passives, top |
 | `mag/` | one Magic script for each drawn block, their shared procedures, the PCell helper and the picture script |
 | `benches/` | ngspice decks and their Python posts |
-| `sacpa/` | Python measurements (output power, PAE, harmonics, K and Delta, settling, wake-up, DC currents) and the behavioural model with ACPR |
+| `sacpa/` | Python measurements (output power, PAE, harmonics, K and Delta, settling, wake-up, DC currents), the behavioural model with ACPR, and the EVM budget |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | sign-off configurations, the locked limits copies, the pending list |
-| `doc/` | the datasheet, review table, failure notes, passives, crossings, and the plots that the datasheet shows |
+| `doc/` | the datasheet, review table, failure notes, passives, crossings, the EVM budget, and the plots that the datasheet shows |
