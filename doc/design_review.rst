@@ -220,9 +220,11 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        per simulated nanosecond), and the levers (the enable's transistors one finger each,
        ``pout7`` split into a cold run and a preset hot run, its cold run 9 ns at the fast
        corners, ``wake`` at 0.2 ps, presets for ``pout4`` and the ``model`` bench) paid for
-       most of it. Side by side in fresh clones, 5b12f83 took 280.1 CPU minutes against
-       263.2 for 31d8587 on one 8-core machine (+6.4 %), and b8c4dfd 254.8 against 252.1 on
-       another (+1.1 %); listed in ``signoff/pending`` (signoff_time). The whole of CI
+       most of it. Side by side in fresh clones, 5b12f83 took 280.1 CPU minutes and 130723c
+       (the same benches) 264.0 against 263.2 for 31d8587 on one 8-core machine (+6.4 % and
+       +0.3 %), and b8c4dfd 254.8 against 252.1 on another (+1.1 %). Runs of the same benches
+       differ by 6 %, so the limit is not shown met; listed in ``signoff/pending``
+       (signoff_time). The whole of CI
        projects to about 98 minutes on the machine where CI runs (README)
    * - S1
      - Three tight runs that agree do not show convergence. Halving a fixed trap step moved the
@@ -262,10 +264,11 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - Today's CPU is the limit and 0.7 of it the aim. Thermal tails run from presets, the
        converged setting only where a figure is taken, and the enable has the fewest fingers.
      - the two ``.ci/run`` runs in the README
-     - open: side by side in fresh clones, 5b12f83 took 280.1 CPU minutes against 263.2 for
-       31d8587 on one machine (+6.4 %) and b8c4dfd 254.8 against 252.1 on another (+1.1 %),
-       so the limit is missed by 16.9 and 2.7 minutes and the aim by about 100 and 78;
-       listed in ``signoff/pending`` (signoff_time)
+     - open: side by side in fresh clones, 5b12f83 and 130723c (the same benches) took 280.1
+       and 264.0 CPU minutes against 263.2 for 31d8587 on one machine (+6.4 % and +0.3 %),
+       and b8c4dfd 254.8 against 252.1 on another (+1.1 %), so the limit is not shown met and
+       the aim is missed by about 80 to 100 minutes; listed in ``signoff/pending``
+       (signoff_time)
    * - S5
      - Converged settings could take a ``wake`` run past signoff's 30 minutes on the CI
        machine, and an unsettled ``pout7`` reran from zero to 73.7 ns.

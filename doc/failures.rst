@@ -302,13 +302,14 @@ bench was not changed: its first rise starts cold by definition and needs its 30
 settle.
 
 The converged setting (trap, reltol 1e-7, 0.1 ps) then cost about 1.8 times the CPU per
-simulated nanosecond, and the limit of no more sign-off CPU than commit 31d8587 was missed
-twice. First, with the enable's transistors one finger each, ``pout7`` split into a cold run
+simulated nanosecond, and the limit of no more sign-off CPU than commit 31d8587 was not
+shown met in two attempts. First, with the enable's transistors one finger each, ``pout7`` split into a cold run
 and a preset hot run that keeps the enable's fall, ``wake`` at 0.2 ps and the presets of
 ``pout4`` and the ``model`` bench, commit b8c4dfd took 254.8 CPU minutes against 252.1 on one
 machine (+1.1 %). Second, with the cold run of ``pout7`` cut to 9 ns at the fast corners,
 where its wake-up and crest are over by about 8 ns (every row's figure unchanged), commit
-5b12f83 took 280.1 against 263.2 on another machine (+6.4 %). There ``pout7`` cost what it
+5b12f83 took 280.1 against 263.2 on another machine (+6.4 %), and a later run of the same
+benches (commit 130723c) 264.0 (+0.3 %), so runs differ by more than the difference measured. There ``pout7`` cost what it
 did before and ``wake`` 14 % less, while ``pout4`` and the ``model`` bench, which were preset
 already, cost 1.5 and 2 times as much. Their runs last 720 periods because the bias nodes take
 several nanoseconds to follow the drive. Presetting those nodes with the thermal ones would

@@ -406,11 +406,15 @@ machine A's CPU time and 2.3 times machine B's.
 | b8c4dfd | A | nothing | 38 min 15 s | 254.8 | core PASS, sacpa PASS |
 | 5b12f83 | B | a few runs of under a CPU minute in all (pytest of one file, two short ngspice runs) | 41 min 28 s | 280.1 | core PASS, sacpa PASS |
 | 31d8587 | B | for 6 of its 39 minutes, one single-threaded Python run (5.2 CPU minutes) | 39 min 14 s | 263.2 | core PASS, sacpa OPEN on the wake row |
+| 130723c (the benches of 5b12f83, the EVM budget added) | B | nothing | 39 min 38 s | 264.0 | core PASS, sacpa PASS |
 
 Side by side on machine A, b8c4dfd took 254.8 CPU minutes against 252.1 for 31d8587, 1.1 %
 more. Side by side on machine B, 5b12f83 took 280.1 against 263.2, 6.4 % more, 16.9 CPU
-minutes. The limit of no more CPU than 31d8587 is missed on both machines, and the aim of 0.7
-of it by about 100 CPU minutes on B. The sign-off time stands in `signoff/pending` as a row of
+minutes, and 130723c, whose benches are those of 5b12f83, took 264.0 right after them, 0.3 %
+more than 31d8587. Two runs of the same benches on one machine thus differ by 6 %, more than
+the difference to be measured, so the limit of no more CPU than 31d8587 is not shown to be
+met: the runs put the new benches between 0.3 and 6.4 % above it. The aim of 0.7 of it is
+missed by about 80 to 100 CPU minutes. The sign-off time stands in `signoff/pending` as a row of
 our own with these figures. Every large-signal bench now runs the converged setting, which
 costs about 1.8 times the CPU per simulated nanosecond, and the levers below paid for most of
 it.
