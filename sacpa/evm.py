@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from sacpa import MeasurementError
-from sacpa.model import RRC_SPAN, ROLLOFF, SYMBOL_RATE, rrc_taps
+from sacpa.model import RRC_SPAN, ROLLOFF, SYMBOL_RATE, circular, rrc_taps
 from sacpa.power import dbm, watts
 
 F0 = 60e9
@@ -47,17 +47,6 @@ def peak_to_average_db(constellation, seed=1):
     """Highest |x|^2 of the seeded shaped record over its mean, in dB."""
     x = shaped(symbols(constellation, seed=seed))
     return float(10 * np.log10(np.max(np.abs(x) ** 2)))
-
-
-def circular(x, taps):
-    """x filtered circularly by taps centred on sample 0, so the record repeats seamlessly."""
-    x = np.asarray(x, dtype=complex)
-    if taps.size > x.size:
-        raise MeasurementError(f"a {x.size}-sample record is shorter than the {taps.size}-tap filter")
-    kernel = np.zeros(x.size)
-    kernel[: taps.size] = taps
-    kernel = np.roll(kernel, -(taps.size // 2))
-    return np.fft.ifft(np.fft.fft(x) * np.fft.fft(kernel))
 
 
 def shaped(points, samples_per_symbol=SAMPLES_PER_SYMBOL):
@@ -228,10 +217,10 @@ def budget(amplifier, response, noise, constellation, pav_dbm, seed=1):
     y_cells = driven(amplifier, x, pav_dbm)
     pout_w = float(np.mean(np.abs(y_cells) ** 2) / (2 * amplifier.load_ohms))
     floor = noise_envelope(x.size, *noise)
-    cells = detected(y_cells, points)
+    even_symbols = detected(y_even, points)
     evm = {
-        "compression": evm_db(detected(y_even, points) - points, points),
-        "imbalance": evm_db(cells - detected(y_even, points), points),
+        "compression": evm_db(even_symbols - points, points),
+        "imbalance": evm_db(detected(y_cells, points) - even_symbols, points),
         "band": evm_db(detected(filtered(x, response), points) - points, points),
         "noise": evm_db(detected(math.sqrt(2 * amplifier.load_ohms * pout_w) * x + floor, points) - points,
                         points),

@@ -281,11 +281,19 @@ def pi2_qpsk(symbols, samples_per_symbol=8, rolloff=ROLLOFF, seed=1):
     taps = rrc_taps(rolloff, samples_per_symbol, RRC_SPAN)
     if taps.size > impulses.size:
         raise MeasurementError(f"{symbols} symbols is shorter than the {RRC_SPAN}-symbol filter")
-    kernel = np.zeros(impulses.size)
+    x = circular(impulses, taps)
+    return x / np.sqrt(np.mean(np.abs(x) ** 2))
+
+
+def circular(x, taps):
+    """x filtered circularly by taps centred on sample 0, so the record repeats seamlessly."""
+    x = np.asarray(x, dtype=complex)
+    if taps.size > x.size:
+        raise MeasurementError(f"a {x.size}-sample record is shorter than the {taps.size}-tap filter")
+    kernel = np.zeros(x.size)
     kernel[: taps.size] = taps
     kernel = np.roll(kernel, -(taps.size // 2))
-    x = np.fft.ifft(np.fft.fft(impulses) * np.fft.fft(kernel))
-    return x / np.sqrt(np.mean(np.abs(x) ** 2))
+    return np.fft.ifft(np.fft.fft(x) * np.fft.fft(kernel))
 
 
 def spectrum(x, sample_rate, segment=1024):

@@ -1,9 +1,19 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def bench_module(name):
+    """A bench script under benches/ loaded as a module, for its own arithmetic."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture

@@ -1,27 +1,23 @@
 """EVM of the pi/2 carriers: the floor, noise, the fit of gain and timing, a gain slope, the
 budget's contributors and the search for the highest output power."""
 
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import bench_module
 from sacpa import MeasurementError, evm
 from sacpa.model import Amplifier, Stage, linear_stage
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FLAT = (np.array([55e9, 65e9]), np.array([0.0, 0.0]))
 
 
 @pytest.fixture(scope="module")
 def bench():
-    spec = importlib.util.spec_from_file_location("evm_bench", ROOT / "benches" / "evm.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module("evm")
 
 
 def detected_evm(y, points, **fit):

@@ -1,12 +1,12 @@
 """The model bench's own arithmetic: the cut of one cell, extracted capacitance, AC values,
 source impedances."""
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import bench_module
 from sacpa import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,10 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 @pytest.fixture(scope="module")
 def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module("model")
 
 
 def test_extracted_capacitance(bench):
