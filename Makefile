@@ -4,8 +4,9 @@ PYTHON := build/venv/bin/python
 CELLS := sacpa_cell sacpa_drv sacpa_bias sacpa_en
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES := model wake pout7 pout4 passives sp sp_pd odd dc cellgain pd
+BENCHES8 := crest8 pout8 sp8 sp_pd8 impedance8 odd8 dc8 pd8 passives8
 
-.PHONY: all venv netlists layout layout-png test typical sweep signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study enable-timing evm
+.PHONY: all venv netlists layout layout-png test typical typical8 sweep signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study enable-timing evm
 
 all: netlists venv layout
 
@@ -56,6 +57,11 @@ typical: all
 	@echo "  about 13 minutes on 8 cores with nothing else running (58 CPU minutes), and nothing is printed until they end"
 	signoff sim signoff/sacpa.toml $(BENCHES) --corner tt --samples 0 --out build/signoff/typical; \
 	status=$$?; cat build/signoff/typical/spec/table.md; exit $$status
+
+# the eight-way variant's benches once at the typical corner (its crest row runs at high supplies)
+typical8: all
+	signoff sim signoff/sacpa.toml $(BENCHES8) --corner tt --samples 0 --out build/signoff/typical8; \
+	status=$$?; cat build/signoff/typical8/spec/table.md; exit $$status
 
 # output power against available input in 1 dB steps, at tt unless CORNER is given
 CORNER ?= tt

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Prints the DC collector currents of the driver and the four cells, and the supply currents."""
+"""Prints the DC collector currents of the drivers and the cells, and the supply currents."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,13 +15,14 @@ WINDOW = 2e-9
 LAG = 10e-9
 TOLERANCE = 0.005
 
-COLLECTORS = {
-    "drv": "i_drv",
-    "cell1": "i_cell1",
-    "cell2": "i_cell2",
-    "cell3": "i_cell3",
-    "cell4": "i_cell4",
-}
+
+def collectors(record):
+    """The record's collector currents by name: drv, or drv1 and drv2, then cell1 onwards."""
+    names = [key[2:] for key in record if re.fullmatch(r"i_(drv\d*|cell\d+)", key)]
+    cells = [name for name in names if name.startswith("cell")]
+    if not any(name.startswith("drv") for name in names) or len(cells) < 2:
+        raise MeasurementError(f"no driver and cell currents in the record ({', '.join(record)})")
+    return {name: f"i_{name}" for name in names}
 
 
 def main():
@@ -30,18 +32,23 @@ def main():
         t = record["time"]
         run_check(folder, "dc", t)
         currents = {name: settled_mean(t, record[vector], WINDOW, LAG, TOLERANCE)
-                    for name, vector in COLLECTORS.items()}
+                    for name, vector in collectors(record).items()}
+        drivers = [value for name, value in currents.items() if name.startswith("drv")]
+        cells = [value for name, value in currents.items() if name.startswith("cell")]
 
         # source currents flow into the + node, so a supply delivering current reads negative
         supplies = {name: -settled_mean(t, record[f"i({name})"], WINDOW, LAG, TOLERANCE)
                     for name in ("vcc", "vdd12")}
-        spread = spread_pct([currents[f"cell{k}"] for k in range(1, 5)])
+        spread = spread_pct(cells)
+        driver_spread = spread_pct(drivers) if len(drivers) > 1 else None
     except (MeasurementError, KeyError) as error:
         sys.exit(f"dc: {error}")
     for name, value in currents.items():
         print(f"i_{name}_ma = {value * 1e3:.4g}")
     print(f"i_cell_spread_pct = {spread:.4g}")
-    print(f"drv_cell_ratio = {currents['drv'] / (sum(currents[f'cell{k}'] for k in range(1, 5)) / 4):.4g}")
+    if driver_spread is not None:
+        print(f"i_drv_spread_pct = {driver_spread:.4g}")
+    print(f"drv_cell_ratio = {(sum(drivers) / len(drivers)) / (sum(cells) / len(cells)):.4g}")
     for name, value in supplies.items():
         print(f"i_{name}_ma = {value * 1e3:.4g}")
 

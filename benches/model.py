@@ -11,12 +11,12 @@ import numpy as np
 
 from sacpa import MeasurementError
 from sacpa.model import (
-    amplifier_acpr, amplifier_from_fit, combining_loss_db, compression, emf_for_available_dbm, fit_residuals,
-    imbalance, write_fit,
+    amplifier_acpr, amplifier_from_fit, combining_loss_db, compression, eight_way_from_fit, emf_for_available_dbm,
+    fit_residuals, imbalance, write_fit,
 )
 from sacpa.power import available_power, dbm, phasor
 from sacpa.runs import (
-    PERIOD, RUN_PERIODS, environment_from_signoff, ngspice, preset_devices, settled_transient, spiceinit,
+    PERIOD, RUN_PERIODS, environment_from_signoff, ngspice, passives, preset_devices, settled_transient, spiceinit,
     top_level,
 )
 from sacpa.thermal import deck_npns
@@ -30,6 +30,7 @@ IREF = 4.3e-3
 # available input power of the sweep
 LEVELS_DBM = (-20, -10, -6, -3, 0, 2, 4, 7)
 COMPARE_DBM = 4.0
+COMPARE8_DBM = 7.0
 
 # Every large-signal run starts its npn13G2 thermal nodes at the rise that a short coarse run
 # was heading for, then runs 720 periods, and once more from where its thermal nodes got to if
@@ -47,10 +48,9 @@ VDD12 vdd12 0 {{vdd12}}
 REFERENCE = "BI{node} vdd12 {node} i = {{iref}}*{share}*((temper+273.15)/300.15)**2\n"
 
 
-def header(title, environment):
+def header(title, environment, top="sacpa"):
     return (f"* {title}\n.include {environment['header']}\n.include {environment['netlist']}\n"
-            f".include {ROOT / 'spice' / 'sacpa_passives.spice'}\n"
-            + SUPPLIES.format(vdd=environment["vdd"], vdd12=environment["vdd12"], iref=IREF, f0=F0))
+            + passives(top) + SUPPLIES.format(vdd=environment["vdd"], vdd12=environment["vdd12"], iref=IREF, f0=F0))
 
 
 def source_impedance(z):
@@ -114,8 +114,17 @@ SOURCE = "BSRC src 0 v = {vs}*min(time/{{tramp}}, 1)*sin(6.283185307179586*{f0}*
 WHOLE = """
 {reference}VEN en 0 {{vdd12}}
 {drive}RLOAD rfout 0 50
-XDUT rfin rfout vcc vdd12 0 en iref sacpa kpp={{kpp}}
+XDUT rfin rfout vcc vdd12 0 en iref {top} kpp={{kpp}}
 """
+
+# Nodes of each top level for its small-signal run: the driver bases, each cell's base and its
+# combiner primary, in cell order. The eight-way macro's IREF feeds twice the references.
+CELLS = {
+    "sacpa": {"share": "1", "bases": [f"v(xdut.b{k})" for k in range(1, 5)],
+              "primaries": [f"i(l.xdut.xcomb.lp{k})" for k in range(1, 5)]},
+    "sacpa8": {"share": "2", "bases": [f"v(xdut.x{half}.b{k})" for half in "ab" for k in range(1, 5)],
+               "primaries": [f"i(l.xdut.xcomb.x{half}.lp{k})" for half in "ab" for k in range(1, 5)]},
+}
 
 
 def typical(phasors):
@@ -345,6 +354,33 @@ def core_cell(netlist, cell=1, name="sacpa_core_cell"):
     return f".subckt {name} B C REF VB VSS\n" + "\n".join(kept) + f"\n.ends {name}\n"
 
 
+def pair(z):
+    return [complex(z).real, complex(z).imag]
+
+
+def small_signal(environment, top, name):
+    """A 60 GHz small-signal run of a whole top level from a 50 ohm source of unit EMF: the driver
+    base voltage, RFOUT over the cells' typical primary current, and each cell's weights."""
+    cells = CELLS[top]
+    body = header(f"Sacpa model: small-signal run of {top}", environment, top) + top_level(top) + WHOLE.format(
+        reference=REFERENCE.format(node="iref", share=cells["share"]), top=top,
+        drive="VSRC src 0 dc 0 ac 1\nRSRC src rfin 50\n")
+    probes = {f"vb{k}": node for k, node in enumerate(cells["bases"], 1)}
+    probes.update({f"ip{k}": node for k, node in enumerate(cells["primaries"], 1)})
+    probes.update({"vbd": "v(xdut.bd)", "out": "v(rfout)"})
+    ngspice(environment["folder"], name, ac_deck(body, {"vsrc": ["vsrc"]}, probes))
+    values = ac_values(environment["folder"], name)
+    base = np.array([values[f"vb{k}_vsrc"] for k in range(1, len(cells["bases"]) + 1)])
+    primary = np.array([values[f"ip{k}_vsrc"] for k in range(1, len(cells["primaries"]) + 1)])
+    input_weights = base / typical(base)
+    return {
+        "input_weights": input_weights,
+        "output_weights": (primary / typical(primary)) / input_weights,
+        "driver_base": values["vbd_vsrc"],
+        "transimpedance": values["out_vsrc"] / typical(primary),
+    }
+
+
 def main():
     environment = environment_from_signoff()
     folder = environment["folder"]
@@ -402,23 +438,19 @@ def main():
 
     # Each cell's share at 60 GHz from a small-signal run of the whole amplifier: base voltage
     # for the drive, current into its combiner primary for the rest.
-    body = header("Sacpa model: imbalance of the four cells", environment) + top_level() + WHOLE.format(
-        reference=REFERENCE.format(node="iref", share="1"), drive="VSRC src 0 dc 0 ac 1\nRSRC src rfin 50\n")
-    probes = {f"vb{k}": f"v(xdut.b{k})" for k in range(1, 5)}
-    probes.update({f"ip{k}": f"i(l.xdut.xcomb.lp{k})" for k in range(1, 5)})
-    ngspice(folder, "imbalance", ac_deck(body, {"vsrc": ["vsrc"]}, probes))
-    values = ac_values(folder, "imbalance")
-    base = np.array([values[f"vb{k}_vsrc"] for k in range(1, 5)])
-    primary = np.array([values[f"ip{k}_vsrc"] for k in range(1, 5)])
-    input_weights = base / typical(base)
-    output_weights = (primary / typical(primary)) / input_weights
+    four = small_signal(environment, "sacpa", "imbalance")
+    input_weights, output_weights = four["input_weights"], four["output_weights"]
+
+    # The eight-way macro's halves are this chain, so its cells see this drive and load. It takes
+    # the same stage laws behind its own match's gain to the driver bases and its own combining.
+    eight = small_signal(environment, "sacpa8", "imbalance8")
 
     # whole amplifier at 4 dBm available, at tt only
     transistor = None
     if tt:
         vs = emf_for_available_dbm(COMPARE_DBM)
         body = header("Sacpa model: whole amplifier at 4 dBm available", environment) + top_level() + WHOLE.format(
-            reference=REFERENCE.format(node="iref", share="1"), drive=SOURCE.format(vs=vs, f0=F0))
+            reference=REFERENCE.format(node="iref", share="1"), drive=SOURCE.format(vs=vs, f0=F0), top="sacpa")
         record = large_signal(environment, "whole", body, ("XDUT",), "v(rfout)", "v(src) v(rfout)")
         phasors = settled_phasors(record)
         p_in = available_power(abs(phasors["v(src)"]), 50.0)
@@ -436,6 +468,12 @@ def main():
         "levels_dbm": list(LEVELS_DBM),
         "z_source_ohm": [z_s.real, z_s.imag],
         "z_cell_in_ohm": [z_in.real, z_in.imag],
+        "eight_way": {
+            "input_gain": pair(eight["driver_base"] / four["driver_base"]),
+            "transimpedance_ratio": pair(eight["transimpedance"] / four["transimpedance"]),
+            "input_weights": [pair(w) for w in eight["input_weights"]],
+            "output_weights": [pair(w) for w in eight["output_weights"]],
+        },
     }
     if transistor:
         fit["transistor"] = transistor
@@ -474,6 +512,16 @@ def report(fit):
                                             np.array(points["y_re"]) + 1j * np.array(points["y_im"]))
         print(f"fit_{stage}_db = {worst_db:.3g}")
         print(f"fit_{stage}_deg = {worst_deg:.3g}")
+
+    if "eight_way" in fit:
+        eight = eight_way_from_fit(fit, amplifier)
+        points = compression(eight)
+        print(f"pout_3db8_dbm = {points['pout_3db_dbm']:.4g}")
+        print(f"pout_1db8_dbm = {points['pout_1db_dbm']:.4g}")
+        print(f"gain_ss8_db = {points['gain_ss_db']:.4g}")
+        print(f"pout8_model_7dbm_dbm = {float(eight.pout_dbm(COMPARE8_DBM)):.4g}")
+        print(f"input_gain8_db = {20 * np.log10(abs(eight.input_gain)):.4g}")
+        print(f"transimpedance_ratio8_db = {20 * np.log10(abs(eight.transimpedance / amplifier.transimpedance)):.4g}")
 
 
 if __name__ == "__main__":

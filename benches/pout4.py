@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Output power, PAE, DC power and the harmonics at RFOUT, 4 dBm available, from a run whose
-thermal nodes are preset by a short run before it."""
+"""Output power, PAE, DC power and the harmonics at RFOUT, 4 dBm available (7 dBm on the
+eight-way macro's pout8 deck), from a run whose thermal nodes are preset by a short run before it."""
 
+import argparse
 import sys
 
 from sacpa import MeasurementError
@@ -9,8 +10,8 @@ from sacpa.power import (
     available_power, dbm, dc_power, fundamental_power, harmonic_levels, pae, phasor,
 )
 from sacpa.runs import (
-    PERIOD, RUN_PERIODS, deck, environment_from_signoff, settled_transient, spiceinit, thermal_devices,
-    thermal_preset,
+    PERIOD, RUN_PERIODS, bench_top, deck, environment_from_signoff, preset_devices, settled_transient, spiceinit,
+    thermal_devices,
 )
 from sacpa.waves import periods_window
 
@@ -20,12 +21,13 @@ SOURCE_OHMS = LOAD_OHMS = 50.0
 PARAMETERS = ("vdd", "vdd12", "pav", "kpp", "iref")
 
 
-def run(environment):
+def run(environment, bench):
     folder = environment["folder"]
     spiceinit(folder)
-    body = deck("pout4", environment, PARAMETERS)
-    initial = thermal_preset(environment, body)
-    return settled_transient(folder, "pout", body, thermal_devices(environment), initial, "v(rfout)",
+    body = deck(bench, environment, PARAMETERS)
+    devices = thermal_devices(environment, subcircuit=bench_top(bench))
+    initial = preset_devices(folder, body, devices)
+    return settled_transient(folder, "pout", body, devices, initial, "v(rfout)",
                              RUN_PERIODS * PERIOD, "v(src) v(rfout) i(vcc) i(vdd12)")
 
 
@@ -49,12 +51,15 @@ def report(record, change, vdd, vdd12):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", default="pout4", help="the deck under benches/, pout4 or pout8")
+    bench = parser.parse_args().bench
     try:
         environment = environment_from_signoff()
-        record, change = run(environment)
+        record, change = run(environment, bench)
         report(record, change, float(environment["vdd"]), float(environment["vdd12"]))
     except (MeasurementError, KeyError, OSError) as error:
-        sys.exit(f"pout4: {error}")
+        sys.exit(f"{bench}: {error}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Peak collector-emitter voltage of every npn13G2 at 7 dBm available: a cold wake-up from
-power-down, then a burst onto the biased, hot amplifier with the enable's fall, gap and second
-rise. Also the output and its harmonics before the fall."""
+"""Peak collector-emitter voltage of every npn13G2 at 7 dBm available (10 dBm on the eight-way
+macro's crest8 deck): a cold wake-up from power-down, then a burst onto the biased, hot amplifier
+with the enable's fall, gap and second rise. Also the output and its harmonics before the fall."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -10,8 +11,8 @@ import numpy as np
 from sacpa import MeasurementError
 from sacpa.power import dbm, fundamental_power, harmonic_levels
 from sacpa.runs import (
-    PERIOD, RUN_PERIODS, deck, environment_from_signoff, preset_devices, settled_transient, spiceinit,
-    thermal_devices, transient,
+    PERIOD, RUN_PERIODS, bench_top, deck, environment_from_signoff, preset_devices, settled_transient,
+    spiceinit, thermal_devices, transient,
 )
 from sacpa.settle import amplitude_db
 from sacpa.wake import worst
@@ -20,16 +21,17 @@ F0 = 60e9
 WINDOW = 20
 PARAMETERS = ("vdd", "vdd12", "pav", "kpp", "iref")
 
-# Every npn13G2 has its emitter on VSS, the bench ground, so its Vce is its collector node.
+# Every npn13G2 has its emitter on VSS, the bench ground, so its Vce is its collector node. The
+# mirrors' reference transistors all sit on the IREF line.
 COLLECTORS = {
-    "driver": "v(xdut.cd)",
-    "cell1": "v(xdut.c1)",
-    "cell2": "v(xdut.c2)",
-    "cell3": "v(xdut.c3)",
-    "cell4": "v(xdut.c4)",
-    "mirrors": "v(iref)",
+    "sacpa": {"driver": "v(xdut.cd)", **{f"cell{k}": f"v(xdut.c{k})" for k in range(1, 5)},
+              "mirrors": "v(iref)"},
+    "sacpa8": {"driver_a": "v(xdut.xa.cd)", "driver_b": "v(xdut.xb.cd)",
+               **{f"cell{k}": f"v(xdut.c{k})" for k in range(1, 9)}, "mirrors": "v(iref)"},
 }
-VECTORS = "v(src) v(rfout) v(en) " + " ".join(COLLECTORS.values())
+
+# the output before the fall, named by the bench's available power
+OUTPUT = {"pout7": "pout7_dbm", "crest8": "pout10_dbm"}
 
 # The cold run enables at 1 ns and lasts until the wake-up is over and its crest has passed;
 # the heating after it is the hot run's. At the fast corners the output is within 1 dB of its
@@ -53,7 +55,11 @@ HOT = f".param on=1 tfall={SETTLE:.6g} gap={GAP:.6g}\n"
 WAKE_BAND_DB = 1.0
 
 
-def peaks(record, start=None, stop=None):
+def vectors(collectors):
+    return "v(src) v(rfout) v(en) " + " ".join(collectors.values())
+
+
+def peaks(record, collectors, start=None, stop=None):
     t = record["time"]
     keep = np.ones(t.size, bool)
     if start is not None:
@@ -61,7 +67,7 @@ def peaks(record, start=None, stop=None):
     if stop is not None:
         keep &= t <= stop
     return {name: (float(np.max(record[node][keep])), float(t[keep][np.argmax(record[node][keep])]))
-            for name, node in COLLECTORS.items()}
+            for name, node in collectors.items()}
 
 
 def after_rise(corner):
@@ -80,22 +86,22 @@ def require_woken(record, settled_db, what):
                                f"so its wake-up is not over")
 
 
-def run(environment):
+def run(environment, bench, collectors):
     folder = environment["folder"]
     spiceinit(folder)
-    body = deck("pout7", environment, PARAMETERS)
-    devices = thermal_devices(environment)
+    body = deck(bench, environment, PARAMETERS)
+    devices = thermal_devices(environment, subcircuit=bench_top(bench))
 
-    cold = transient(folder, "cold", body, "large_signal", cold_length(environment["corner"]), VECTORS)
+    cold = transient(folder, "cold", body, "large_signal", cold_length(environment["corner"]), vectors(collectors))
     hot_body = body + HOT
     initial = preset_devices(folder, hot_body, devices)
     hot, change = settled_transient(folder, "hot", hot_body, devices, initial, "v(rfout)",
-                                    SETTLE + GAP + after_rise(environment["corner"]), VECTORS,
+                                    SETTLE + GAP + after_rise(environment["corner"]), vectors(collectors),
                                     settle_end=SETTLE)
     return cold, hot, change
 
 
-def report(cold, hot, change):
+def report(cold, hot, change, collectors, output="pout7_dbm"):
     t = hot["time"]
     steady = t <= SETTLE * (1 + 1e-9)
     out = hot["v(rfout)"][steady]
@@ -103,8 +109,9 @@ def report(cold, hot, change):
     require_woken(cold, settled_db, "the cold run")
     require_woken(hot, settled_db, "the second rise")
 
-    parts = {"wake": peaks(cold), "burst": peaks(hot, stop=SETTLE), "rewake": peaks(hot, start=SETTLE)}
-    devices = {name: max(part[name][0] for part in parts.values()) for name in COLLECTORS}
+    parts = {"wake": peaks(cold, collectors), "burst": peaks(hot, collectors, stop=SETTLE),
+             "rewake": peaks(hot, collectors, start=SETTLE)}
+    devices = {name: max(part[name][0] for part in parts.values()) for name in collectors}
     where, vce_peak = worst(devices)
     part, (_, when) = max(((name, part[where]) for name, part in parts.items()), key=lambda item: item[1][0])
     p_out = fundamental_power(t[steady], out, F0, 50.0, WINDOW)
@@ -117,17 +124,21 @@ def report(cold, hot, change):
         print(f"vce_peak_{name}_v = {max(value for value, _ in part_peaks.values()):.4g}")
     print(f"vce_peak_time_ns = {when * 1e9:.4g}")
     print(f"vce_peak_in_hot_run = {int(part != 'wake')}")
-    print(f"pout7_dbm = {dbm(p_out):.4g}")
+    print(f"{output} = {dbm(p_out):.4g}")
     print(f"hd2_dbc = {harmonics[2]:.4g}")
     print(f"hd3_dbc = {harmonics[3]:.4g}")
     print(f"settling_db = {change:.3g}")
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", default="pout7", choices=sorted(OUTPUT), help="the deck under benches/")
+    bench = parser.parse_args().bench
     try:
-        report(*run(environment_from_signoff()))
+        collectors = COLLECTORS[bench_top(bench)]
+        report(*run(environment_from_signoff(), bench, collectors), collectors, OUTPUT[bench])
     except (MeasurementError, KeyError, OSError) as error:
-        sys.exit(f"pout7: {error}")
+        sys.exit(f"{bench}: {error}")
 
 
 if __name__ == "__main__":

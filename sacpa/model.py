@@ -3,7 +3,7 @@
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -174,7 +174,8 @@ def available_dbm(emf, r=50.0):
 
 @dataclass(frozen=True)
 class Amplifier:
-    """Driver, four cells and the combiner as complex gains on the source EMF envelope."""
+    """Driver, cells and the combiner as complex gains on the source EMF envelope. input_gain
+    scales the EMF that the driver stage was fitted on, for a match other than the fitted one."""
 
     driver: Stage
     cell: Stage
@@ -183,10 +184,11 @@ class Amplifier:
     output_weights: tuple = (1, 1, 1, 1)
     source_ohms: float = 50.0
     load_ohms: float = 50.0
+    input_gain: complex = 1.0
 
     def rfout(self, source_emf):
         """RFOUT phasor for source EMF phasors."""
-        drive = self.driver(source_emf)
+        drive = self.driver(complex(self.input_gain) * np.asarray(source_emf))
         currents = [
             complex(weight_out) * self.cell(complex(weight_in) * drive)
             for weight_in, weight_out in zip(self.input_weights, self.output_weights, strict=True)
@@ -409,6 +411,25 @@ def amplifier_from_fit(data):
     )
 
 
+def eight_way_from_fit(data, amplifier=None):
+    """The eight-way macro from one corner's fit. Each of its halves is the four-way chain, so
+    every cell sees the drive and load that the stage laws were fitted under: only the match's
+    gain from the source EMF to the driver bases, the combining from primary current to RFOUT
+    and the eight cells' weights differ, each from a small-signal run of both top levels."""
+    _check_fit(data, "fit data")
+    if "eight_way" not in data:
+        raise MeasurementError("fit data: no eight_way")
+    amplifier = amplifier or amplifier_from_fit(data)
+    eight = data["eight_way"]
+    return replace(
+        amplifier,
+        input_gain=complex(*eight["input_gain"]),
+        transimpedance=amplifier.transimpedance * complex(*eight["transimpedance_ratio"]),
+        input_weights=tuple(complex(*pair) for pair in eight["input_weights"]),
+        output_weights=tuple(complex(*pair) for pair in eight["output_weights"]),
+    )
+
+
 def _check_fit(data, where):
     if not isinstance(data, dict):
         raise MeasurementError(f"{where}: not a JSON object")
@@ -444,6 +465,16 @@ def _check_fit(data, where):
     numbers(data["transimpedance"], "transimpedance", (2,))
     numbers(data["input_weights"], "input_weights", (4, 2))
     numbers(data["output_weights"], "output_weights", (4, 2))
+
+    if "eight_way" in data:
+        eight = data["eight_way"]
+        if not isinstance(eight, dict):
+            raise MeasurementError(f"{where}: eight_way is not an object")
+        for field, shape in (("input_gain", (2,)), ("transimpedance_ratio", (2,)),
+                             ("input_weights", (8, 2)), ("output_weights", (8, 2))):
+            if field not in eight:
+                raise MeasurementError(f"{where}: eight_way has no {field}")
+            numbers(eight[field], f"eight_way {field}", shape)
 
     if "transistor" in data:
         transistor = data["transistor"]

@@ -103,8 +103,19 @@ def combiner_model(lpri, lsec, kpp=0.56, k=0.75, q=15.0, f=F0, f_q=F0, load=Z0):
 
 # bench figures
 
+def numbered(vectors, pattern):
+    """The cell numbers n for which `pattern` with n is a vector: 1 to 4, or 1 to 8 in the
+    eight-way macro."""
+    count = 0
+    while pattern.format(n=count + 1) in vectors:
+        count += 1
+    if count not in (4, 8):
+        raise MeasurementError(f"vectors {pattern.format(n=1)} to {pattern.format(n=count)} are not four or eight cells")
+    return range(1, count + 1)
+
+
 def combiner_figures(frequency, vectors):
-    cells = range(1, 5)
+    cells = numbered(vectors, "v(c{n})")
     voltage = {n: vector(vectors, f"v(c{n})") for n in cells}
     current = {n: vector(vectors, f"i(vc{n})") for n in cells}
     z = {n: voltage[n] / current[n] for n in cells}
@@ -131,15 +142,18 @@ def combiner_figures(frequency, vectors):
 
 
 def splitter_figures(frequency, vectors):
+    """Loss of the splitter, or of the eight-way macro's two (drivers a and b), and the first
+    driver's load."""
     def pick(name):
         return at_frequency(frequency, vector(vectors, name), F0)
 
-    v_split, i_split = pick("v(split)"), pick("i(vdrv)")
+    drivers = [""] if "v(split)" in vectors else ["a", "b"]
+    v_split, i_split = pick(f"v(split{drivers[0]})"), pick(f"i(vdrv{drivers[0]})")
     z_drv = v_split / i_split
-    y_total = pick("i(vsrc)") / pick("v(drv)")
+    y_total = pick(f"i(vsrc{drivers[0]})") / pick(f"v(drv{drivers[0]})")
 
-    power_in = power(v_split, i_split)
-    power_out = sum(power(pick(f"v(b{n})"), pick(f"i(vb{n})")) for n in range(1, 5))
+    power_in = sum(power(pick(f"v(split{name})"), pick(f"i(vdrv{name})")) for name in drivers)
+    power_out = sum(power(pick(f"v(b{n})"), pick(f"i(vb{n})")) for n in numbered(vectors, "v(b{n})"))
 
     return {
         "splitter_loss_db": loss_db(power_out, power_in),

@@ -64,10 +64,27 @@ def ngspice(folder, name, deck):
         raise MeasurementError(f"{name}: ngspice failed (exit {run.returncode}), see {name}.log")
 
 
-def top_level():
-    """The top level's own subcircuit, whose blocks come from the corner's netlist."""
-    text = (ROOT / "spice" / "sacpa.spice").read_text()
+def top_level(name="sacpa"):
+    """A top level's own subcircuits (sacpa, or sacpa8 for the eight-way macro), whose blocks
+    come from the corner's netlist."""
+    text = (ROOT / "spice" / f"{name}.spice").read_text()
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
+
+
+def passives(name="sacpa"):
+    """Include lines, by absolute path, of the lumped passives that a top level includes. The
+    drawn core comes from the corner's netlist instead."""
+    text = (ROOT / "spice" / f"{name}.spice").read_text()
+    files = re.findall(r"(?im)^\.include\s+(\S+)", text)
+    return "".join(f".include {ROOT / 'spice' / file}\n" for file in files if file != "sacpa_core.spice")
+
+
+def bench_top(name):
+    """The top level that a bench deck includes."""
+    found = re.findall(r"(?im)^\.include\s+\.\./spice/(\w+)\.spice\s*$", (ROOT / "benches" / f"{name}.sp").read_text())
+    if len(found) != 1:
+        raise MeasurementError(f"benches/{name}.sp includes {len(found)} top levels, not one")
+    return found[0]
 
 
 def bench_circuit(name):
@@ -78,13 +95,19 @@ def bench_circuit(name):
                      if not line.lower().startswith((".include", ".end", ".options"))) + "\n"
 
 
+# The eight-way macro's matrix fills in badly under ngspice's default sparse solver: the first
+# nanosecond of pout8 at ss_hot took 44 CPU s with it and 14 s with KLU, and the two records
+# agreed to the ten digits that wrdata keeps. Its decks take KLU.
+SOLVER = {"sacpa": "", "sacpa8": ".options klu\n"}
+
+
 def deck(bench, environment, parameters):
-    """A bench's circuit on the corner's header and netlist, with the top level and passives,
-    and the parameters that signoff sets for this run."""
+    """A bench's circuit on the corner's header and netlist, with its top level, passives and
+    solver, and the parameters that signoff sets for this run."""
+    top = bench_top(bench)
     return (f"* Sacpa {bench} at {environment['corner']}\n"
             f".include {environment['header']}\n.include {environment['netlist']}\n"
-            f".include {ROOT / 'spice' / 'sacpa_passives.spice'}\n"
-            + top_level() + bench_circuit(bench) + overrides(parameters))
+            + passives(top) + top_level(top) + SOLVER[top] + bench_circuit(bench) + overrides(parameters))
 
 
 def overrides(names):
@@ -101,14 +124,10 @@ def windows(length):
 
 
 def thermal_devices(environment, instance="xdut", subcircuit="sacpa"):
-    """Every npn13G2 under the bench's top instance, with its Nx."""
-    netlist = Path(environment["netlist"]).read_text() + top_level()
+    """Every npn13G2 under the bench's top instance, an instance of the top level `subcircuit`,
+    with its Nx."""
+    netlist = Path(environment["netlist"]).read_text() + top_level(subcircuit)
     return npn_instances(netlist, instance, subcircuit)
-
-
-def thermal_preset(environment, body, name="preset", periods=PRESET_PERIODS):
-    """`.ic` lines for every npn13G2 under the bench's XDUT, from a short run of `body`."""
-    return preset_devices(environment["folder"], body, thermal_devices(environment), name, periods)
 
 
 def control(name, setting_name, stop, vectors, derived=""):

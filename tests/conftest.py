@@ -16,6 +16,17 @@ def bench_module(name):
     return module
 
 
+def write_wrdata(path, frequency, vectors):
+    """An AC record as ngspice's wrdata writes it: frequency, then each complex vector as a
+    real and an imaginary column."""
+    names = " ".join(f"{name} {name}" for name in vectors)
+    lines = [f" frequency {names}"]
+    for row, f in enumerate(frequency):
+        values = " ".join(f"{v[row].real:.9e} {v[row].imag:.9e}" for v in vectors.values())
+        lines.append(f" {f:.8e} {values}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 @pytest.fixture
 def cases():
     return CASES

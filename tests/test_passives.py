@@ -6,17 +6,10 @@ import pytest
 from sacpa import MeasurementError
 from sacpa import passives
 
+from conftest import write_wrdata
+
 FREQUENCY = np.array([60e9, 120e9, 180e9])
 OMEGA = 2 * math.pi * 60e9
-
-
-def write_wrdata(path, frequency, vectors):
-    names = " ".join(f"{name} {name}" for name in vectors)
-    lines = [f" frequency {names}"]
-    for row, f in enumerate(frequency):
-        values = " ".join(f"{v[row].real:.9e} {v[row].imag:.9e}" for v in vectors.values())
-        lines.append(f" {f:.8e} {values}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def combiner_vectors(z_cells, power_ratio=0.5):

@@ -27,6 +27,18 @@ RFIN --[match]--[driver]--cd--[splitter 1:4]--b1--[cell 1]--c1--[combiner 4:1]--
          [enable: clamps vbd and vb1 to vb4, shunts IREF, fast-charges IREF on wake]  <-- EN
 ```
 
+The eight-way variant, `spice/sacpa8.spice`, has the same pins and two such chains behind one
+input match. Each half is the four-way macro up to its collectors, with its own driver, mirrors,
+feeds, traps, splitter, core and enable, and the four branches' secondaries join in parallel
+at RFOUT. Every transistor is in a block that is already drawn.
+
+```
+                        +--[half A: driver, splitter 1:4, core, cells 1 to 4]--c1..c4--[combiner A, 2 branches]--+
+RFIN --[match 8]--bd----+                                                                                          +-- RFOUT
+       (transformer)    +--[half B: driver, splitter 1:4, core, cells 5 to 8]--c5..c8--[combiner B, 2 branches]--+
+   IREF (8.6 mA at 27 C) --[twelve mirror references on one line]        EN --[enable A] [enable B]
+```
+
 The bench reference current rises as the square of absolute temperature: 4.3 mA at 27 C,
 3.05 mA at -20 C and 6.12 mA at 85 C, sunk into IREF, whose source belongs to the bench.
 Every bench follows it. The square law holds the output power at ss_hot, where the
@@ -272,7 +284,7 @@ at tt gives 16.2 degrees of phase spread with the slip, against 0.001 degrees wi
 | VCC | 0.9 V +-5% | driver and cell collectors, through the windings |
 | VDD12 | 1.2 V +-10% | enable network |
 | VSS | 0 V | the one ground, substrate included |
-| IREF | bench | reference current sunk by the macro, 4.3 mA at 27 C, as the square of absolute temperature |
+| IREF | bench | reference current sunk by the macro, 4.3 mA at 27 C (8.6 mA in the eight-way variant), as the square of absolute temperature |
 | EN | VDD12 CMOS | high is on, low is power-down |
 
 ## Blocks
@@ -286,6 +298,9 @@ at tt gives 16.2 degrees of phase spread with the slip, against 0.001 degrees wi
 | core: four cells, their mirrors, odd-mode damping | `spice/sacpa_core.spice` | B1..B4 C1..C4 VB1..VB4 REF VSS |
 | input match, splitter, combiner, second-harmonic trap | `spice/sacpa_passives.spice` | see `doc/passives.rst` |
 | top | `spice/sacpa.spice` | RFIN RFOUT VCC VDD12 VSS EN IREF |
+| eight-way half: driver with its mirror, feeds and traps, splitter, core, enable | `spice/sacpa8.spice` (`sacpa_half`) | BD VBD C1..C4 VC VCC VDD12 VSS EN IREF |
+| eight-way input match and combiner | `spice/sacpa8_passives.spice` | see `doc/passives.rst` |
+| eight-way top | `spice/sacpa8.spice` | RFIN RFOUT VCC VDD12 VSS EN IREF |
 
 The driver takes its bias through the match's base winding, so it has no bias port, and the
 mirrors need no VDD12 because the reference line is fed by IREF alone. The mirrors share
@@ -367,6 +382,8 @@ everything that failed is on the pending list.
 The main job runs every bench once at the typical corner and prints the table of figures:
 
     make typical
+
+and `make typical8` does the same for the eight-way variant's benches.
 
 The tests:
 
