@@ -117,8 +117,8 @@ WHOLE = """
 XDUT rfin rfout vcc vdd12 0 en iref {top} kpp={{kpp}}
 """
 
-# Nodes of each top level for its small-signal run: the driver bases, each cell's base and its
-# combiner primary, in cell order. The eight-way macro's IREF feeds twice the references.
+# Each top level's share of the bench reference for its small-signal run, and each cell's base
+# and combiner primary in cell order. The eight-way macro's IREF feeds twice the references.
 CELLS = {
     "sacpa": {"share": "1", "bases": [f"v(xdut.b{k})" for k in range(1, 5)],
               "primaries": [f"i(l.xdut.xcomb.lp{k})" for k in range(1, 5)]},

@@ -75,6 +75,40 @@ xmatch rfin base 0 0 sacpa_match8
 rdin base xdin {rdin/2}
 cdin xdin 0 {2*cdin}
 
+* bank A driven alone while bank B's collectors are off, each its estimated 80 fF or 120 fF,
+* for the bank-off mode
+.param coff_low=80f coff_high=120f
+ia1 0 ea1 dc 0 ac 1
+ia2 0 ea2 dc 0 ac 1
+ia3 0 ea3 dc 0 ac 1
+ia4 0 ea4 dc 0 ac 1
+va1 ea1 a1 0
+va2 ea2 a2 0
+va3 ea3 a3 0
+va4 ea4 a4 0
+co5 o5 0 {coff_low}
+co6 o6 0 {coff_low}
+co7 o7 0 {coff_low}
+co8 o8 0 {coff_low}
+xbanklow a1 a2 a3 a4 o5 o6 o7 o8 vcc vcc outlow 0 sacpa_combiner8 kpp={kpp}
+voutlow outlow loadlow 0
+rloadlow loadlow 0 50
+ih1 0 eh1 dc 0 ac 1
+ih2 0 eh2 dc 0 ac 1
+ih3 0 eh3 dc 0 ac 1
+ih4 0 eh4 dc 0 ac 1
+vh1 eh1 h1 0
+vh2 eh2 h2 0
+vh3 eh3 h3 0
+vh4 eh4 h4 0
+cp5 p5 0 {coff_high}
+cp6 p6 0 {coff_high}
+cp7 p7 0 {coff_high}
+cp8 p8 0 {coff_high}
+xbankhigh h1 h2 h3 h4 p5 p6 p7 p8 vcc vcc outhigh 0 sacpa_combiner8 kpp={kpp}
+vouthigh outhigh loadhigh 0
+rloadhigh loadhigh 0 50
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -85,6 +119,8 @@ wrdata passives_combiner.dat v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) i(v
 wrdata passives_splitter.dat v(drva) i(vsrca) v(splita) i(vdrva) v(drvb) i(vsrcb) v(splitb) i(vdrvb)
 + v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7) i(vb8)
 wrdata passives_match.dat v(rfin) i(vrfin)
+wrdata passives_bank_low.dat v(a1) v(a2) v(a3) v(a4) i(va1) i(va2) i(va3) i(va4) v(outlow) i(voutlow)
+wrdata passives_bank_high.dat v(h1) v(h2) v(h3) v(h4) i(vh1) i(vh2) i(vh3) i(vh4) v(outhigh) i(vouthigh)
 .endc
 
 .end

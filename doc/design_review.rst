@@ -10,7 +10,10 @@ at several corners. The fixes proposed there were then checked by hand against t
 model. The cases S1 to S5 come from a reading of the large-signal benches of commit 31d8587
 (its CI run folders, and single runs of its ``pout4`` and ``pout7`` decks with the setting
 changed one at a time), checked where marked by those runs, and W1 from the wake row that its CI
-run left unmeasured. The table keeps each case, what was done about it, the test or run that
+run left unmeasured. The cases E1 to E7 come from a reading of the plan's later items, and V1 to
+V5 from a reading of its rewritten eight-way section against the specification, the README, the
+passives notes and the SPICE files, with the lumped combiner model rerun in numpy; nothing else
+was simulated there. Their Status column gives the runs of the eight-way variant (commit 26688b9). The table keeps each case, what was done about it, the test or run that
 covers it, and where it stands. Figures in the Status column
 of DR3 and L1 to L6 come from ``signoff run signoff/sacpa.toml`` with the core extracted (the
 CI run of commit 853915a),
@@ -181,6 +184,16 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - Any trap goes in its own subcircuit, outside the network that ``passives`` measures.
      - row itr; a trap only in its own subcircuit
      - the traps are ``sacpa_trap``, outside ``sacpa_combiner``; itr stays 4.62
+   * - E1
+     - Scaling every device by two keeps the power gain, so 4 dBm available gives each cell of the
+       eight-way variant the four-way's 1 dBm drive: about 12 dBm out at ss_hot against 13, and
+       PAE 7.2 % against 8.
+     - serious
+     - Eight-way output and PAE rows at 7 dBm available (each cell at the four-way's 4 dBm
+       drive), the crest row at 10 dBm.
+     - rows pout8, pae8 and pdc8 (``pout8``), vce_peak8 (``crest8``)
+     - closed: 13.25 dBm and 9.10 % at ss_hot, 176 mW at tt, a crest of 1.498 V at ff_cold
+       (CI run of 26688b9)
    * - E2
      - The four-way macro's output at 3 dB compression at ss_cold is 9.68 dBm from the model,
        about 9.9 dBm by the model's error at tt, under the 10 dBm that the specification opens
@@ -196,6 +209,46 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        extracted nets and is driven by the real driver and splitter, which took out the
        model's 0.4 dB of excess gain. A 14 % higher cold reference was tried and not kept
        (``doc/failures.rst``)
+   * - E3
+     - With both banks on the IREF line, clamping bank B's bias nodes for the bank-off mode pulls
+       4.4 to 5.3 mA off the 8.6 mA line through the ballasts and starves bank A.
+     - serious
+     - All twelve references stay on the line in both modes, and a series switch cuts each bank B
+       bias node from its winding, with the same switch always on in bank A.
+     - the bank-off mode, not built
+     - open: the bank-off mode comes after the eight-way variant. In the variant both enables act
+       on all twelve references together
+   * - E4
+     - The four-way CI run took 412 CPU minutes against the 240 that 30 minutes on 8 cores
+       allow, and the eight-way table at five corners would add about 820 and its transistor
+       sweep about 300.
+     - serious
+     - CI keeps the eight-way rows that bind, each at its worst corner with the reason, K and
+       the short benches at every corner and the model's 3 dB point; the rest are make targets
+       with recorded results. One eight-way run is timed before the list is fixed.
+     - the eight-way rows of ``signoff/sacpa.toml``; README "Run times"
+     - closed for the variant's CI part: one ``pout8`` run was timed first (608 CPU s, 188 with
+       KLU), and CI took 265.8 CPU minutes against 256.7 before it. The recorded corners are
+       not made yet (``signoff/pending``)
+   * - E5
+     - With bank B off, secondaries joined in series leave bank A's collectors far off their
+       load (4.6 to 13.5 dB of combiner loss), while a parallel joint costs 0.86 to 1.04 dB and
+       lowers r_cell to 19 to 20 ohm.
+     - serious
+     - Parallel joint. The ``passives`` figures give bank A's load and loss with bank B's
+       collectors at 80 and 120 fF, and the back-off PAE is compared at 9 dB below the
+       eight-way 3 dB point.
+     - ``passives8`` (``bank_off_*`` figures at tt); the back-off comparison with the bank-off
+       mode
+     - parallel joint built: with bank B at 80 and 120 fF, bank A's worst cell sees 22.9 and
+       20.5 ohm and the combiner loses 2.03 and 2.21 dB, 0.86 and 1.04 dB more than with both
+       banks on. The back-off comparison waits for the bank-off mode
+   * - E6
+     - ENB edges planned at 7 dBm, 3 dB below the eight-way crest row.
+     - minor
+     - ENB edges and a settled four-cell run at 10 dBm, ff_cold, 0.945 V and VDD12 1.32 V.
+     - the bank-off mode, not built
+     - open: the bank-off mode comes after the eight-way variant
    * - E7
      - The EVM filter as planned was the whole-amplifier S21, whose 14 dB of gain the model
        already holds, so the model would be driven 14 dB too hard.
@@ -290,3 +343,63 @@ the others from the first-cut runs on the schematic netlists, and for the combin
      - row wake; ``wake_fall2_db`` at every corner and both VDD12 limits
      - closed: in the CI run of b8c4dfd the short gap's fall is 28.0 dB or more at every corner and
        both VDD12 limits (least at ss_hot, 1.08 V)
+   * - V1
+     - Configurations run one after another, so an eight-way configuration adds its longest run
+       to CI's wall time. An eight-way crest run at ff_cold and a whole-amplifier run at tt were
+       estimated at about 900 s each on an 8-core machine, about 35 minutes on the slowest CI
+       machine, which would bring CI to 127 to 133 of its 120 minutes and pass signoff's 30.
+     - serious
+     - A wall-time bound beside the CPU bound: projected on the slowest CI machine, under 110
+       minutes. The eight-way rows sit in ``signoff/sacpa.toml``, the crest run is split as
+       ``pout7`` is, and ``minutes`` is set where a run still passes 30.
+     - README "Run times"; CI's own time
+     - closed: the eight-way rows run inside ``signoff/sacpa.toml``. In CI on machine C the
+       whole of ``.ci/run`` took 265.8 CPU minutes and 39 min 13 s, which projects to 611 CPU
+       minutes and 91 minutes of wall time on the slowest CI machine. ``crest8`` took 463 s and
+       ``pout8`` at tt 202 s, about 18 and 8 minutes there, because the eight-way decks take
+       KLU (``pout8`` at ss_hot: 608 CPU s with ngspice's default solver, 188 with KLU)
+   * - V2
+     - The CI list as first planned cost about 54 CPU minutes at twice the four-way's per run,
+       1.16 to 1.20 times the sign-off's CPU against 1.15, and runs of the same benches differ
+       by 6 %.
+     - serious
+     - The ``model`` bench's own fits give the eight-way 3 dB point at every corner with the
+       eight-way match's gain, shown valid by an own row on the cells' source and load
+       impedances. The model's eight-way agreement goes to ``make sweep8``.
+     - rows p3db8, z8_cells and z8_drivers at every corner; the side-by-side CI runs in the
+       README
+     - closed: 265.8 CPU minutes at 26688b9 against 256.7 at 1b39c4a on machine C, 1.035 times.
+       The eight-way benches' folders took 1,008 s of that run, and the ``model`` bench's
+       eight-way part one small-signal run a corner. The model's agreement with an eight-way
+       transistor run is not made yet and stands in ``signoff/pending``
+   * - V3
+     - Transforming twice as far gives an ITR of 9.2 to 9.5, outside the specification's 4 to 5,
+       and keeping the four-way windings gives an ITR of 3.90 and r_cell of 44.6 ohm.
+     - serious
+     - Each branch is the four-way's with its secondary's impedance doubled (54 pH with
+       1150 pH): ITR 4.62, r_cell 28.5 ohm, 1.169 dB, the same 2f0 and 3f0 impedances.
+     - rows itr8, r_cell8, combiner_loss8 and splitter_loss8 (``passives8``); row z8_cells; the
+       planted fault ``eight_way_secondary.patch``
+     - closed: ``passives8`` gives 4.624, 28.55 ohm, 1.169 dB and 0.560 dB, and each collector's
+       load lies within 0.002 % of the four-way's at 60, 120 and 180 GHz at tt. Half B on the
+       four-way secondary (the planted fault) gives an ITR of 3.65
+   * - V4
+     - The model's 3 dB point is 10.15 dBm at ss_cold and 10.16 at ss_hot, 0.01 dB apart, less
+       than CI's offset from the converged figure, so holding only ss_cold in CI leaves ss_hot
+       ungated.
+     - serious
+     - The eight-way 3 dB point is held at every corner from the model, which costs no run of
+       its own.
+     - row p3db8 at every corner
+     - closed: 14.94, 13.16, 13.17, 16.49 and 15.96 dBm at tt, ss_cold, ss_hot, ff_cold and
+       ff_hot, each the four-way point plus 3.01 dB
+   * - V5
+     - The parts list named the splitter, combiner and match but not the second-harmonic traps or
+       the supply feeds, on which the inherited crest depends, and eight cells on the four-way's
+       1.55 ohm would double its drop.
+     - minor
+     - Each half keeps the four-way's traps (one at each collector and at its driver) and its own
+       feeds (1.55 ohm for its cells, 6 ohm for its driver).
+     - rows vce_peak8 and pout8 (``sacpa_half`` in ``spice/sacpa8.spice``)
+     - closed: the crest at 10 dBm available, ff_cold, 0.945 V and VDD12 1.32 V is 1.498 V, and
+       the output at 7 dBm available and ss_hot 13.25 dBm

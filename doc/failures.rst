@@ -712,3 +712,28 @@ A feed of rhigh, whose negative temperature coefficient would put more resistanc
 at 85 C, was ruled out by its corners: the slow corner takes rhigh at wcs, 18 % above typical, so
 at ss_hot it would drop more than rppd does. The trap holds the second harmonic down, and a third
 harmonic network was not tried.
+
+Eight-way input match
+---------------------
+
+The first eight-way match was the four-way's scaled for two drivers (a 30 pH pin winding, a
+15.6 um cmim and a 28 pH base winding). In the ``impedance8`` bench at tt (``signoff sim`` on the
+working tree before commit 26688b9) each driver's share of its impedance lay 34.4 % from the
+four-way's at 180 GHz, and through the drivers' feedback the source impedance at the cells'
+bases lay 10.2 % from the four-way's at 60 GHz, against 5 % for both rows. S21 was 13.5 dB at tt
+(14.26 in the four-way macro) and S11 -7.9 dB. The drivers move in step, so each sees the
+50 ohm source as 100 ohm, and it must be stepped down to look like the four-way's 50 ohm after
+its match. A pin winding of half the inductance does that at one frequency only.
+
+The next two attempts were fitted in numpy to the four-way match's impedance at 60, 120 and
+180 GHz, with the windings' Q model and each cmim as 1.5 fF/um² plus 40 aF/um of perimeter and
+55 mohm. The same three elements, refitted, came no closer than 10.7, 24.2 and 32.1 % at the
+three frequencies, and ladders of five or six windings and cmims no closer than 11.5 %. A
+transformer at the pin (k = 0.75, Q 15) came to 7.9, 6.5 and 23.8 % with four elements and to
+2.8, 8.3 and 8.3 % with a cmim across the pin. With a second cmim across the secondary the six
+values fit all three frequencies, and fitted again with every cmim also 10 % low and high (the
+cap corners) they stay within 3.7 %. That match was kept (``doc/passives.rst``). In the whole
+amplifier each driver's share lies 3.72 % from the four-way's at tt and 4.69 % at ss_cold and
+ss_hot, and the cells' impedances within 1.12 %. Its windings lose more than the four-way's:
+S21 is about 0.5 dB under the four-way's at every corner (9.44 against 9.96 dB at ss_hot), and
+the model's input gain is 0.52 dB under a lossless match's.

@@ -130,6 +130,12 @@ Subcircuits
    * - ``sacpa_combiner``
      - C1 C2 C3 C4 VCC OUT VSS
      - ``kpp=0.56 lpri=54p lsec=575p``
+   * - ``sacpa_match8``
+     - IN OUT VB VSS
+     - ``lp=90p ls=27p cpin=3u csec=4.5u cw=14.4u lm=20.4p``
+   * - ``sacpa_combiner8``
+     - C1 .. C8 VCA VCB OUT VSS
+     - ``kpp=0.56 lsec=1150p``
 
 Figures
 -------
@@ -201,6 +207,61 @@ retuned, which changes ``match_s11_db`` alone.
      - -25.5
      - -11.0, first match
      - -11.0, first match
+
+Eight-way passives
+------------------
+
+The eight-way variant (``spice/sacpa8_passives.spice``) keeps the four-way splitter in each half
+and adds two subcircuits. ``sacpa_combiner8`` is two four-way combiners whose secondaries share
+RFOUT, each with ``lsec`` doubled to 1150 pH. Four secondaries in parallel each see 200 ohm, and
+doubling a secondary's inductance doubles its resistance too, so the whole secondary loop
+doubles and each primary sees the four-way's impedance at every frequency. Each half feeds its
+own primaries' cold ends (``VCA``, ``VCB``).
+
+``sacpa_match8`` feeds both drivers, whose bases share its output. They move in step, so each
+sees twice the match's impedance, and that must be the four-way match's at 60, 120 and 180 GHz
+for the model's driver law to hold. The four-way's pin winding makes the source's 50 ohm look
+like 25 ohm scaled by half at one frequency only, so the eight-way match steps the source down in
+a transformer at the pin, the same winding model with k = 0.75:
+
+.. list-table:: Eight-way input match
+   :header-rows: 1
+
+   * - Element
+     - Parameter
+     - Value
+   * - cmim from RFIN to VSS
+     - ``cpin``
+     - 3 um x 3 um (about 14 fF)
+   * - primary, RFIN to VSS
+     - ``lp``
+     - 90 pH
+   * - secondary, S to VSS
+     - ``ls``
+     - 27 pH
+   * - cmim from S to VSS
+     - ``csec``
+     - 4.5 um x 4.5 um (about 31 fF)
+   * - series cmim, S to the bases
+     - ``cw``
+     - 14.4 um x 14.4 um (about 313 fF)
+   * - shunt winding, bases to ``VBD``
+     - ``lm``
+     - 20.4 pH
+
+The six values were fitted in numpy to the four-way match's impedance at the three frequencies,
+with every cmim at its typical value and 10 % low and high (the cap corners), and fit within
+3.7 % in that model. In the whole amplifier (``impedance8`` bench) each driver's share lies 3.72 %
+from the four-way's at tt and 4.69 % at the slow corners, and the cells' base and collector
+impedances within 1.12 %. ``doc/failures.rst`` gives the matches that were tried first.
+
+The ``passives8`` bench drives the eight primaries in phase, both splitters from two driver
+stand-ins, and the match into two driver base stand-ins in parallel. At tt it gives an ITR of
+4.624, r_cell 28.55 ohm, c_tune 119 fF, 1.169 dB of combiner loss, 0.560 dB of splitter loss and
+-13.4 dB of match S11 into the stand-ins (``signoff sim`` of commit 26688b9). It also drives
+bank A alone with each of bank B's collectors at 80 or 120 fF, the estimate of their off
+capacitance, for the bank-off mode: bank A's worst cell then sees 22.9 or 20.5 ohm, an ITR of
+6.64 or 6.48, and the combiner loses 2.03 or 2.21 dB.
 
 Rerunning
 ---------

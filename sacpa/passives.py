@@ -114,10 +114,12 @@ def numbered(vectors, pattern):
     return range(1, count + 1)
 
 
-def combiner_figures(frequency, vectors):
-    cells = numbered(vectors, "v(c{n})")
-    voltage = {n: vector(vectors, f"v(c{n})") for n in cells}
-    current = {n: vector(vectors, f"i(vc{n})") for n in cells}
+def combiner_figures(frequency, vectors, node="c", out="out"):
+    """Figures of the primaries v(c1), v(c2) ... driven through sources vc1, vc2 ... into a load
+    through vout, or of nodes and a load named otherwise."""
+    cells = numbered(vectors, f"v({node}{{n}})")
+    voltage = {n: vector(vectors, f"v({node}{n})") for n in cells}
+    current = {n: vector(vectors, f"i(v{node}{n})") for n in cells}
     z = {n: voltage[n] / current[n] for n in cells}
     z0 = np.array([at_frequency(frequency, z[n], F0) for n in cells])
 
@@ -128,8 +130,8 @@ def combiner_figures(frequency, vectors):
 
     power_in = sum(power(at_frequency(frequency, voltage[n], F0), at_frequency(frequency, current[n], F0))
                    for n in cells)
-    power_out = power(at_frequency(frequency, vector(vectors, "v(out)"), F0),
-                      at_frequency(frequency, vector(vectors, "i(vout)"), F0))
+    power_out = power(at_frequency(frequency, vector(vectors, f"v({out})"), F0),
+                      at_frequency(frequency, vector(vectors, f"i(v{out})"), F0))
 
     return {
         "itr": itr(z_worst),
@@ -174,11 +176,23 @@ def match_figures(frequency, vectors):
     return {"match_s11_db": 20 * math.log10(max(abs(s11), 1e-12))}
 
 
-def figures(directory="."):
-    """Every figure of the passives bench, from the wrdata files in directory."""
+# bank A of the eight-way combiner driven alone, bank B's collectors off at the low and the high
+# estimate of their capacitance
+BANK_FILES = {"low": ("passives_bank_low.dat", "a", "outlow"), "high": ("passives_bank_high.dat", "h", "outhigh")}
+
+
+def figures(directory=".", bank_off=False):
+    """Every figure of the passives bench, from the wrdata files in directory, and with
+    bank_off the eight-way bank A's load and loss with bank B off."""
     directory = Path(directory)
     result = {}
     result.update(combiner_figures(*read_wrdata(directory / COMBINER_FILE)))
     result.update(splitter_figures(*read_wrdata(directory / SPLITTER_FILE)))
     result.update(match_figures(*read_wrdata(directory / MATCH_FILE)))
+    if bank_off:
+        for name, (path, node, out) in BANK_FILES.items():
+            bank = combiner_figures(*read_wrdata(directory / path), node, out)
+            result[f"bank_off_{name}_r_cell"] = bank["r_cell"]
+            result[f"bank_off_{name}_itr"] = bank["itr"]
+            result[f"bank_off_{name}_loss_db"] = bank["combiner_loss_db"]
     return result

@@ -265,3 +265,33 @@ def test_a_deck_with_two_top_levels_is_refused():
     # impedance8 holds both macros, so it can't be run as a one-macro command bench
     with pytest.raises(MeasurementError):
         bench_top("impedance8")
+
+
+def test_bank_off_figures_take_their_own_nodes():
+    # bank A's four primaries a1 to a4 into outlow, each 10 + 20j ohm, half the power lost
+    vectors = {f"v(a{n})": np.full(3, 10 + 20j) for n in range(1, 5)}
+    vectors.update({f"i(va{n})": np.ones(3, complex) for n in range(1, 5)})
+    vectors["v(outlow)"] = np.full(3, 10.0, complex)
+    vectors["i(voutlow)"] = np.full(3, 1.0, complex)
+    figures = passives.combiner_figures(FREQUENCY, vectors, "a", "outlow")
+    assert figures["r_cell"] == pytest.approx(50.0)
+    assert figures["combiner_loss_db"] == pytest.approx(10 * math.log10(20 / 5))
+    with pytest.raises(MeasurementError):
+        passives.combiner_figures(FREQUENCY, vectors)
+
+
+def test_bank_off_needs_its_files(tmp_path):
+    vectors = {f"v(c{n})": np.full(3, 10 + 10j) for n in range(1, 5)}
+    vectors.update({f"i(vc{n})": np.ones(3, complex) for n in range(1, 5)})
+    vectors["v(out)"] = np.full(3, 10.0, complex)
+    vectors["i(vout)"] = np.full(3, 0.2, complex)
+    write_wrdata(tmp_path / passives.COMBINER_FILE, FREQUENCY, vectors)
+    splitter = {"v(drv)": np.full(3, 20 + 10j), "i(vsrc)": np.ones(3, complex), "v(split)": np.full(3, 20 + 10j),
+                "i(vdrv)": np.ones(3, complex)}
+    splitter.update({f"v(b{n})": np.ones(3, complex) for n in range(1, 5)})
+    splitter.update({f"i(vb{n})": np.full(3, 5.0 + 0j) for n in range(1, 5)})
+    write_wrdata(tmp_path / passives.SPLITTER_FILE, FREQUENCY, splitter)
+    write_wrdata(tmp_path / passives.MATCH_FILE, FREQUENCY, {"v(rfin)": np.full(3, 25 + 0j), "i(vrfin)": np.full(3, 0.5 + 0j)})
+    assert "itr" in passives.figures(tmp_path)
+    with pytest.raises(MeasurementError):
+        passives.figures(tmp_path, bank_off=True)

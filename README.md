@@ -94,9 +94,12 @@ gives the same rows. Every large-signal figure here is from the kit's card at th
 | Spread of the cells' gains from base to RFOUT, own row | at most 1 dB | 0.00018 dB | every corner |
 | Spread of the cells' phases from base to RFOUT, own row | at most 5 degrees | 0.0014 degrees | every corner |
 
-Every row is met, and both configurations end in SIGNOFF PASS: `signoff run
-signoff/sacpa.toml` with 28 of 28 rows and 2 of 2 planted faults, `signoff run
-signoff/core.toml` with DRC, LVS and extraction of every drawn block, its 6 rows and its fault.
+Every row is met, and both configurations end in SIGNOFF PASS. In the CI run of commit
+26688b9, `signoff run signoff/sacpa.toml` met 49 of 49 rows (the 28 above and the eight-way
+variant's 21, section "Eight-way variant") and caught 3 of 3 planted faults, and `signoff run
+signoff/core.toml` passed DRC, LVS and extraction of every drawn block, its 6 rows and its
+fault. Each four-way row's figures in that run equal those of a CI run of 1b39c4a on the same
+machine to the last printed digit, so the eight-way variant left the four-way macro as it was.
 The wake-up row has a figure at every corner again. At ss_hot with VDD12 at 1.08 V the bench's
 second rise, 0.4 ns after EN falls, used to find the output still within 1 dB of settled, so
 the post measured nothing (`doc/failures.rst`). The enable's input inverter now has a 16 um
@@ -176,6 +179,13 @@ wake-up. So CI is on the safe side for output power, DC power and the 3 dB point
 unsafe side by up to 0.42 points of PAE and 12 mV of crest; both are met on the converged
 figures. `signoff/pending` carries each difference as a row of our own until CI itself reads
 converged figures.
+
+The crest rows take the highest of a run's three parts, and the parts sit further off than the
+rows. At ff_cold with the primaries coupled at 0.7, the cold wake-up crests at 1.512 V on the
+kit's card and 1.563 V on the study copy (51 mV apart), the second rise at 1.542 and 1.577 V, and
+the burst, which sets the row, at 1.573 and 1.581 V (one `signoff sim` run and one rerun of its
+folder on the study copy at the bench's step, on the circuits of commit 26688b9). Every part
+stays under the burst, whose converged crest is 19 mV under 1.6 V.
 
 The mismatch samples ran once on the study copy at the bench's step, and the k_pp crossings
 at that step and at half of it (second table).
@@ -257,6 +267,81 @@ amplifier at 4 dBm available and compares the two. `doc/model.csv` and its plots
 `model` bench runs of the CI run of commit b8c4dfd (`benches/sweep_model.py --no-run` on
 those run folders).
 
+## Eight-way variant
+
+The eight-way variant doubles the cells with a second half, so that it gives 3 dB more output at
+the same compression. Each half is the four-way chain up to its collectors (`sacpa_half` in
+`spice/sacpa8.spice`): a driver with its two mirror leaves, its 6 ohm feed and its trap, the 1:4
+splitter, the drawn core with a trap at each collector and its own 1.55 ohm cell feed, and an
+enable that clamps its own bias nodes. The two drivers share the match's output and VBD, so both
+enables clamp VBD and both act on the one IREF line, which carries 8.6 mA at 27 C with the same
+square law, so that each of the twelve mirror references carries what it carries in the
+four-way macro. The combiner has four branches, and four secondaries in parallel at RFOUT each
+see 200 ohm, so each secondary is the four-way's with its inductance doubled to 1150 pH. Every
+primary then sees the four-way's impedance at every frequency in the lumped model (ITR 4.62,
+r_cell 28.5 ohm, 1.17 dB).
+
+The drivers move in step, so each sees twice the match's impedance, and the 50 ohm source
+must look to each like the four-way's source after its match. A pin winding scaled by half does
+that at one frequency only (34 % off at 180 GHz), so the eight-way match steps the source down
+in a transformer at the pin (90 pH to 27 pH, k 0.75 and Q 15 like every winding), with cmims
+across the pin and the secondary, and keeps a series cmim and a base winding after it
+(`spice/sacpa8_passives.spice`, `doc/failures.rst`). Its windings lose about 0.5 dB more than the
+four-way's match, which shows in S21 and in the model's input gain.
+
+Each cell therefore sees the four-way macro's drive and load, and the `model` bench's stage laws,
+fitted at each corner on the four-way chain, give the eight-way amplifier as well: a small-signal
+run of both top levels gives the eight-way match's gain to the driver bases over the four-way's
+(-3.52 to -3.55 dB over the corners, against -3.01 dB for a lossless match), the eight-way combining from primary
+current to RFOUT over the four-way's (+3.01 dB), and the weights of the eight cells. The
+`impedance8` bench shows at every corner that the source impedance at each cell's base, the load
+at each collector and each driver's share of the match's source impedance lie within 5 % of the
+four-way macro's at 60, 120 and 180 GHz.
+
+The variant's rows are the project's own and sit in `signoff/sacpa.toml` after the four-way rows.
+The large-signal rows run where the four-way rows bind (output and PAE at ss_hot, DC power at tt,
+the crest at ff_cold as a cold run and a preset hot run like `pout7`), and the short benches and
+the model's 3 dB point at every corner. The figures below are from the CI run of commit 26688b9,
+on the top level with every block extracted (capacitance only), except the 3 dB point, which is
+the model's from the same run. The output and PAE at tt are the figures that the run's `pout8`
+printed beside its DC power row. Single `signoff sim` runs of the same circuits, one bench and
+corner at a time, gave the same figures to the last printed digit.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Output at 3 dB compression, model (dBm) | at least 13 | 14.94 | 13.16 | 13.17 | 16.49 | 15.96 |
+| Output power, 7 dBm available (dBm) | at least 13 at ss_hot | 15.44 | | 13.25 | | |
+| PAE at 7 dBm available (%) | at least 8 at ss_hot | 17.0 | | 9.1 | | |
+| DC power at 7 dBm available (mW) | at most 240 at tt | 176 | | 177 | | |
+| Peak Vce, 10 dBm, 0.945 V, VDD12 1.32 V (V) | below 1.6 at ff_cold | | | | 1.498 | |
+| S21 at 60 GHz (dB) | at least 9 | 13.75 | 10.74 | 9.44 | 17.28 | 16.62 |
+| S11 at 60 GHz, stretch (dB) | at most -10 | -14.5 | -14.7 | -14.9 | -10.6 | -12.3 |
+| Rollett K, enabled, least | above 1 | 4.86 | 5.93 | 9.58 | 2.55 | 4.24 |
+| abs(Delta), enabled, largest | below 1 | 0.701 | 0.709 | 0.696 | 0.706 | 0.690 |
+| Rollett K, powered down, least | above 1 | 9.33 | 12.89 | 13.06 | 6.80 | 6.78 |
+| abs(Delta), powered down, largest | below 1 | 0.782 | 0.775 | 0.775 | 0.789 | 0.789 |
+| Odd modes, least Re(Z) at a collector (ohm) | above 0 | 1.34 | 1.35 | 1.34 | 1.34 | 1.34 |
+| Anti-phase kick, late over early | at most 0.1 | 8.5e-05 | 7.2e-05 | 1.1e-04 | 6.8e-05 | 1.0e-04 |
+| Spread of the eight cells' DC currents (%) | at most 10 | 5e-10 | 4e-10 | 0 | 2e-09 | 4e-10 |
+| Spread of the two drivers' DC currents (%) | at most 10 | 1e-10 | 0 | 0 | 2e-10 | 0 |
+| Power-down current, VDD12 1.32 V (uA) | at most 20 | 0.013 | 0.002 | 0.006 | 0.035 | 0.121 |
+| Cells' source and load impedances, off the four-way's (%) | at most 5 | 0.89 | 1.12 | 0.95 | 0.60 | 0.53 |
+| Drivers' source impedance, off the four-way's (%) | at most 5 | 3.72 | 4.69 | 4.69 | 3.73 | 3.72 |
+
+The odd-mode rows take three patterns of the eight cells: a cell against its neighbour, a branch
+against the other in each half, and one half against the other, whose secondaries then hold
+RFOUT at 0 V. The lumped passives at tt (`passives8`) give an ITR of 4.624, r_cell 28.55 ohm,
+1.169 dB of combiner loss and 0.560 dB of splitter loss, against 4 to 5, 25 to 30 ohm (the
+project's window), 1.5 dB and 1.2 dB. For the bank-off mode that is to follow, the bench also
+drives bank A alone with bank B's collectors at 80 or 120 fF: bank A's worst cell then sees 22.9
+or 20.5 ohm and the combiner loses 2.03 or 2.21 dB (`signoff sim` at tt after commit 26688b9,
+lumped model). The smallest margins are the model's 3 dB point at ss_cold
+and ss_hot (13.16 and 13.17 dBm), which is the four-way's plus 3.01 dB, the output at ss_hot
+(13.25 dBm) and the drivers' source impedance at the slow corners (4.69 %). The other corners of
+the large-signal rows, the wake-up, mismatch, the k_pp crossings, the model against an eight-way
+transistor run and the compression sweep are not run yet and stand in `signoff/pending` under
+keys of their own.
+
 ## Planted faults
 
 Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of
@@ -266,6 +351,7 @@ the tree, and the named row must then fail.
 |---|---|---|
 | `winding_polarity.patch` | cell 1's combiner primary wound the other way | combiner_loss, `signoff/sacpa.toml` |
 | `trap_on_wrong_collector.patch` | cell 3's second-harmonic trap hung on cell 2's collector | cell_phase_spread (own row), `signoff/sacpa.toml` |
+| `eight_way_secondary.patch` | half B of the eight-way combiner left with the four-way's secondary | itr8 (own row, ITR 3.65) and r_cell8, `signoff/sacpa.toml` |
 | `ballast_bridged.patch` | every ballast rppd bridged by its Metal1 lead, in the instance procedure that the core and the driver share (the fault rebuilds the core) | LVS, `signoff/core.toml` |
 
 The trap slip also moves the model. One run of the earlier `model` bench (before its cell
@@ -409,12 +495,14 @@ are recorded here and in the datasheet:
 ## Run times
 
 `.ci/run` was run in fresh clones, each with an empty HOME and a fresh build folder, one after
-the other, on two 8-core machines: machine A in an earlier session and machine B in the
-session of commit 5b12f83. CPU minutes are the user and system time of `.ci/run` and
-everything that it waited for (`/usr/bin/time -v`). The review of this revision measured
-31d8587 at 275 CPU minutes on its machine, and the last CI run on the machine where CI runs
-took 621 CPU minutes and 92 of CI's 120 minutes, so that machine takes about 2.4 times
-machine A's CPU time and 2.3 times machine B's.
+the other, on 8-core machines: machine A in an earlier session, machine B in the sessions of
+commits 5b12f83 and 1b39c4a, and machine C in the session of the eight-way variant. Runs are
+compared only on one machine, because B and C may differ.
+CPU minutes are the user and system time of `.ci/run` and everything that it waited for
+(`/usr/bin/time -v`). The review of 31d8587 measured it at 275 CPU minutes on its machine, and
+the last CI run on the slowest machine that CI has run on took 621 CPU minutes and 92 of CI's
+120 minutes, so that machine takes about 2.4 times machine A's CPU time and 2.3 times machine
+B's and C's.
 
 | Commit | Machine | Beside it | Wall time | CPU minutes | Sign-off |
 |---|---|---|---|---|---|
@@ -424,6 +512,29 @@ machine A's CPU time and 2.3 times machine B's.
 | 5b12f83 | B | a few runs of under a CPU minute in all (pytest of one file, two short ngspice runs) | 41 min 28 s | 280.1 | core PASS, sacpa PASS |
 | 31d8587 | B | for 6 of its 39 minutes, one single-threaded Python run (5.2 CPU minutes) | 39 min 14 s | 263.2 | core PASS, sacpa OPEN on the wake row |
 | 130723c (the benches of 5b12f83, the EVM budget added) | B | nothing | 39 min 38 s | 264.0 | core PASS, sacpa PASS |
+| 635e9f2 (documents after 130723c) | B | nothing | 38 min 55 s | 259.7 | core PASS, sacpa PASS |
+| 1b39c4a, the last commit before the eight-way variant | C | for 15 of its 39 minutes, numpy fits of the eight-way match on one core (about 7 CPU minutes) and a pip install at the lowest priority | 39 min 24 s | 256.7 | core PASS, sacpa PASS |
+| 26688b9, the eight-way variant | C | nothing but text edits | 39 min 13 s | 265.8 | core PASS, sacpa PASS (49 rows, 3 faults) |
+
+The eight-way variant may take at most 1.15 times the CPU of 1b39c4a, side by side on one
+machine. On machine C it took 265.8 CPU minutes against 256.7, 1.035 times as much (9.1 CPU
+minutes more), which meets the bound with room for the 6 % that two runs of the same benches
+differ by. Its benches' folders took 1,008 s in that run (`crest8` 463, `pout8` 387 at ss_hot and
+tt, `odd8` 107, the other six 51), and the four-way benches' folders about 960 s less than in
+the run of 1b39c4a, which is that spread. On the slowest CI machine the run projects to 611 CPU
+minutes (2.3 times) and, at the ratio of wall to CPU time of CI's last run there (92 over 621),
+to 91 of CI's 120 minutes, under the bound of 110. Its longest runs there would be `wake` at
+ff_hot, VDD12 1.08 V (640 s here, about 25 minutes, with `minutes = 45` on its bench), `pout7`
+at ss_hot (485 s, about 19) and `crest8` (463 s, about 18), all under signoff's 30 minutes.
+
+Before the eight-way rows were fixed, one eight-way run was timed alone on machine C: `pout8`
+at ss_hot took 608 CPU s (10 min 7 s), 3.4 times the four-way `pout4` run at the same corner,
+where twice was expected. ngspice's default sparse solver fills in badly on the eight-way
+matrix. With KLU the same run took 188 CPU s and printed the same figures, and the first
+nanosecond of it gave records equal to the ten digits that wrdata keeps, so every eight-way
+deck takes KLU (`sacpa/runs.py`, `benches/odd8.sp`). KLU also cuts the first nanosecond of the
+four-way `pout4` run from 11.7 to 7.5 CPU s. It was left out of the four-way benches, which the
+eight-way variant leaves as they are, and it is the next lever for their sign-off time.
 
 Side by side on machine A, b8c4dfd took 254.8 CPU minutes against 252.1 for 31d8587, 1.1 %
 more. Side by side on machine B, 5b12f83 took 280.1 against 263.2, 6.4 % more, 16.9 CPU
@@ -464,6 +575,8 @@ What each lever bought, from single runs:
 | the cold run of `pout7` 9 ns in place of 12 at the fast corners, where the wake-up and its crest are over by about 8 ns (12 of the bench's 15 runs) | the cold runs at ff_cold and ff_hot, machine B | 159 and 172 s at 12 ns (three runs side by side) | 108 to 131 s in the CI run of 5b12f83, about 540 CPU s over the bench; every row's figure unchanged |
 | the `wake` bench at 0.2 ps, the cheapest step at which the wake-up converges | the first rise of `wake` at ss_cold, VDD12 1.08 V, study copy, with the enable of before, machine A | 550 CPU s at 0.1 ps | 308 at 0.2 ps (the whole `wake` run there now takes 363) |
 | `pout4` and the `model` bench preset from a 3 ns run and run 720 periods, a second settling try continuing from the thermal nodes that the first reached | `pout4` at ss_hot, machine A | 2000 periods from cold | about 150 CPU s |
+| KLU in place of ngspice's default sparse solver, eight-way decks only | `pout8` at ss_hot, machine C | 608 CPU s | 188 CPU s, every figure the same |
+| the same | `odd8` at tt, machine C | 61 s | 27 s, the same impedances and a kick ratio of 8.48e-05 against 8.50e-05 (its setting is reltol 1e-3) |
 
 The converged setting (trap, reltol 1e-7, 0.1 ps, against gear, reltol 1e-4 and a 0.4 ps
 ceiling before) costs about 1.8 times the CPU per simulated nanosecond of a whole-amplifier
@@ -483,7 +596,7 @@ row that it printed was met.
 | `spice/` | hand-written levels above: core, passives, top |
 | `mag/` | one Magic script for each drawn block, their shared procedures, the PCell helper and the picture script |
 | `benches/` | ngspice decks and their Python posts |
-| `sacpa/` | Python measurements (output power, PAE, harmonics, K and Delta, settling, wake-up, DC currents), the behavioural model with ACPR, and the EVM budget |
+| `sacpa/` | Python measurements (output power, PAE, harmonics, K and Delta, settling, wake-up, DC currents, the eight-way impedances against the four-way's), the behavioural model with ACPR and its eight-way form, and the EVM budget |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | sign-off configurations, the locked limits copies, the pending list |
 | `doc/` | the datasheet, review table, failure notes, passives, crossings, the EVM budget, and the plots that the datasheet shows |
