@@ -6,14 +6,15 @@ import os
 import sys
 
 from sacpa import MeasurementError
-from sacpa.impedance import figures, impedances
+from sacpa.impedance import figures, impedances, read
 
 
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        result = figures(directory)
-        table = impedances(directory)
+        records = read(directory)
+        result = figures(records)
+        table = impedances(records)
     except MeasurementError as error:
         sys.exit(f"impedance8: {error}")
     for name, value in result.items():

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sacpa import MeasurementError
+from sacpa.passives import numbered
 from sacpa.transient import run_check
 from sacpa.waves import read_wrdata
 
@@ -20,13 +21,9 @@ KICK_WINDOW = 0.3e-9
 
 
 def collectors(record):
-    """Number of cells whose collector voltage the record holds, v(xdut.c1) onwards."""
-    count = 0
-    while f"v(xdut.c{count + 1})" in record:
-        count += 1
-    if count not in (4, 8):
-        raise MeasurementError(f"{count} collectors in the record, not 4 or 8")
-    return count
+    """Number of cells whose collector voltage the record holds, v(xdut.c1) onwards, four or
+    eight."""
+    return len(numbered(record, "v(xdut.c{n})"))
 
 
 def patterns(count):

@@ -43,16 +43,19 @@ def cell_pairs(prefix):
     return [(f"{prefix}8{k}", f"{prefix}4{(k - 1) % 4 + 1}") for k in range(1, 9)]
 
 
-def figures(directory="."):
+FILES = {"drivers": DRIVERS_FILE, "bases": BASES_FILE, "loads": COLLECTORS_FILE}
+
+
+def read(directory="."):
+    """The impedance8 deck's three AC records by kind, each (frequency, vectors)."""
+    return {kind: read_wrdata(Path(directory) / path) for kind, path in FILES.items()}
+
+
+def figures(records):
     """The worst deviation of each kind of impedance, in percent, and where it is."""
-    directory = Path(directory)
     result = {}
-    for kind, path, pairs in (
-        ("drivers", DRIVERS_FILE, [("zdrv8", "zdrv4")]),
-        ("bases", BASES_FILE, cell_pairs("zb")),
-        ("loads", COLLECTORS_FILE, cell_pairs("zc")),
-    ):
-        value, f, where = worst_deviation(*read_wrdata(directory / path), pairs)
+    for kind, pairs in (("drivers", [("zdrv8", "zdrv4")]), ("bases", cell_pairs("zb")), ("loads", cell_pairs("zc"))):
+        value, f, where = worst_deviation(*records[kind], pairs)
         result[f"z8_{kind}_pct"] = value
         result[f"z8_{kind}_ghz"] = f / 1e9
         if kind != "drivers":
@@ -61,14 +64,12 @@ def figures(directory="."):
     return result
 
 
-def impedances(directory="."):
+def impedances(records):
     """The four-way and eight-way driver source impedances and those of cell 1 at each
     frequency, for the table."""
-    directory = Path(directory)
     table = {}
-    for path, names in ((DRIVERS_FILE, ("zdrv4", "zdrv8")), (BASES_FILE, ("zb41", "zb81")),
-                        (COLLECTORS_FILE, ("zc41", "zc81"))):
-        frequency, vectors = read_wrdata(directory / path)
+    for kind, names in (("drivers", ("zdrv4", "zdrv8")), ("bases", ("zb41", "zb81")), ("loads", ("zc41", "zc81"))):
+        frequency, vectors = records[kind]
         for name in names:
             for f in FREQUENCIES:
                 table[f"{name}_{f / 1e9:.0f}"] = complex(at_frequency(frequency, vector(vectors, name), f))

@@ -57,7 +57,7 @@ def test_deviation_refuses_a_zero_reference():
 
 def test_equal_macros_give_zero(tmp_path):
     impedance_files(tmp_path)
-    figures = impedance.figures(tmp_path)
+    figures = impedance.figures(impedance.read(tmp_path))
     assert figures["z8_drivers_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["z8_cells_pct"] == pytest.approx(0.0, abs=1e-6)
 
@@ -69,7 +69,7 @@ def test_worst_cell_and_frequency(tmp_path, cell):
     other = 9 - cell
     changed = {f"zc8{cell}": load * np.array([1, 1.08, 1]), f"zc8{other}": load * np.array([1.03, 1, 1])}
     impedance_files(tmp_path, load8=changed)
-    figures = impedance.figures(tmp_path)
+    figures = impedance.figures(impedance.read(tmp_path))
     assert figures["z8_loads_pct"] == pytest.approx(8.0, abs=1e-4)
     assert figures["z8_loads_ghz"] == pytest.approx(120.0)
     assert figures["z8_loads_cell"] == cell
@@ -84,24 +84,24 @@ def test_cells_of_half_b_compare_with_their_places(tmp_path):
     vectors = {f"zb4{k}": base * k for k in range(1, 5)}
     vectors.update({f"zb8{k}": base * ((k - 1) % 4 + 1) for k in range(1, 9)})
     write_wrdata(tmp_path / impedance.BASES_FILE, FREQUENCY, vectors)
-    assert impedance.figures(tmp_path)["z8_bases_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert impedance.figures(impedance.read(tmp_path))["z8_bases_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_driver_share(tmp_path):
     driver = np.array([6 + 5j, 10 + 15j, 17 + 21j])
     impedance_files(tmp_path, driver8={"zdrv8": driver * np.array([1, 1, 0.7])})
-    figures = impedance.figures(tmp_path)
+    figures = impedance.figures(impedance.read(tmp_path))
     assert figures["z8_drivers_pct"] == pytest.approx(30.0, abs=1e-4)
     assert figures["z8_drivers_ghz"] == pytest.approx(180.0)
 
 
 def test_missing_or_garbled_impedance_file(tmp_path):
     with pytest.raises(MeasurementError):
-        impedance.figures(tmp_path)
+        impedance.figures(impedance.read(tmp_path))
     impedance_files(tmp_path)
     (tmp_path / impedance.BASES_FILE).write_text(" frequency zb41 zb41\n 6.0e10 1.0 abc\n")
     with pytest.raises(MeasurementError):
-        impedance.figures(tmp_path)
+        impedance.figures(impedance.read(tmp_path))
 
 
 def test_missing_frequency(tmp_path):
@@ -109,7 +109,7 @@ def test_missing_frequency(tmp_path):
     driver = np.array([6 + 5j, 10 + 15j, 17 + 21j])
     write_wrdata(tmp_path / impedance.DRIVERS_FILE, np.array([60e9, 120e9, 170e9]), {"zdrv4": driver, "zdrv8": driver})
     with pytest.raises(MeasurementError):
-        impedance.figures(tmp_path)
+        impedance.figures(impedance.read(tmp_path))
 
 
 # eight cells in the passives bench
