@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES := model wake pout7 pout4 passives sp sp_pd odd dc cellgain pd
 BENCHES8 := crest8 pout8 sp8 sp_pd8 impedance8 odd8 dc8 pd8 passives8
 
-.PHONY: all venv netlists layout layout-png test typical typical8 sweep signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study enable-timing evm
+.PHONY: all venv netlists layout layout-png test typical typical8 sweep sweep8 signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study enable-timing evm
 
 all: netlists venv layout
 
@@ -67,11 +67,17 @@ typical8: all
 CORNER ?= tt
 
 sweep: all
-	$(PYTHON) benches/sweep.py --corner $(CORNER)
+	$(PYTHON) scripts/sweep.py --corner $(CORNER)
+
+# the eight-way variant's figures that CI does not run, at every corner, with mismatch, k_pp,
+# wake-up and its compression sweep at tt (doc/eightway_rows.rst, doc/eightway_runs.rst,
+# doc/compression8.csv and .png); about 7 CPU hours, an hour on 8 cores
+sweep8: all
+	$(PYTHON) scripts/sweep8.py
 
 # the behavioural model at every corner, its compression, AM-PM and ACPR spectrum
 sweep-model: all
-	$(PYTHON) benches/sweep_model.py --out doc/model
+	$(PYTHON) scripts/sweep_model.py --out doc/model
 
 signoff: all
 	signoff run signoff/sacpa.toml
@@ -81,27 +87,27 @@ signoff: all
 CASES ?=
 
 converge: all
-	$(PYTHON) benches/converge.py $(CASES)
+	$(PYTHON) scripts/converge.py $(CASES)
 
 # EVM budget at every corner from the model and sp benches and a .noise run of the whole
 # amplifier (doc/evm_tables.rst and doc/evm.png)
 evm: all
-	$(PYTHON) benches/evm.py
+	$(PYTHON) scripts/evm.py
 
 # the enable's timing at ss_cold and ss_hot, VDD12 1.08 and 1.32 V (build/enable_timing)
 enable-timing: all
-	$(PYTHON) benches/enable_timing.py
+	$(PYTHON) scripts/enable_timing.py
 
 # one npn13G2 driven hard at 60 GHz over a series of integration settings
 npn-study: venv
-	$(PYTHON) benches/npn_study.py
+	$(PYTHON) scripts/npn_study.py
 
 clean:
 	rm -rf build
 
 # datasheet plots and their table, from sp, sp_pd, wake, pout4, dc and pd runs and make sweep's table
 datasheet-figures: all
-	$(PYTHON) benches/datasheet.py --out doc
+	$(PYTHON) scripts/datasheet.py --out doc
 
 # leaf schematic pictures in doc/, made by make schematics and committed with xschem/export.sh
 # (xschem prints an SVG without X, ImageMagick's magick or convert renders the PNG)

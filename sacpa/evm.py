@@ -204,14 +204,15 @@ def detected(y, points):
 def budget(amplifier, response, noise, constellation, pav_dbm, seed=1):
     """EVM of each contributor alone and of all together at one mean available power.
 
-    compression: the model with its four cells equal; imbalance: the model's symbols with the
+    compression: the model with its cells (four or eight) equal; imbalance: the model's symbols with the
     cells' own weights less those with equal cells; band: the band's response alone; noise: the
     output noise on an undistorted output of the same power; all: the band's response, the
     model with its weights and the noise. Returns the mean output power in dBm and the EVMs in
     dB, with their power sum as "sum"."""
     points = symbols(constellation, seed=seed)
     x = shaped(points)
-    even = replace(amplifier, input_weights=(1, 1, 1, 1), output_weights=(1, 1, 1, 1))
+    equal = (1,) * len(amplifier.input_weights)
+    even = replace(amplifier, input_weights=equal, output_weights=equal)
 
     y_even = driven(even, x, pav_dbm)
     y_cells = driven(amplifier, x, pav_dbm)

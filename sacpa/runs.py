@@ -79,17 +79,18 @@ def passives(name="sacpa"):
     return "".join(f".include {ROOT / 'spice' / file}\n" for file in files if file != "sacpa_core.spice")
 
 
-def bench_top(name):
-    """The top level that a bench deck includes."""
-    found = re.findall(r"(?im)^\.include\s+\.\./spice/(\w+)\.spice\s*$", (ROOT / "benches" / f"{name}.sp").read_text())
+def bench_top(name, folder="benches"):
+    """The top level that a bench deck includes (a deck under benches/, or under scripts/ for
+    a make target's)."""
+    found = re.findall(r"(?im)^\.include\s+\.\./spice/(\w+)\.spice\s*$", (ROOT / folder / f"{name}.sp").read_text())
     if len(found) != 1:
-        raise MeasurementError(f"benches/{name}.sp includes {len(found)} top levels, not one")
+        raise MeasurementError(f"{folder}/{name}.sp includes {len(found)} top levels, not one")
     return found[0]
 
 
-def bench_circuit(name):
+def bench_circuit(name, folder="benches"):
     """A bench deck's circuit, without its title line, includes, control block and .end."""
-    text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    text = (ROOT / folder / f"{name}.sp").read_text().split("\n", 1)[1]
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
     return "\n".join(line for line in text.splitlines()
                      if not line.lower().startswith((".include", ".end", ".options"))) + "\n"
@@ -101,13 +102,13 @@ def bench_circuit(name):
 SOLVER = {"sacpa": "", "sacpa8": ".options klu\n"}
 
 
-def deck(bench, environment, parameters):
+def deck(bench, environment, parameters, folder="benches"):
     """A bench's circuit on the corner's header and netlist, with its top level, passives and
     solver, and the parameters that signoff sets for this run."""
-    top = bench_top(bench)
+    top = bench_top(bench, folder)
     return (f"* Sacpa {bench} at {environment['corner']}\n"
             f".include {environment['header']}\n.include {environment['netlist']}\n"
-            + passives(top) + top_level(top) + SOLVER[top] + bench_circuit(bench) + overrides(parameters))
+            + passives(top) + top_level(top) + SOLVER[top] + bench_circuit(bench, folder) + overrides(parameters))
 
 
 def overrides(names):

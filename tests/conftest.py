@@ -5,12 +5,13 @@ import numpy as np
 import pytest
 
 CASES = Path(__file__).parent / "cases"
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def bench_module(name):
-    """A bench script under benches/ loaded as a module, for its own arithmetic."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+def bench_module(name, folder="benches"):
+    """A script under benches/ (or scripts/, for a make target's) loaded as a module, for its
+    own arithmetic."""
+    spec = importlib.util.spec_from_file_location(f"{name}_{folder}", ROOT / folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -1,7 +1,9 @@
 """EVM of the pi/2 carriers: the floor, noise, the fit of gain and timing, a gain slope, the
 budget's contributors and the search for the highest output power."""
 
+import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,7 @@ import pytest
 
 from conftest import bench_module
 from sacpa import MeasurementError, evm
-from sacpa.model import Amplifier, Stage, linear_stage
+from sacpa.model import Amplifier, Stage, eight_way_from_fit, linear_stage
 
 CASES = Path(__file__).resolve().parent / "cases"
 FLAT = (np.array([55e9, 65e9]), np.array([0.0, 0.0]))
@@ -17,7 +19,7 @@ FLAT = (np.array([55e9, 65e9]), np.array([0.0, 0.0]))
 
 @pytest.fixture(scope="module")
 def bench():
-    return bench_module("evm")
+    return bench_module("evm", "scripts")
 
 
 def detected_evm(y, points, **fit):
@@ -150,6 +152,16 @@ def test_equal_cells_have_no_imbalance():
     assert rows["imbalance"] < -100
 
 
+def test_eight_cells_equal_and_unequal():
+    stage = Stage(complex(4.0), 1.0, 2.0, 1.0, (0.2,))
+    equal = Amplifier(linear_stage(), stage, complex(1.0), (1,) * 8, (1,) * 8)
+    _, rows = evm.budget(equal, flat, FLAT, "pi/2-QPSK", -8.0)
+    assert rows["imbalance"] < -100
+    unequal = Amplifier(linear_stage(), stage, complex(1.0), (1.5, 0.5, 1.2j, 0.8, 1, 1, 1, 1), (1,) * 8)
+    _, rows = evm.budget(unequal, flat, FLAT, "pi/2-QPSK", -8.0)
+    assert -60 < rows["imbalance"] < -20
+
+
 def test_compression_grows_with_drive():
     amplifier = compressing_amplifier()
     low = evm.budget(amplifier, flat, FLAT, "pi/2-16QAM", -20.0)[1]["compression"]
@@ -189,6 +201,23 @@ def test_inputs_from_good_files(bench, tmp_path):
     assert top == pytest.approx(8.0, abs=0.01)
     assert response(0.3e9) == pytest.approx(1)
     assert abs(amplifier.rfout(0.01)) > 0
+
+
+def test_eight_way_inputs_take_the_match_gain(bench, tmp_path):
+    # a match of half the four-way's gain to the driver bases lets 6.02 dB more in before the
+    # driver reaches the highest drive of the fit
+    fit = json.loads((CASES / "model_fit_good.json").read_text())
+    fit["eight_way"] = {"input_gain": [0.5, 0.0], "transimpedance_ratio": [1.0, 0.0],
+                        "input_weights": [[1.0, 0.0]] * 8, "output_weights": [[1.0, 0.0]] * 8}
+    (tmp_path / "model.json").write_text(json.dumps(fit))
+    (tmp_path / "sp.s2p").write_text((CASES / "amp.s2p").read_text())
+    four, top4, _ = bench.read_inputs(tmp_path, tmp_path)
+    eight, top8, _ = bench.read_inputs(tmp_path, tmp_path, eight_way_from_fit)
+    assert top8 - top4 == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert len(eight.input_weights) == 8
+    # with equal cells in both, twice the EMF gives the eight-way the four-way's output
+    even = replace(four, input_weights=(1,) * 4, output_weights=(1,) * 4)
+    assert abs(eight.rfout(0.02)) == pytest.approx(abs(even.rfout(0.01)), rel=1e-9)
 
 
 @pytest.mark.parametrize("broken, match", [

@@ -62,7 +62,7 @@ def test_unknown_setting_fails():
 
 def test_every_bench_deck_is_written_from_the_table():
     decks = [path for path in sorted(BENCHES.glob("*.sp")) if re.search(r"(?m)^\s*tran ", path.read_text())]
-    assert {path.stem for path in decks} == {"wake", "dc", "pd", "odd", "dc8", "pd8", "odd8"}
+    assert {path.stem for path in decks} == {"wake", "dc", "pd", "odd", "wake8", "dc8", "pd8", "odd8"}
     for path in decks:
         text = path.read_text()
         assert written(text) == text, f"{path.name} differs from its setting; run python -m sacpa.transient"

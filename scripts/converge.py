@@ -43,6 +43,11 @@ CASES = {
     "wake_ss_cold": ("wake", "ss_cold", [], 0, ["wake_ns", "wake_rise1_ns", "wake_rise2_ns", "wake_rise3_ns",
                                                 "wake_fall2_db", "wake_fall3_db"]),
     "model_ss_cold": ("model", "ss_cold", [], 0, ["pout_3db_dbm", "pout_1db_dbm", "gain_ss_db"]),
+    # the eight-way variant's large-signal rows, each at the one corner where CI runs it
+    "pout8_ss_hot": ("pout8", "ss_hot", [], 0, ["pout_dbm", "pae_pct", "pdc_mw", "hd2_dbc", "hd3_dbc"]),
+    "pout8_tt": ("pout8", "tt", [], 0, ["pout_dbm", "pae_pct", "pdc_mw"]),
+    "crest8_ff_cold": ("crest8", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 0,
+                       ["vce_peak_v", "vce_peak_wake_v", "vce_peak_burst_v", "vce_peak_rewake_v", "pout10_dbm"]),
 }
 
 # (card, step multiple) of the reruns of each run folder. The nominal run shows the halvings on
@@ -64,8 +69,12 @@ def plan(run):
 
 
 # the setting that each bench's study scales
-SCALED = {"pout4": "large_signal", "pout7": "large_signal", "model": "large_signal", "wake": "wake"}
+SCALED = {"pout4": "large_signal", "pout7": "large_signal", "model": "large_signal", "wake": "wake",
+          "pout8": "large_signal", "crest8": "large_signal"}
 POSTS = {"wake": "wake_post.py"}
+
+# the eight-way benches are run by the four-way scripts, which take the bench's name
+SCRIPTS = {"pout8": "pout4", "crest8": "pout7"}
 
 
 def scaled(name, factor):
@@ -126,8 +135,12 @@ def rerun(job):
                 os.environ["SIGNOFF_TEMP"] = temperature
             if seed:
                 os.environ["SIGNOFF_SEED"] = seed
+            # the script reads its bench's name from the command line, and a rerun's process
+            # holds converge's own
+            script = SCRIPTS.get(bench, bench)
+            sys.argv = [str(ROOT / "benches" / f"{script}.py")] + ([bench] if bench in SCRIPTS else [])
             with redirect_stdout(output):
-                load(bench).main()
+                load(script).main()
     except SystemExit as stop:
         if stop.code:
             return kept(target, output, {"error": str(stop.code)})

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Time-step study of one npn13G2 driven hard at 60 GHz (make npn-study).
 
-Runs benches/npn_drive.sp at ff_cold's HBT models and -20 C over a series of integration
+Runs scripts/npn_drive.sp at ff_cold's HBT models and -20 C over a series of integration
 settings, on the kit's card and on study copies with the epi charge at zero and at ten times
 the kit's, and prints one table row for each run: the averages over the tenth nanosecond, the
 CPU seconds and the points.
@@ -50,7 +50,7 @@ SERIES = [
 def deck(card, method, reltol, trtol, step, selft, folder, name):
     models = kit_models() / "cornerHBT.lib"
     library = f".lib {models} hbt_bcs" if card == "kit" else f".include {folder.parent / card / 'hbt_bcs.inc'}"
-    circuit = (ROOT / "benches" / "npn_drive.sp").read_text().split("\n", 1)[1]
+    circuit = (ROOT / "scripts" / "npn_drive.sp").read_text().split("\n", 1)[1]
     circuit = circuit.replace("npn13G2 Nx=10", f"npn13G2 Nx=10 selft={selft}")
     options = f".options method={method} reltol={reltol:g}" + (f" trtol={trtol:g}" if trtol else "")
     return (f"* npn13G2 study {name}\n{library}\n.temp -20\n{circuit.replace('.end', '')}{options}\n"

@@ -1,4 +1,4 @@
-* One npn13G2 driven hard at 60 GHz through a 650 ohm ballast (the time-step study of benches/npn_study.py)
+* One npn13G2 driven hard at 60 GHz through a 650 ohm ballast (the time-step study of scripts/npn_study.py)
 .param vs=0.5 f0=60e9 vbb=0.95 ballast=650
 
 XQ cq bq 0 0 npn13G2 Nx=10

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""EVM budget of the four-way macro at every corner: the model bench's fits, S21 across the
-band from the sp bench and the output noise of a .noise run. Writes doc/evm_tables.rst and
-doc/evm.png (make evm)."""
+"""EVM budget of the four-way macro and of the eight-way variant at every corner: the model
+bench's fits, S21 across the band from the sp and sp8 benches and the output noise of a
+.noise run of each top level. Writes doc/evm_tables.rst, doc/evm.png, doc/evm8_tables.rst and
+doc/evm8.png (make evm)."""
 
 import argparse
 import math
 import re
 import subprocess
 import sys
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +19,7 @@ from sacpa import MeasurementError
 from sacpa.evm import (
     CONSTELLATIONS, CONTRIBUTORS, F0, LIMITS_DB, band_response, highest_pout, peak_to_average_db, sweep,
 )
-from sacpa.model import amplifier_from_fit, available_dbm, compression, read_fit
+from sacpa.model import amplifier_from_fit, available_dbm, compression, eight_way_from_fit, read_fit
 from sacpa.runs import deck, ngspice, spiceinit
 from sacpa.stability import read_touchstone
 from sacpa.waves import read_wrdata
@@ -28,23 +31,39 @@ STEP_DB = 0.5
 BOLTZMANN = 1.380649e-23
 
 
+@dataclass(frozen=True)
+class Variant:
+    """A top level's sp bench, its noise deck under scripts/, its model from a corner's fit
+    and the names of its table and plot."""
+    name: str
+    sp: str
+    noise: str
+    model: Callable
+    tables: str
+    plot: str
+
+
+VARIANTS = (Variant("four-way macro", "sp", "noise", amplifier_from_fit, "evm_tables.rst", "evm.png"),
+            Variant("eight-way variant", "sp8", "noise8", eight_way_from_fit, "evm8_tables.rst", "evm8.png"))
+
+
 def run_benches(corners):
-    """The model and sp benches at each corner, side by side, one core each.
+    """The model, sp and sp8 benches at each corner, side by side, one core each.
 
     signoff sim exits non-zero away from tt, where the tt-only row model_agreement has no
     value, so each run is judged by its own files: read_inputs fails on a missing or garbled
     model.json or sp.s2p."""
-    runs = [subprocess.Popen(["signoff", "sim", "signoff/sacpa.toml", "model", "sp", "--corner", corner,
+    runs = [subprocess.Popen(["signoff", "sim", "signoff/sacpa.toml", "model", "sp", "sp8", "--corner", corner,
                               "--samples", "0", "--out", str(RUNS / corner), "-j", "1"])
             for corner in corners]
     for run in runs:
         run.wait()
 
 
-def noise_run(folder, corner):
-    """Output noise density at RFOUT (V^2/Hz, one-sided) from 56 to 64 GHz, on the model run's
-    corner header and netlist."""
-    target = RUNS / "noise" / corner
+def noise_run(folder, corner, name="noise"):
+    """Output noise density at RFOUT (V^2/Hz, one-sided) from 56 to 64 GHz of the deck
+    scripts/NAME.sp, on the model run's corner header and netlist."""
+    target = RUNS / name / corner
     target.mkdir(parents=True, exist_ok=True)
     spiceinit(target)
     environment = {"header": str((folder / "header.spice").resolve()),
@@ -52,8 +71,8 @@ def noise_run(folder, corner):
     # the corner's supplies after the bench's own defaults, as signoff writes its decks
     header = (folder / "header.spice").read_text()
     supplies = "".join(line + "\n" for line in header.splitlines() if line.startswith(".param "))
-    text = deck("noise", environment, ()) + supplies
-    control = (Path("benches/noise.sp").read_text().split(".control", 1)[1]).split(".endc", 1)[0]
+    text = deck(name, environment, (), "scripts") + supplies
+    control = (Path(f"scripts/{name}.sp").read_text().split(".control", 1)[1]).split(".endc", 1)[0]
     ngspice(target, "noise", text + ".control" + control + ".endc\n.end\n")
     record = read_wrdata(target / "noise.dat")
     if "onoise_spectrum" not in record:
@@ -67,7 +86,7 @@ def rppd_noise(folder):
     target.mkdir(parents=True, exist_ok=True)
     spiceinit(target)
     text = (f"* one rppd's noise\n.include {(folder / 'header.spice').resolve()}\n"
-            + Path("benches/rppd_noise.sp").read_text().split("\n", 1)[1])
+            + Path("scripts/rppd_noise.sp").read_text().split("\n", 1)[1])
     ngspice(target, "rppd", text)
     record = read_wrdata(target / "rppd.dat")
     found = re.search(r"(?m)^i\(vdc\) = (\S+)$", (target / "rppd.log").read_text())
@@ -82,12 +101,13 @@ def rppd_noise(folder):
     return resistance, density, thermal
 
 
-def read_inputs(model_folder, sp_folder):
-    """The fitted model, the highest available power that it was fitted to, and the band's
-    response of one corner from its run folders."""
+def read_inputs(model_folder, sp_folder, model=amplifier_from_fit):
+    """The fitted model (or the eight-way one built from the same fit), the highest available
+    power at which its driver sees no more than the highest drive that it was fitted to, and
+    the band's response of one corner from its run folders."""
     fit = read_fit(Path(model_folder) / "model.json")
-    top = float(available_dbm(max(fit["driver"]["x"])))
-    amplifier = amplifier_from_fit(fit)
+    amplifier = model(fit)
+    top = float(available_dbm(max(fit["driver"]["x"]) / abs(amplifier.input_gain)))
     network = read_touchstone(Path(sp_folder) / "sp.s2p")
     return amplifier, top, band_response(network.f, network.s[:, 1, 0])
 
@@ -99,11 +119,11 @@ def levels(top_dbm, constellation):
     return np.append(np.arange(LOWEST_DBM, top - 1e-9, STEP_DB), top)
 
 
-def corner_inputs(corner, spec):
-    """Fit, band response and noise of one corner from its run folders under spec."""
+def corner_inputs(corner, spec, variant=VARIANTS[0]):
+    """Fit, band response and noise of one corner of a variant from its run folders under spec."""
     model_folder = spec / "model" / corner
-    amplifier, top, response = read_inputs(model_folder, spec / "sp" / corner)
-    return amplifier, top, response, noise_run(model_folder, corner), model_folder
+    amplifier, top, response = read_inputs(model_folder, spec / variant.sp / corner, variant.model)
+    return amplifier, top, response, noise_run(model_folder, corner, variant.noise), model_folder
 
 
 def main():
@@ -120,45 +140,48 @@ def main():
         run_benches(CORNERS)
     named = arguments.run or f"make evm at commit {commit}"
 
-    inputs, failed = {}, []
-    for corner in CORNERS:
-        try:
-            inputs[corner] = corner_inputs(corner, Path(arguments.spec) if arguments.spec else RUNS / corner / "spec")
-        except (MeasurementError, OSError) as error:
-            failed.append(f"{corner}: {error}")
-    if failed:
-        raise SystemExit("evm: " + "; ".join(failed))
-    resistance, density, thermal = rppd_noise(inputs["tt"][4])
+    rppd = None
+    for variant in VARIANTS:
+        inputs, failed = {}, []
+        for corner in CORNERS:
+            try:
+                inputs[corner] = corner_inputs(corner, Path(arguments.spec) if arguments.spec else RUNS / corner / "spec",
+                                               variant)
+            except (MeasurementError, OSError) as error:
+                failed.append(f"{variant.name} at {corner}: {error}")
+        if failed:
+            raise SystemExit("evm: " + "; ".join(failed))
+        rppd = rppd or rppd_noise(inputs["tt"][4])
 
-    rows, best = {}, {}
-    for corner, (amplifier, top, response, noise, _) in inputs.items():
-        for constellation in CONSTELLATIONS:
-            table = sweep(amplifier, response, noise, constellation, levels(top, constellation))
-            rows[corner, constellation] = table
-            for scheme, limit in LIMITS_DB[constellation].items():
-                best[corner, scheme] = highest_pout(table, limit)
-        print(f"evm: {corner} done", file=sys.stderr)
+        rows, best = {}, {}
+        for corner, (amplifier, top, response, noise, _) in inputs.items():
+            for constellation in CONSTELLATIONS:
+                table = sweep(amplifier, response, noise, constellation, levels(top, constellation))
+                rows[corner, constellation] = table
+                for scheme, limit in LIMITS_DB[constellation].items():
+                    best[corner, scheme] = highest_pout(table, limit)
+            print(f"evm: {variant.name} at {corner} done", file=sys.stderr)
 
-    write_tables(out / "evm_tables.rst", inputs, rows, best, named, (resistance, density, thermal))
-    plot(out / "evm.png", inputs, rows, named)
-
-
-def source(named):
-    return (f"{named}: model bench fits and sp runs at each corner, every block extracted, "
-            f"and a .noise run of the whole amplifier")
+        write_tables(out / variant.tables, inputs, rows, best, named, rppd, variant)
+        plot(out / variant.plot, inputs, rows, named, variant)
 
 
-def write_tables(path, inputs, rows, best, named, rppd):
+def source(named, variant=VARIANTS[0]):
+    return (f"{named}: model bench fits and {variant.sp} runs at each corner, every block extracted, "
+            f"and a .noise run of the whole {variant.name}")
+
+
+def write_tables(path, inputs, rows, best, named, rppd, variant=VARIANTS[0]):
     resistance, density, thermal = rppd
-    lines = [f".. Generated by benches/evm.py from {source(named)}; do not edit.", ""]
+    lines = [f".. Generated by scripts/evm.py from {source(named, variant)}; do not edit.", ""]
 
     lines += ["The kit's rppd in ngspice's .noise: one 2 x 4 um resistor of "
               f"{resistance:.1f} ohm gives {density * 1e9:.4f} nV/sqrt(Hz) at 60 GHz, "
               f"against {thermal * 1e9:.4f} from 4 k T R at 27 C.", ""]
 
     # budget at the 3 dB point less 6 dB, pi/2-16QAM
-    lines += [".. list-table:: EVM contributors of pi/2-16QAM at 6 dB below the CW input of 3 dB "
-              "compression (model, every corner; dB)", "   :header-rows: 1", "",
+    lines += [f".. list-table:: EVM contributors of pi/2-16QAM at 6 dB below the CW input of 3 dB "
+              f"compression, {variant.name} (model, every corner; dB)", "   :header-rows: 1", "",
               "   * - corner", "     - mean Pout (dBm)"]
     lines += [f"     - {name}" for name in CONTRIBUTORS] + ["     - power sum", "     - all on"]
     for corner, (amplifier, _, response, noise, _) in inputs.items():
@@ -170,8 +193,8 @@ def write_tables(path, inputs, rows, best, named, rppd):
     lines.append("")
 
     # highest output power for each scheme
-    lines += [".. list-table:: Highest mean output power (dBm) at which the EVM of everything together "
-              "meets the scheme's limit (model)", "   :header-rows: 1", "",
+    lines += [f".. list-table:: Highest mean output power (dBm) at which the EVM of everything together "
+              f"meets the scheme's limit, {variant.name} (model)", "   :header-rows: 1", "",
               "   * - scheme", "     - constellation", "     - limit (dB)"]
     lines += [f"     - {corner}" for corner in inputs]
     for constellation, schemes in LIMITS_DB.items():
@@ -186,7 +209,7 @@ def write_tables(path, inputs, rows, best, named, rppd):
     path.write_text("\n".join(lines) + "\n")
 
 
-def plot(path, inputs, rows, named):
+def plot(path, inputs, rows, named, variant=VARIANTS[0]):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -205,7 +228,7 @@ def plot(path, inputs, rows, named):
         axes.grid(True, alpha=0.3)
     panels[0].set_ylabel("EVM (dB)")
     panels[0].legend(fontsize=7)
-    figure.suptitle(f"EVM with every contributor on, against output power (model, {named}); "
+    figure.suptitle(f"EVM of the {variant.name} with every contributor on, against output power (model, {named}); "
                     "dashed: each scheme's limit", fontsize=7)
     figure.tight_layout()
     figure.savefig(path)

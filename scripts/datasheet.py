@@ -34,8 +34,8 @@ QUOTED_DBM = 4.0
 ROOT = Path("build/datasheet")
 COMPRESSION = Path("doc/compression.csv")
 PARALLEL = 4
-SETUP = "extracted core, driver, mirror and enable as schematic"
-GENERATOR = "benches/datasheet.py (make datasheet-figures)"
+SETUP = "every block extracted"
+GENERATOR = "scripts/datasheet.py (make datasheet-figures)"
 
 F0 = 60e9
 SETTLED_PERIODS = 20
