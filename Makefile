@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES := model wake pout7 pout4 passives sp sp_pd odd dc cellgain pd
 BENCHES8 := crest8 pout8 sp8 sp_pd8 impedance8 odd8 dc8 pd8 passives8
 
-.PHONY: all venv netlists layout layout-png test typical typical8 sweep sweep8 signoff clean datasheet-figures schematics block-diagram sweep-model converge npn-study enable-timing evm
+.PHONY: all venv netlists layout layout-png test typical typical8 sweep sweep8 signoff clean datasheet-figures schematics block-diagram sweep-model converge converge8 npn-study enable-timing evm
 
 all: netlists venv layout
 
@@ -88,6 +88,11 @@ CASES ?=
 
 converge: all
 	$(PYTHON) scripts/converge.py $(CASES)
+
+# the eight-way cases alone, on the signoff sim runs of the last make sweep8 (build/converge8)
+converge8: all
+	$(PYTHON) scripts/converge.py --out build/converge8 --runs-from build/sweep8 \
+		pout8_ss_hot pout8_kpp pout8_tt crest8_ff_cold crest8_kpp
 
 # EVM budget at every corner from the model and sp benches and a .noise run of the whole
 # amplifier (doc/evm_tables.rst and doc/evm.png)

@@ -31,6 +31,8 @@ from sacpa import MeasurementError  # noqa: E402
 from sacpa import transient  # noqa: E402
 from sacpa.card import on_card, zero_epi_card  # noqa: E402
 
+CREST8 = ["vce_peak_v", "vce_peak_wake_v", "vce_peak_burst_v", "vce_peak_rewake_v", "pout10_dbm"]
+
 # case: bench, corner, conditions and mismatch samples for signoff sim, and the figures kept.
 # signoff sim runs every row of the bench at that corner, so the k_pp crossings and the mismatch
 # samples come with the nominal run.
@@ -43,11 +45,14 @@ CASES = {
     "wake_ss_cold": ("wake", "ss_cold", [], 0, ["wake_ns", "wake_rise1_ns", "wake_rise2_ns", "wake_rise3_ns",
                                                 "wake_fall2_db", "wake_fall3_db"]),
     "model_ss_cold": ("model", "ss_cold", [], 0, ["pout_3db_dbm", "pout_1db_dbm", "gain_ss_db"]),
-    # the eight-way variant's large-signal rows, each at the one corner where CI runs it
-    "pout8_ss_hot": ("pout8", "ss_hot", [], 0, ["pout_dbm", "pae_pct", "pdc_mw", "hd2_dbc", "hd3_dbc"]),
+    # The eight-way variant's large-signal rows where CI runs them, with the mismatch seeds and
+    # k_pp crossings of make sweep8. These cases are make sweep8's calls of the same names, so
+    # --runs-from build/sweep8 takes its run folders in place of running them again.
+    "pout8_ss_hot": ("pout8", "ss_hot", [], 8, ["pout_dbm", "pae_pct", "pdc_mw", "hd2_dbc", "hd3_dbc"]),
+    "pout8_kpp": ("pout8", "ss_hot", ["kpp=0.4,0.7"], 0, ["pout_dbm", "pae_pct", "pdc_mw"]),
     "pout8_tt": ("pout8", "tt", [], 0, ["pout_dbm", "pae_pct", "pdc_mw"]),
-    "crest8_ff_cold": ("crest8", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 0,
-                       ["vce_peak_v", "vce_peak_wake_v", "vce_peak_burst_v", "vce_peak_rewake_v", "pout10_dbm"]),
+    "crest8_ff_cold": ("crest8", "ff_cold", ["vdd=0.945", "vdd12=1.32"], 8, CREST8),
+    "crest8_kpp": ("crest8", "ff_cold", ["vdd=0.945", "vdd12=1.32", "kpp=0.4,0.7"], 0, CREST8),
 }
 
 # (card, step multiple) of the reruns of each run folder. The nominal run shows the halvings on
@@ -175,7 +180,7 @@ def run_figures(folder):
 def signoff_runs(case, out, jobs, again=True):
     """The run folders of signoff sim for a case. signoff sim exits non-zero when a row of the
     bench has no figure at this corner (model_agreement is a tt row), so each folder's own log
-    is what counts."""
+    is what counts. again=False takes the folders already under `out` where there are any."""
     bench, corner, conditions, samples, _ = CASES[case]
     command = ["signoff", "sim", "signoff/sacpa.toml", bench, "--corner", corner, "--samples", str(samples),
                "--out", str(out), "-j", str(jobs)]
@@ -197,6 +202,8 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--keep-signoff", action="store_true",
                         help="take the signoff sim runs of an earlier converge where there are any")
+    parser.add_argument("--runs-from", help="take each case's signoff sim runs from this folder's call of the "
+                                            "same name (build/sweep8 for the eight-way cases)")
     args = parser.parse_args()
     out = (ROOT / args.out).resolve()
     card = out / "card"
@@ -207,7 +214,11 @@ def main():
         if case not in CASES:
             sys.exit(f"converge: no case {case}")
         bench, corner, _, _, names = CASES[case]
-        for folder in signoff_runs(case, out / "signoff" / case, args.jobs, not args.keep_signoff):
+        where_from = Path(args.runs_from).resolve() / case if args.runs_from else out / "signoff" / case
+        if args.runs_from and not (where_from / "spec" / bench).is_dir():
+            sys.exit(f"converge: no {bench} runs under {where_from}")
+        keep = args.keep_signoff or bool(args.runs_from)
+        for folder in signoff_runs(case, where_from, args.jobs, not keep):
             figures = run_figures(folder)
             rows.append(table_row(case, folder.name, "kit", 1, names, figures))
             for label, factor in plan(folder.name):

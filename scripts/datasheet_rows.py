@@ -32,7 +32,7 @@ def source(row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model"
-    if bench == "passives":
+    if bench in ("passives", "passives8"):
         return "lumped passives"
     return "extracted blocks"
 
