@@ -210,14 +210,13 @@ def table_rows(misses):
                 continue
             value = min(values, key=row.margin)
             mark = ""
-            if not row.met(value):
-                if corner in row.judged and "stretch" not in row.about:
-                    mark = " (missed)"
-                    misses.append(f"{row.about} at {corner}: {value:.4g} against {row.target()}")
-                elif corner in row.judged:
-                    mark = " (not met)"
-            elif corner not in row.judged:
-                mark = " (recorded)"
+            if corner not in row.judged:
+                mark = " (not judged)"
+            elif not row.met(value) and "stretch" in row.about:
+                mark = " (not met)"
+            elif not row.met(value):
+                mark = " (missed)"
+                misses.append(f"{row.about} at {corner}: {value:.4g} against {row.target()}")
             cells.append(f"{value:.4g}{mark}")
         lines += [f"   * - {row.about}", f"     - {row.target()}", f"     - {source(row)}"]
         lines += [f"     - {cell}" for cell in cells]
@@ -260,7 +259,7 @@ def run_tables(misses):
         misses += missed
         lines += list_table(caption, ["run", "output (dBm)", "PAE (%)", "DC power (mW)"],
                             [formatted(row) for row in table])
-    names = ("vce_peak_v", "vce_peak_wake_v", "vce_peak_rewake_v", "vce_peak_burst_v", "pout7_dbm")
+    names = ("vce_peak_v", "vce_peak_wake_v", "vce_peak_rewake_v", "vce_peak_burst_v", "pout10_dbm")
     for caption, job in (("Peak Vce at 10 dBm available, ff_cold, 0.945 V, VDD12 1.32 V, nominal and eight mismatch "
                           "seeds", "crest8_ff_cold"),
                          ("Peak Vce at 10 dBm available, ff_cold, 0.945 V, VDD12 1.32 V, primaries coupled at 0.4 "
