@@ -169,8 +169,8 @@ def rows():
             unit="ohm"),
         Row("Odd modes: kick left at 1.5 ns over its peak", "short", "odd8", "odd_kick_ratio", high=0.1),
         Row("Wake-up to within 1 dB, VDD12 1.08 and 1.32 V", "wake8", "wake8", "wake_ns", high=20, unit="ns"),
-        Row("Power-down current, both supplies, VDD12 1.32 V", "short", "pd8", "ipd_ua", high=20, unit="uA",
-            judged=("ff_hot",)),
+        # the table names ff_hot, and the own row pd_current8 holds every corner
+        Row("Power-down current, both supplies, VDD12 1.32 V", "short", "pd8", "ipd_ua", high=20, unit="uA"),
         Row("S11 at 60 GHz (stretch)", "short", "sp8", "s11_db", high=-10, unit="dB"),
         Row("Spread of the eight cells' DC currents (own row)", "short", "dc8", "i_cell_spread_pct", high=10,
             unit="%"),
@@ -343,7 +343,7 @@ def plot_compression(data, points):
         axes.set_xlabel("available input (dBm)", fontsize=8)
         axes.grid(True, alpha=0.3)
         axes.tick_params(labelsize=7)
-    left.legend(fontsize=6, loc="upper left")
+    left.legend(fontsize=6, loc="lower right")
     figure_.suptitle("Sacpa eight-way at 60 GHz, tt, pout8 bench (make sweep8), every block extracted", fontsize=8)
     figure_.tight_layout()
     figure_.savefig("doc/compression8.png")
