@@ -71,7 +71,7 @@ sweep: all
 
 # the eight-way variant's figures that CI does not run, at every corner, with mismatch, k_pp,
 # wake-up and its compression sweep at tt (doc/eightway_rows.rst, doc/eightway_runs.rst,
-# doc/compression8.csv and .png); about 7 CPU hours, an hour on 8 cores
+# doc/compression8.csv and .png); 399 CPU minutes at de16b20, 1 h 24 min on 8 cores with other runs beside it
 sweep8: all
 	$(PYTHON) scripts/sweep8.py
 

@@ -227,9 +227,9 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        the short benches at every corner and the model's 3 dB point; the rest are make targets
        with recorded results. One eight-way run is timed before the list is fixed.
      - the eight-way rows of ``signoff/sacpa.toml``; README "Run times"
-     - closed for the variant's CI part: one ``pout8`` run was timed first (608 CPU s, 188 with
-       KLU), and CI took 265.8 CPU minutes against 256.7 before it. The recorded corners are
-       not made yet (``signoff/pending``)
+     - closed: one ``pout8`` run was timed first (608 CPU s, 188 with KLU), and CI took 265.8
+       CPU minutes against 256.7 before it. ``make sweep8`` recorded the rest of the table
+       (``doc/eightway.rst``, 399 CPU minutes at commit de16b20), every figure met
    * - E5
      - With bank B off, secondaries joined in series leave bank A's collectors far off their
        load (4.6 to 13.5 dB of combiner loss), while a parallel joint costs 0.86 to 1.04 dB and
@@ -370,8 +370,8 @@ the others from the first-cut runs on the schematic netlists, and for the combin
        README
      - closed: 265.8 CPU minutes at 26688b9 against 256.7 at 1b39c4a on machine C, 1.035 times.
        The eight-way benches' folders took 1,008 s of that run, and the ``model`` bench's
-       eight-way part one small-signal run a corner. The model's agreement with an eight-way
-       transistor run is not made yet and stands in ``signoff/pending``
+       eight-way part one small-signal run a corner. At 7 dBm available at tt the model lies
+       0.03 dB above an eight-way transistor run (``make sweep8``, ``doc/eightway.rst``)
    * - V3
      - Transforming twice as far gives an ITR of 9.2 to 9.5, outside the specification's 4 to 5,
        and keeping the four-way windings gives an ITR of 3.90 and r_cell of 44.6 ohm.

@@ -1,11 +1,12 @@
 EVM budget
 ==========
 
-We estimate the error vector magnitude of the four-way macro for the single-carrier
-constellations of IEEE Std 802.11ad-2012 ("Amendment 3: Enhancements for Very High Throughput
-in the 60 GHz Band", Clause 21, the DMG SC mode): pi/2-BPSK, pi/2-QPSK and pi/2-16QAM at
-1.76 Gsymbol/s, shaped by a root-raised-cosine filter of roll-off 0.25. ``sacpa/evm.py``
-computes it and ``make evm`` writes the tables below and ``doc/evm.png``.
+We estimate the error vector magnitude of the four-way macro and of the eight-way variant
+for the single-carrier constellations of IEEE Std 802.11ad-2012 ("Amendment 3: Enhancements
+for Very High Throughput in the 60 GHz Band", Clause 21, the DMG SC mode): pi/2-BPSK,
+pi/2-QPSK and pi/2-16QAM at 1.76 Gsymbol/s, shaped by a root-raised-cosine filter of roll-off
+0.25. ``sacpa/evm.py``
+computes it and ``make evm`` writes the tables below, ``doc/evm.png`` and ``doc/evm8.png``.
 
 How it is computed
 ------------------
@@ -37,7 +38,7 @@ The contributors are run one at a time against the ideal symbols, so each stands
      - the ``sp`` bench at each corner
    * - noise
      - the output noise on an undistorted output of the same mean power
-     - a ``.noise`` run of the whole amplifier (``benches/noise.sp``)
+     - a ``.noise`` run of the whole amplifier (``scripts/noise.sp``)
    * - all on
      - the band's response, the model with its weights and the noise, together
      -
@@ -51,7 +52,7 @@ The noise run drives the amplifier from a 50 ohm source and leaves out the load'
 which belongs to whatever follows. The source resistor makes noise at the corner's
 temperature. The run is small-signal at the bias point, so it does not follow the noise
 under drive. The resistors' noise is in it: ngspice evaluates the kit's rppd through its
-compiled model, and one resistor alone (``benches/rppd_noise.sp``) gives the 4 k T R of its
+compiled model, and one resistor alone (``scripts/rppd_noise.sp``) gives the 4 k T R of its
 own resistance to within 1 %, as the first line of the tables says. ``make evm`` fails if it
 falls below half of that.
 
@@ -70,10 +71,12 @@ are used.
 Results
 -------
 
-The tables and the plot come from ``make evm``. Its runs were made at commit 40afc2d, whose
-benches are those of 4d21d94, and the budget was then computed at 4d21d94 from those runs
-(``benches/evm.py --no-run``), which is the commit that the tables name. The model figures of
-these runs equal those of the CI run of commit 5b12f83 at every corner.
+The tables and the plot come from ``make evm``. Its runs were made in a fresh clone of commit
+de16b20, on today's circuits, and the budget was then computed at fb29518 from those runs
+(``scripts/evm.py --no-run``, after the eight-way noise run had been given the sparse solver),
+which is what the tables name. Every four-way figure equals that of the earlier ``make evm``
+at commit 4d21d94, and the model figures of these runs equal those of the CI run of commit
+b75294d at every corner.
 
 Compression sets the EVM wherever it matters. At 6 dB below the 3 dB compression input,
 pi/2-16QAM sees -27 dB from compression at every corner, -38 to -39 dB from the band's
@@ -93,3 +96,28 @@ is met up to a mean output of 8.17 dBm at ss_hot, 9.96 dBm at tt and 11.48 dBm a
 
    EVM with every contributor on against the mean output power at tt and at the corners of
    least and most small-signal gain (``make evm``, behavioural model).
+
+Eight-way variant
+-----------------
+
+The eight-way budget is computed the same way. Its model is each corner's fit with the
+eight-way match's gain, combining and eight cell weights (``eight_way_from_fit``), its band
+response is S21 of the ``sp8`` bench, and its noise is a ``.noise`` run of the eight-way top
+level (``scripts/noise8.sp``). ngspice 45 runs no ``.noise`` analysis with KLU, which the
+eight-way decks take, so that run uses the sparse solver. The sweep stops where the driver
+sees the highest drive of the fit, which the eight-way match puts about 3.5 dB higher in
+available input than the four-way's.
+
+Every cell sees the four-way's drive and load, so the EVM follows the four-way budget 3 dB
+higher in output power. At 6 dB below the 3 dB compression input, pi/2-16QAM sees -27 dB
+from compression at every corner, -38 to -40 dB from the band and -70 to -73 dB from noise,
+about 3 dB further down than in the four-way macro, because the output is 3 dB higher and
+its noise power within 0.2 dB of the four-way's. MCS 12 is met up to a mean output of 11.18 dBm at ss_hot,
+12.97 dBm at tt and 14.49 dBm at ff_cold, 3.0 dB above the four-way figures at each corner.
+
+.. include:: evm8_tables.rst
+
+.. figure:: evm8.png
+
+   EVM of the eight-way variant with every contributor on against the mean output power at tt
+   and at the corners of least and most small-signal gain (``make evm``, behavioural model).

@@ -498,10 +498,10 @@ refined, and kept moving down to 0.00625 ps: at ff_cold the ``pout7`` output wen
 83.1 mW. Each halving moved them about as far as the last, where a second-order method would
 move them a quarter as far.
 
-One npn13G2 shows it alone. ``benches/npn_drive.sp`` is an Nx = 10 device on a 1 nH feed into
+One npn13G2 shows it alone. ``scripts/npn_drive.sp`` is an Nx = 10 device on a 1 nH feed into
 20 ohm, its base fed through a 650 ohm ballast from 0.95 V and driven through 2 pF from a 0.5 V,
 60 GHz source of 5 ohm, at ff_cold's HBT models and -20 C. ``make npn-study`` runs it for 10 ns
-over a series of settings (``benches/npn_study.py``) and averages over the tenth nanosecond.
+over a series of settings (``scripts/npn_study.py``) and averages over the tenth nanosecond.
 The base current is read twice, as the current through a 0 V source in the base lead and as the
 device's own report (``@q[ib]``, the sum of its intrinsic junction currents). Some of its rows,
 gear with the step ceiling given (with reltol 1e-7 the truncation-error tolerance is kept where

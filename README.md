@@ -122,7 +122,7 @@ crossings of the specification's ranges.
 
 `make converge` runs each binding row at its worst corner the way sign-off runs it, and then
 reruns every one of those run folders at twice and half the step, on the kit's card and on the
-study copy of it with the epi charge (qco) at zero (`benches/converge.py`, results in
+study copy of it with the epi charge (qco) at zero (`scripts/converge.py`, results in
 `build/converge/converge.csv`). The study copy shows what the model gives without ngspice's
 epi-charge fault: there every figure converges at the sign-off step, and its figure at that step
 is the converged figure. The kit's card at the same step is what CI reads. The table is from
@@ -190,6 +190,19 @@ stays under the burst, whose converged crest is 19 mV under 1.6 V.
 The mismatch samples ran once on the study copy at the bench's step, and the k_pp crossings
 at that step and at half of it (second table).
 
+The eight-way cases (`pout8` at ss_hot and tt, `crest8` at ff_cold, with the eight seeds and
+the k_pp crossings of `make sweep8`) reran the `make sweep8` run folders of commit de16b20 in
+the same way (`scripts/converge.py --runs-from build/sweep8`, 279 CPU minutes). Every
+converged figure is met and moves by no more than 0.01 dB, 0.01 points or 1 mV at the last
+halving. The full table is in `doc/eightway.rst`.
+
+| Row, runs | Limit | CI (kit's card) | Converged | CI minus converged |
+|---|---|---|---|---|
+| pout8, ss_hot; 8 seeds; k_pp 0.4 and 0.7 (dBm) | at least 13 | 13.25; 13.15 to 13.21; 13.12 and 13.11 | 13.30; 13.19 to 13.25; 13.18 and 13.12 | -0.05; -0.03 to -0.06; -0.06 and -0.01 |
+| pae8, ss_hot; 8 seeds; k_pp 0.4 and 0.7 (%) | at least 8 | 9.10; 8.59 to 9.06; 8.57 and 8.87 | 8.92; 8.41 to 8.88; 8.53 and 8.50 | +0.19; +0.13 to +0.25; +0.04 and +0.38 |
+| pdc8, tt (mW) | at most 240 | 176.1 | 183.8 | -7.7 |
+| vce_peak8, ff_cold; 8 seeds; k_pp 0.4 and 0.7 (V) | below 1.6 | 1.498; 1.504 to 1.515; 1.522 and 1.568 | 1.505; 1.506 to 1.526; 1.527 and 1.577 | -0.007; -0.002 to -0.011; -0.005 and -0.009 |
+
 ## Large-signal runs of the npn13G2
 
 Until commit 31d8587 the large-signal figures moved when the time step was refined, and kept
@@ -246,13 +259,15 @@ their tt current, has the lowest point, and its converged figure is in the secti
 | ff_hot | 12.95 |
 
 The transistor sweeps of `make sweep` and `make sweep CORNER=ss_cold` (`pout4` in 1 dB steps
-from -20 to 8 dBm available, every block extracted) were made on the circuits of commit 3f03a94
-at the transient setting of before, and were not run again: they gave 12.13 dBm at tt and 10.39
-dBm at ss_cold at 3 dB compression, with that setting's offsets (at ss_hot the old setting read
-0.04 dB under the converged output of the same circuit, `doc/failures.rst`). They are in
-`doc/compression.csv` and `doc/compression_ss_cold.csv` with their curves. At ss_cold with the
-primaries coupled at 0.4, the low end of their estimate, `pout4` of this revision gives
-9.68 dBm at 3 dB compression, which is listed in `signoff/pending` (`doc/crossings.rst`).
+from -20 to 8 dBm available, every block extracted, kit's card at the sign-off setting) were
+made on today's circuits, at tt on commit b75294d and at ss_cold in a fresh clone of de16b20,
+whose circuits are the same. They give 11.93 dBm at tt and 10.27 dBm at ss_cold at 3 dB
+compression (1 dB points 9.68 and 6.64 dBm), with 14.23 and 11.23 dB of small-signal gain, and
+their 4 dBm points equal the CI run's `pout4` figures (12.49 and 10.88 dBm). The model gives
+11.93 and 10.15 dBm. They are in `doc/compression.csv` and `doc/compression_ss_cold.csv` with
+their curves. At ss_cold with the primaries coupled at 0.4, the low end of their estimate,
+`pout4` gives 9.68 dBm at 3 dB compression, which is listed in `signoff/pending`
+(`doc/crossings.rst`).
 
 ![Output power against available input at tt, every block extracted, from make sweep](doc/compression.png)
 
@@ -264,8 +279,9 @@ input match and splitter drive it at eight levels from -20 to 7 dBm available, w
 splitter's other three windings carry copies of its base current and the combiner's other
 three primaries copies of its collector current. At tt the bench also runs the whole
 amplifier at 4 dBm available and compares the two. `doc/model.csv` and its plots are from the
-`model` bench runs of the CI run of commit b8c4dfd (`benches/sweep_model.py --no-run` on
-those run folders).
+`model` runs of `make evm` in a fresh clone of commit de16b20 (`scripts/sweep_model.py
+--no-run` on those run folders), whose printed figures equal those of the CI run of b75294d at
+every corner, with the tt transistor sweep above laid over the compression curves.
 
 ## Eight-way variant
 
@@ -337,10 +353,21 @@ drives bank A alone with bank B's collectors at 80 or 120 fF: bank A's worst cel
 or 20.5 ohm and the combiner loses 2.03 or 2.21 dB (`signoff sim` at tt after commit 26688b9,
 lumped model). The smallest margins are the model's 3 dB point at ss_cold
 and ss_hot (13.16 and 13.17 dBm), which is the four-way's plus 3.01 dB, the output at ss_hot
-(13.25 dBm) and the drivers' source impedance at the slow corners (4.69 %). The other corners of
-the large-signal rows, the wake-up, mismatch, the k_pp crossings, the model against an eight-way
-transistor run and the compression sweep are not run yet and stand in `signoff/pending` under
-keys of their own.
+(13.25 dBm) and the drivers' source impedance at the slow corners (4.69 %).
+
+`make sweep8` runs the rest of the variant's table outside CI and records it in
+`doc/eightway.rst` (at commit de16b20, 399 CPU minutes on machine C): every eight-way bench at
+every corner, the output, PAE and crest with the four-way's eight mismatch seeds and at k_pp 0.4
+and 0.7 where they bind, the wake-up at every corner and both VDD12 limits (`benches/wake8.sp`,
+7 dBm available), the model against a transistor run at 7 dBm available at tt, and the
+transistor compression sweep at tt from -17 to 11 dBm available. Every figure is met, and at the
+corners that CI runs each equals CI's. The smallest margins on the kit's card are the output at
+ss_hot with the primaries coupled at 0.7 (13.11 dBm) and with mismatch (13.15 dBm), the PAE at
+k_pp 0.4 (8.57 %) and the crest at k_pp 0.7 (1.568 V). The wake-up is 10.38 ns at most (ss_cold,
+1.08 V), the model lies 0.03 dB above the transistors at tt, and the transistors' 3 dB point at
+tt is 14.94 dBm, as the model's. Their converged figures are in "Converged figures" above.
+
+![Eight-way output, gain and PAE against available input at tt, every block extracted, from make sweep8](doc/compression8.png)
 
 ## Planted faults
 
@@ -481,16 +508,18 @@ are recorded here and in the datasheet:
 
 | Target | Makes | Runs |
 |---|---|---|
-| `make converge` | `build/converge/converge.csv` | every binding row at its worst corner as sign-off runs it, then again at half and twice the step on the kit's card and the study copy (about 8 CPU hours) |
+| `make converge` | `build/converge/converge.csv` | every binding row at its worst corner as sign-off runs it, then again at half and twice the step on the kit's card and the study copy (about 8 CPU hours for the four-way cases); its eight-way cases are `pout8` at ss_hot (with the eight seeds and k_pp 0.4 and 0.7) and tt and `crest8` at ff_cold (with the seeds and crossings) |
+| `make converge8` | `build/converge8/converge.csv` | the eight-way cases alone, rerunning the run folders of the last `make sweep8` in place of their own `signoff sim` runs |
 | `make npn-study` | `build/npn_study/npn_study.csv` | one npn13G2 at 60 GHz over 56 integration settings (about 10 CPU minutes) |
 | `make enable-timing` | `build/enable_timing/enable_timing.csv` | EN pulses of 3 ns down to 0.1 ns at ss_cold and ss_hot, both VDD12 limits (about 40 CPU minutes) |
 | `make sweep`, `make sweep CORNER=ss_cold` | `doc/compression.csv`, `doc/compression_ss_cold.csv` and their plots | `pout4` in 1 dB steps from -20 to 8 dBm available; fails when the output at 3 dB compression is below 10 dBm |
+| `make sweep8` | `doc/eightway_rows.rst`, `doc/eightway_runs.rst`, `doc/compression8.csv` and `.png` | the eight-way figures that CI does not run (`doc/eightway.rst`) |
 | `make sweep-model` | `doc/model.csv`, `doc/model_compression.png`, `doc/model_acpr.png` | the `model` bench at the five corners side by side |
-| `make evm` | `doc/evm_tables.rst`, `doc/evm.png` | the `model` and `sp` benches at the five corners side by side, a `.noise` run of the whole amplifier at each, and the EVM budget of `sacpa/evm.py` (about 25 minutes on 8 cores) |
+| `make evm` | `doc/evm_tables.rst`, `doc/evm.png`, `doc/evm8_tables.rst`, `doc/evm8.png` | the `model`, `sp` and `sp8` benches at the five corners side by side, a `.noise` run of each top level at each, and the EVM budget of `sacpa/evm.py` for both variants |
 | `make datasheet-figures` | `doc/sparams.png`, `doc/stability.png`, `doc/wake.png`, `doc/pout_pae.png`, `doc/datasheet_figures.csv` | `sp` and `sp_pd` at five corners, `wake` at tt and ss_cold, `pout4` sweeps at ss_hot and ff_cold, `dc` at tt, `pd` at ff_hot |
 | `make schematics` | `doc/schematic_*.png` | xschem in batch, then ImageMagick's SVG renderer with the DejaVu Sans font |
 | `make block-diagram` | `doc/block_diagram.png` | matplotlib only |
-| `benches/datasheet_rows.py VALUES` | `doc/datasheet_rows.rst` | none: it reads `spec/values.csv` of a `signoff run` |
+| `scripts/datasheet_rows.py VALUES` | `doc/datasheet_rows.rst` | none: it reads `spec/values.csv` of a `signoff run` |
 
 ## Run times
 
@@ -595,7 +624,8 @@ row that it printed was met.
 | `xschem/` | leaf schematics: `sacpa_cell`, `sacpa_drv`, `sacpa_bias`, `sacpa_en` |
 | `spice/` | hand-written levels above: core, passives, top |
 | `mag/` | one Magic script for each drawn block, their shared procedures, the PCell helper and the picture script |
-| `benches/` | ngspice decks and their Python posts |
+| `benches/` | the decks, posts and scripts that signoff runs (`wake8` only under `make sweep8`) |
+| `scripts/` | the scripts of the make targets in "Using it" and the decks that only they run (`.noise` runs, the npn13G2 step study), and `sweep8.toml`, the configuration of `make sweep8` |
 | `sacpa/` | Python measurements (output power, PAE, harmonics, K and Delta, settling, wake-up, DC currents, the eight-way impedances against the four-way's), the behavioural model with ACPR and its eight-way form, and the EVM budget |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | sign-off configurations, the locked limits copies, the pending list |
