@@ -229,8 +229,8 @@ def plot(path, inputs, rows, named, variant=VARIANTS[0]):
         axes.grid(True, alpha=0.3)
     panels[0].set_ylabel("EVM (dB)")
     panels[0].legend(fontsize=7)
-    figure.suptitle(f"EVM of the {variant.name} with every contributor on, against output power (model, {named}); "
-                    "dashed: each scheme's limit", fontsize=7)
+    figure.suptitle(f"EVM of the {variant.name} with every contributor on, against output power; dashed: each "
+                    f"scheme's limit\nbehavioural model, {named}", fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
 
