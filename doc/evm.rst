@@ -72,9 +72,9 @@ Results
 -------
 
 The tables and the plot come from ``make evm``. Its runs were made in a fresh clone of commit
-de16b20, on today's circuits, and the budget was then computed at fb29518 from those runs
-(``scripts/evm.py --no-run``, after the eight-way noise run had been given the sparse solver),
-which is what the tables name. Every four-way figure equals that of the earlier ``make evm``
+de16b20, on today's circuits, and the budget was then computed at 35d7e8f from those runs
+(``scripts/evm.py --no-run``, after the eight-way noise run had been given the sparse solver
+and the plots' titles a second line), which is what the tables name. Every four-way figure equals that of the earlier ``make evm``
 at commit 4d21d94, and the model figures of these runs equal those of the CI run of commit
 b75294d at every corner.
 
