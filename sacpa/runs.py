@@ -102,13 +102,15 @@ def bench_circuit(name, folder="benches"):
 SOLVER = {"sacpa": "", "sacpa8": ".options klu\n"}
 
 
-def deck(bench, environment, parameters, folder="benches"):
+def deck(bench, environment, parameters, folder="benches", solver=None):
     """A bench's circuit on the corner's header and netlist, with its top level, passives and
-    solver, and the parameters that signoff sets for this run."""
+    solver (the top level's own unless `solver` gives the line), and the parameters that
+    signoff sets for this run."""
     top = bench_top(bench, folder)
+    solver = SOLVER[top] if solver is None else solver
     return (f"* Sacpa {bench} at {environment['corner']}\n"
             f".include {environment['header']}\n.include {environment['netlist']}\n"
-            + passives(top) + top_level(top) + SOLVER[top] + bench_circuit(bench, folder) + overrides(parameters))
+            + passives(top) + top_level(top) + solver + bench_circuit(bench, folder) + overrides(parameters))
 
 
 def overrides(names):
@@ -204,3 +206,31 @@ def run_figures(folder):
     log = run_log(folder)
     text = log.read_text() if log.is_file() else ""
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def signoff_calls(calls, cores, logs, tag):
+    """Runs commands side by side, each given as (name, command, width), its width being the
+    runs that it keeps going at once: at most `cores` runs go at once, a call wider than what
+    is free waits and a narrower one behind it starts. Each call writes logs/NAME.log, and its
+    CPU time, that of signoff with its ngspice and post processes from wait4, is printed."""
+    logs = Path(logs)
+    logs.mkdir(parents=True, exist_ok=True)
+    waiting, running, total = list(calls), {}, 0.0
+    while waiting or running:
+        free = cores - sum(width for _, width in running.values())
+        for call in list(waiting):
+            name, command, width = call
+            if width <= free or not running:
+                waiting.remove(call)
+                with open(logs / f"{name}.log", "w") as log:
+                    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+                running[process.pid] = (name, width)
+                free -= width
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, _ = running.pop(pid)
+        seconds = usage.ru_utime + usage.ru_stime
+        total += seconds
+        print(f"{tag}: {name} exit {os.waitstatus_to_exitcode(status)}, {seconds / 60:.1f} CPU minutes", flush=True)
+    print(f"{tag}: {total / 60:.1f} CPU minutes in all", flush=True)

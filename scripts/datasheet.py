@@ -6,8 +6,6 @@ doc/datasheet_figures.csv, from the run folders under build/datasheet and from d
 """
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +13,7 @@ import numpy as np
 
 from sacpa import MeasurementError
 from sacpa.compression import read_sweep
-from sacpa.runs import run_figures, run_log
+from sacpa.runs import run_figures, run_log, signoff_calls
 from sacpa.stability import read_touchstone, rollett
 from sacpa.wake import enable_spans, envelope
 from sacpa.waves import read_wrdata
@@ -64,32 +62,14 @@ def out_folder(bench, corner):
 
 def simulate():
     """Runs every bench in RUNS, PARALLEL at a time, and prints each one's CPU time."""
-    logs = ROOT / "logs"
-    logs.mkdir(parents=True, exist_ok=True)
-    waiting = list(RUNS)
-    running = {}
-    total = 0.0
-    while waiting or running:
-        while waiting and len(running) < PARALLEL:
-            bench, corner, at = waiting.pop(0)
-            command = ["signoff", "sim", "signoff/sacpa.toml", bench, "--corner", corner, "--samples", "0",
-                       "--out", str(out_folder(bench, corner)), "-j", "1"]
-            for value in at:
-                command += ["--at", value]
-            with open(logs / f"{bench}_{corner}.log", "w") as log:
-                process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
-            running[process.pid] = (process, f"{bench}_{corner}")
-
-        # wait4 gives the CPU time of signoff with its ngspice and post processes
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        process, name = running.pop(pid)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        seconds = usage.ru_utime + usage.ru_stime
-        total += seconds
-        print(f"datasheet: {name} exit {process.returncode}, {seconds / 60:.1f} CPU minutes", flush=True)
-    print(f"datasheet: {total / 60:.1f} CPU minutes in all", flush=True)
+    calls = []
+    for bench, corner, at in RUNS:
+        command = ["signoff", "sim", "signoff/sacpa.toml", bench, "--corner", corner, "--samples", "0",
+                   "--out", str(out_folder(bench, corner)), "-j", "1"]
+        for value in at:
+            command += ["--at", value]
+        calls.append((f"{bench}_{corner}", command, 1))
+    signoff_calls(calls, PARALLEL, ROOT / "logs", "datasheet")
 
 
 def points(bench, corner):

@@ -72,7 +72,7 @@ def noise_run(folder, corner, name="noise"):
     header = (folder / "header.spice").read_text()
     supplies = "".join(line + "\n" for line in header.splitlines() if line.startswith(".param "))
     # ngspice 45 runs no .noise analysis with KLU, which the eight-way top level takes
-    text = deck(name, environment, (), "scripts").replace(".options klu\n", "") + supplies
+    text = deck(name, environment, (), "scripts", solver="") + supplies
     control = (Path(f"scripts/{name}.sp").read_text().split(".control", 1)[1]).split(".endc", 1)[0]
     ngspice(target, "noise", text + ".control" + control + ".endc\n.end\n")
     record = read_wrdata(target / "noise.dat")

@@ -26,3 +26,26 @@ def test_windows_end_the_run_and_lag_one_time_constant():
     assert late[1] - late[0] == pytest.approx(WINDOW * PERIOD)
     assert late[0] - early[0] == pytest.approx(LAG)
     assert early[1] < late[0]
+
+
+def test_calls_run_side_by_side_within_their_cores(tmp_path, capsys):
+    # each call notes how many calls are running as it starts; with 2 cores the call of
+    # width 2 runs alone and the two of width 1 together
+    import sys
+
+    from sacpa.runs import signoff_calls
+
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    script = ("import pathlib, sys, time; marks = pathlib.Path(sys.argv[1]); (marks / sys.argv[2]).touch(); "
+              "print(len(list(marks.iterdir()))); time.sleep(0.5); (marks / sys.argv[2]).unlink(); "
+              "sys.exit(int(sys.argv[3]))")
+    calls = [(name, [sys.executable, "-c", script, str(marks), name, code], width)
+             for name, code, width in (("wide", "0", 2), ("one", "0", 1), ("two", "3", 1))]
+    signoff_calls(calls, 2, tmp_path / "logs", "test")
+    seen = {name: (tmp_path / "logs" / f"{name}.log").read_text().split() for name, _, _ in calls}
+    assert seen["wide"] == ["1"]
+    assert max(seen["one"] + seen["two"]) == "2"
+    printed = capsys.readouterr().out
+    assert "test: two exit 3" in printed and "test: wide exit 0" in printed
+    assert "CPU minutes in all" in printed
