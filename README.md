@@ -191,8 +191,8 @@ The mismatch samples ran once on the study copy at the bench's step, and the k_p
 at that step and at half of it (second table).
 
 The eight-way cases (`pout8` at ss_hot and tt, `crest8` at ff_cold, with the eight seeds and
-the k_pp crossings of `make sweep8`) reran the `make sweep8` run folders of commit de16b20 in
-the same way (`scripts/converge.py --runs-from build/sweep8`, 279 CPU minutes). Every
+the k_pp crossings of `make sweep8`, every block extracted) reran the `make sweep8` run folders
+of commit de16b20 in the same way (`scripts/converge.py --runs-from build/sweep8`, 279 CPU minutes). Every
 converged figure is met and moves by no more than 0.01 dB, 0.01 points or 1 mV at the last
 halving. The full table is in `doc/eightway.rst`.
 
@@ -356,7 +356,9 @@ and ss_hot (13.16 and 13.17 dBm), which is the four-way's plus 3.01 dB, the outp
 (13.25 dBm) and the drivers' source impedance at the slow corners (4.69 %).
 
 `make sweep8` runs the rest of the variant's table outside CI and records it in
-`doc/eightway.rst` (at commit de16b20, 399 CPU minutes on machine C): every eight-way bench at
+`doc/eightway.rst` (at commit de16b20, 399 CPU minutes on machine C; `signoff sim` of the top
+level with every block extracted on the kit's card at the sign-off setting, the 3 dB point from
+the model and the passives lumped): every eight-way bench at
 every corner, the output, PAE and crest with the four-way's eight mismatch seeds and at k_pp 0.4
 and 0.7 where they bind, the wake-up at every corner and both VDD12 limits (`benches/wake8.sp`,
 7 dBm available), the model against a transistor run at 7 dBm available at tt, and the
