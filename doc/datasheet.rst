@@ -193,8 +193,11 @@ Operating conditions
      - mA
 
 IREF must follow the square of absolute temperature, 4.3 mA x (T / 300.15 K)², sunk into the
-pin from a source that can work with the pin near 0.9 V (0.913 V at ss_cold, measured once
-with the dc deck). Every bench feeds it that way.
+pin from a source that can work with the pin at 0.942 V, 0.138 V below VDD12. That is the pin
+at ss_hot, where IREF is largest (6.12 mA) and VDD12 lowest (1.08 V): one operating point of
+the dc deck with the pin's voltage saved, on the extracted macro at commit 447b609, unchanged
+when the time step is halved. The pin was not measured at the other corners for this figure.
+Every bench feeds IREF that way.
 The process corners simulated are tt, ss (with the resistor, capacitor and HBT corners at
 their worst case) and ff (at their best case), each at both ends of the temperature range
 with the supplies at their low (ss) or high (ff) limits.
