@@ -461,8 +461,9 @@ length between them. The driver's mirror is drawn once and placed twice. The ena
 puts its NMOS row, the VSS rail and its PMOS row in an n-well under the VDD12 rail, with both
 RC timers together at one end. Each of its 17 transistors is one finger that hangs from the
 top of its row, the 20 um clamps and pulse pair the longest, so its extraction holds 17 MOS
-instances. A well tie runs down beside the pulse pair, whose far ends would otherwise lie
-more than 20 um from the rail's tie (latch-up rule LU.a).
+instances. A well tie runs down beside the pulse pair, and a substrate tie between the two
+driver clamps, whose far ends would otherwise lie more than 20 um from their rail's tie
+(latch-up rules LU.a and LU.b).
 
 | Block | Script | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
