@@ -449,7 +449,10 @@ via towers, pins, kit PCells made one at a time by `mag/sacpa_pcell.py`, and the
 transistor with its ballast, bypass and series damping that the core and the driver both
 use). Every wire is drawn by the scripts. Each block is clean in the kit's DRC and matches its
 schematic in LVS, and Magic extracts it with capacitance only (`signoff run
-signoff/core.toml`).
+signoff/core.toml`). The kit's deck passes an N+ active area under latch-up rule LU.b as soon
+as any part of it lies within 20 um of a substrate tie, so the distance from every part was
+measured once, on the layouts of commit 6115bf6, with a KLayout script that is neither in the
+project nor in CI: at most 7.95 um in the enable and 2.10 um in the other blocks.
 
 In the core, cells 1 and 2 sit side by side and cells 3 and 4 are their mirror image, so both
 combiner branches see the same layout. Each mirror's reference transistor sits beside its own
