@@ -200,10 +200,10 @@ set delayed [device en_nmos_driver $x_delayed $n_top $driver_clamp $up_n]
 clamp_pin VBD $x_driver $n_top $driver_clamp
 
 # The driver clamps' fingers reach more than 20 um below the rail's tie (LU.b), so a substrate
-# tie runs down between the two, in the 0.9 gap with 0.3 to either active, its Metal1 joined
+# tie runs down midway in the 0.9 gap between the two, 0.3 from either active, its Metal1 joined
 # to the delayed clamp's source strip. It runs from 0.2 above the fingers' foot (0.4 above
 # the drain bar) to 0.1 under their top, clear of the gate contact.
-set tie_x [expr {$x_delayed - 0.45}]
+set tie_x [expr {([active_right $x_driver [lindex $driver_clamp 1]] + $x_delayed) / 2.0}]
 set tie_bottom [expr {$n_top - [finger_width $driver_clamp] + 0.2}]
 rect ptapc [expr {$tie_x - 0.15}] $tie_bottom [expr {$tie_x + 0.15}] [expr {$n_top - 0.1}]
 rect m1 [expr {$tie_x - 0.15}] $tie_bottom [expr {[strip $x_delayed 0] + 0.16}] [expr {$n_top - 0.1}]
