@@ -371,7 +371,8 @@ and 426 CPU seconds, as two ngspice runs side by side. The first 6 ns of ``pout7
 machine, took 31.0 CPU seconds with the 57 fingers, 19.5 with that enable as a schematic and
 19.7 with the 17 fingers. The 20 um PMOS fingers of the pulse pair reach more than 20 um from the tie in the
 VDD12 rail, which the kit's latch-up rule LU.a refuses, so a well tie runs down beside them.
-The 20 um NMOS fingers of the two driver clamps reached 21.15 um from the tie in the VSS rail,
+The 20 um NMOS fingers of the two driver clamps reached 21.15 um from the tie in the VSS rail
+(drawn layout of commit 3aa435b, the one-off KLayout measurement of the README's layout section),
 past the 20 um of latch-up rule LU.b. The kit's DRC deck did not report it, because it passes
 an N+ active area as soon as any part of it lies within 20 um of a substrate tie, so a
 substrate tie now runs down between the two clamps.
